@@ -1,0 +1,101 @@
+import hdl21 as h
+import sky130_hdl21 as sky130
+
+LENGTH = 0.15
+
+# DEVICES
+# name, type, drain, gate, source, width in um (the sized ones are replaced by parameters)
+DEVICES = [
+    ("clk_n1", "nfet", "clk_n", "CLK", "VGND", 0.42),
+    ("clk_p1", "pfet", "clk_n", "CLK", "VPWR", 0.64),
+    ("clk_n2", "nfet", "clk_p", "clk_n", "VGND", 0.42),
+    ("clk_p2", "pfet", "clk_p", "clk_n", "VPWR", 0.64),
+    ("sce_n1", "nfet", "sce_n", "SCE", "VGND", 0.42),
+    ("sce_p1", "pfet", "sce_n", "SCE", "VPWR", 0.64),
+    ("mux_n1", "nfet", "mux_a", "SCE", "VGND", 0.42),
+    ("mux_n2", "nfet", "mux_b", "SCD", "mux_a", 0.42),
+    ("mux_n3", "nfet", "mux_d", "sce_n", "VGND", 0.42),
+    ("mux_n4", "nfet", "mux_b", "D", "mux_d", 0.42),
+    ("mux_p1", "pfet", "mux_c", "sce_n", "VPWR", 0.64),
+    ("mux_p2", "pfet", "mux_b", "SCD", "mux_c", 0.64),
+    ("mux_p3", "pfet", "mux_e", "SCE", "VPWR", 0.64),
+    ("mux_p4", "pfet", "mux_b", "D", "mux_e", 0.64),
+    ("tgm_n", "nfet", "master", "clk_n", "mux_b", 0.42),
+    ("tgm_p", "pfet", "master", "clk_p", "mux_b", 0.42),
+    ("mst_n", "nfet", "master_n", "master", "VGND", 0.42),
+    ("mst_p", "pfet", "master_n", "master", "VPWR", 0.64),
+    ("fbm_n1", "nfet", "master", "master_n", "fbm_a", 0.42),
+    ("fbm_n2", "nfet", "fbm_a", "clk_p", "VGND", 0.42),
+    ("fbm_p1", "pfet", "master", "master_n", "fbm_b", 0.42),
+    ("fbm_p2", "pfet", "fbm_b", "clk_n", "VPWR", 0.42),
+    ("tgs_n", "nfet", "slave", "clk_p", "master_n", 0.42),
+    ("tgs_p", "pfet", "slave", "clk_n", "master_n", 0.42),
+    ("slv_n", "nfet", "slave_n", "slave", "VGND", 0.42),
+    ("slv_p", "pfet", "slave_n", "slave", "VPWR", 0.64),
+    ("fbs_n1", "nfet", "slave", "slave_n", "fbs_a", 0.42),
+    ("fbs_n2", "nfet", "fbs_a", "clk_n", "VGND", 0.42),
+    ("fbs_p1", "pfet", "slave", "slave_n", "fbs_b", 0.42),
+    ("fbs_p2", "pfet", "fbs_b", "clk_p", "VPWR", 0.42),
+    ("out_n", "nfet", "Q", "slave_n", "VGND", 0.84),
+    ("out_p", "pfet", "Q", "slave_n", "VPWR", 1.12),
+]
+
+WIDTHS = {name: width for name, _, _, _, _, width in DEVICES}
+
+# We instantiate the kit's modules directly, because sky130.compile in sky130-hdl21 7.0.0 turns a plain
+# h.Nmos into sky130_fd_pr__nfet_20v0 with w='0.74u'.
+FETS = {
+    "nfet": (sky130.primitives.NMOS_1p8V_STD, "VNB"),
+    "pfet": (sky130.primitives.PMOS_1p8V_STD, "VPB"),
+}
+
+
+@h.paramclass
+class SdfqParams:
+    drive = h.Param(dtype=int, desc="Drive strength, scales out_n and out_p", default=1)
+    clk_n1_width = h.Param(dtype=float, desc="clk_n1 width in um", default=WIDTHS["clk_n1"])
+    clk_p1_width = h.Param(dtype=float, desc="clk_p1 width in um", default=WIDTHS["clk_p1"])
+    clk_n2_width = h.Param(dtype=float, desc="clk_n2 width in um", default=WIDTHS["clk_n2"])
+    clk_p2_width = h.Param(dtype=float, desc="clk_p2 width in um", default=WIDTHS["clk_p2"])
+    out_n_width = h.Param(dtype=float, desc="out_n width in um at drive 1", default=WIDTHS["out_n"])
+    out_p_width = h.Param(dtype=float, desc="out_p width in um at drive 1", default=WIDTHS["out_p"])
+
+
+@h.generator
+def sdfq(params: SdfqParams) -> h.Module:
+    if params.drive < 1:
+        raise ValueError(f"sdfq: drive {params.drive} is below 1")
+
+    widths = dict(WIDTHS)
+    widths.update(
+        clk_n1=params.clk_n1_width,
+        clk_p1=params.clk_p1_width,
+        clk_n2=params.clk_n2_width,
+        clk_p2=params.clk_p2_width,
+        out_n=round(params.out_n_width * params.drive, 3),
+        out_p=round(params.out_p_width * params.drive, 3),
+    )
+
+    @h.module
+    class Sdfq:
+        CLK, D, SCD, SCE = h.Input(), h.Input(), h.Input(), h.Input()
+        VGND, VNB, VPB, VPWR = h.Inout(), h.Inout(), h.Inout(), h.Inout()
+        Q = h.Output()
+
+    # NETS AND DEVICES
+    for name, kind, drain, gate, source, _ in DEVICES:
+        for net in (drain, gate, source):
+            if not hasattr(Sdfq, net):
+                setattr(Sdfq, net, h.Signal())
+        device, body = FETS[kind]
+        instance = device(sky130.Sky130MosParams(w=widths[name], l=LENGTH))
+        setattr(Sdfq, name, instance(
+            d=getattr(Sdfq, drain),
+            g=getattr(Sdfq, gate),
+            s=getattr(Sdfq, source),
+            b=getattr(Sdfq, body),
+        ))
+    return Sdfq
+
+
+CELLS = {"ifl_sdfq_1": sdfq(SdfqParams(drive=1))}

@@ -1,0 +1,5 @@
+import sys
+
+from imprintflops.cli import main
+
+sys.exit(main())

@@ -1,0 +1,67 @@
+from imprintflops import mag
+from imprintflops import template as t
+from imprintflops.draw import (GX, GY, HEIGHT, IMPLANT_Y, LI_ENCLOSURE, LI_HALF, LICON, LICON_HALF,
+                               NWELL_Y, RAIL_HALF, SITE, U, check_implants)
+
+NAME = "ifl_tap_1"
+PORTS = ("VGND", "VPWR")
+
+P_TAP_ROW = 2
+N_TAP_ROW = HEIGHT // GY - 2
+
+
+def tap_length():
+    """One licon, enclosed by licon.7 along the column, on a tap long enough
+    for nsd.10b and psd.10b."""
+    width = U(t.TAP_DIFF_WIDTH)
+    length = LICON + 2 * U(t.TAP_LICON_ENCLOSURE_ONE_WAY)
+    while width * length * t.UNIT * t.UNIT < t.TAP_AREA:
+        length += 2
+    return length
+
+
+def draw():
+    width = SITE * t.TAP_WIDTH_SITES
+    cell = mag.Cell(NAME, width, HEIGHT)
+    x = width // 2
+    half_tap = U(t.TAP_DIFF_WIDTH) // 2
+    length = tap_length()
+
+    # rails
+    for row_y in (0, HEIGHT):
+        cell.add("metal1", 0, row_y - RAIL_HALF, width, row_y + RAIL_HALF)
+        cell.add("locali", 0, row_y - LI_HALF, width, row_y + LI_HALF)
+        cell.add("viali", x - LICON_HALF, row_y - LICON_HALF, x + LICON_HALF, row_y + LICON_HALF)
+
+    # p-tap on VGND
+    centre = P_TAP_ROW * GY
+    cell.add("psubdiff", x - half_tap, centre - length // 2, x + half_tap, centre + length // 2)
+    cell.add("psubdiffcont", x - LICON_HALF, centre - LICON_HALF, x + LICON_HALF, centre + LICON_HALF)
+    cell.add("locali", x - LI_HALF, 0, x + LI_HALF, centre + LICON_HALF + LI_ENCLOSURE)
+
+    # n-tap on VPWR
+    centre = N_TAP_ROW * GY
+    cell.add("nsubdiff", x - half_tap, centre - length // 2, x + half_tap, centre + length // 2)
+    cell.add("nsubdiffcont", x - LICON_HALF, centre - LICON_HALF, x + LICON_HALF, centre + LICON_HALF)
+    cell.add("locali", x - LI_HALF, centre - LICON_HALF - LI_ENCLOSURE, x + LI_HALF, HEIGHT)
+
+    # well
+    # The n-well reaches past both sides far enough to enclose the n-tap by
+    # diff/tap.10 in a lone cell too.
+    reach = max(0, U(t.NWELL_TAP_ENCLOSURE) - (x - half_tap))
+    cell.add("nwell", -reach, NWELL_Y, width + reach, U(t.NWELL_TOP))
+
+    for index, port in enumerate(PORTS, start=1):
+        row_y = 0 if port == "VGND" else HEIGHT
+        use = "ground" if port == "VGND" else "power"
+        cell.labels.append(mag.Label("metal1", (0, row_y - RAIL_HALF, width, row_y + RAIL_HALF),
+                                     port, index, "bidirectional", use))
+    cell.properties += [
+        ("LEFclass", "CORE WELLTAP"),
+        ("LEFsite", t.SITE),
+        ("LEFsymmetry", "X Y"),
+        ("MASKHINTS_PSDM", f"0 0 {width} {IMPLANT_Y}"),
+        ("MASKHINTS_NSDM", f"0 {IMPLANT_Y} {width} {HEIGHT}"),
+    ]
+    check_implants(cell, implant_split=IMPLANT_Y, tap=True)
+    return cell

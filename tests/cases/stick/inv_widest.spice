@@ -1,0 +1,15 @@
+.SUBCKT ifl_inv_1
++ A VGND VNB VPB VPWR Y 
+* No parameters
+
+xinv_n
++ Y A VGND VNB 
++ sky130_fd_pr__nfet_01v8
++ w='0.55' l='0.15' nf='1' mult='1' m='1' 
+
+xinv_p
++ Y A VPWR VPB 
++ sky130_fd_pr__pfet_01v8
++ w='0.84' l='0.15' nf='1' mult='1' m='1' 
+
+.ENDS

@@ -1,0 +1,174 @@
+import argparse
+import shutil
+from pathlib import Path
+
+import pytest
+
+from imprintflops import check
+from imprintflops.netlist import read_spice
+
+CASES = Path(__file__).parent / "cases" / "stick"
+FIXTURES = Path(__file__).parent / "fixtures"
+
+SWAPPED = ("stack VGND..mux_b: stick has mux_n2(SCD), mux_n1(SCE); "
+           "schematic has mux_n1(SCE), mux_n2(SCD)")
+
+
+def run(tmp_path, capsys, stick, schematic, cell="ifl_scanmux_1"):
+    (tmp_path / "cells" / "case").mkdir(parents=True)
+    shutil.copy(CASES / stick, tmp_path / "cells" / "case" / f"{cell}.stick.toml")
+    if schematic:
+        (tmp_path / "build" / "schematic").mkdir(parents=True)
+        shutil.copy(CASES / schematic, tmp_path / "build" / "schematic" / f"{cell}.spice")
+    code = check.main(argparse.Namespace(cell=cell, root=str(tmp_path)))
+    captured = capsys.readouterr()
+    prefix = f"{tmp_path}/cells/case/{cell}.stick.toml: "
+    lines = [line.removeprefix(prefix) for line in captured.out.splitlines()]
+    return code, lines, captured.err
+
+
+@pytest.mark.parametrize("stick", ["scanmux.stick.toml", "scanmux_mirrored.stick.toml"])
+def test_clean_mux_passes(tmp_path, capsys, stick):
+    code, lines, _ = run(tmp_path, capsys, stick, "scanmux.spice")
+
+    assert code == 0
+    assert lines == [f"10 devices on 6 columns agree with {tmp_path}/build/schematic/"
+                     "ifl_scanmux_1.spice, 4 series stacks in order"]
+
+
+@pytest.mark.parametrize("stick, labels", [
+    ("scanmux_swapped.stick.toml", [
+        "strip nfet item 5 'VGND': neither drain (mux_b) nor source (mux_a) of mux_n2",
+        "strip nfet item 9 'mux_b': neither drain (mux_a) nor source (VGND) of mux_n1"]),
+    ("scanmux_swapped_mirrored.stick.toml", [
+        "strip nfet item 9 'mux_b': neither drain (mux_a) nor source (VGND) of mux_n1",
+        "strip nfet item 13 'VGND': neither drain (mux_b) nor source (mux_a) of mux_n2"]),
+])
+def test_swapped_scan_columns_fail(tmp_path, capsys, stick, labels):
+    code, lines, _ = run(tmp_path, capsys, stick, "scanmux.spice")
+
+    assert code == 1
+    assert lines == labels + [SWAPPED]
+
+
+def test_split_stack_fails(tmp_path, capsys):
+    code, lines, _ = run(tmp_path, capsys, "scanmux_split_stack.stick.toml", "scanmux.spice")
+
+    assert code == 1
+    assert lines == ["stack VGND..mux_b: mux_n1(SCE), mux_n2(SCD) do not lie next to each "
+                     "other in one diffusion"]
+
+
+def test_label_without_net_fails(tmp_path, capsys):
+    code, lines, _ = run(tmp_path, capsys, "scanmux_bad_label.stick.toml", "scanmux.spice")
+
+    assert code == 1
+    assert lines == ["strip nfet item 7 'mux_x': not a net of the schematic"]
+
+
+def test_device_missing_from_stick_fails(tmp_path, capsys):
+    code, lines, _ = run(tmp_path, capsys, "scanmux_missing_device.stick.toml",
+                         "scanmux.spice")
+
+    assert code == 1
+    assert lines == ["device mux_n3 (nfet) is in the schematic, not in the stick"]
+
+
+def test_unknown_device_fails(tmp_path, capsys):
+    code, lines, _ = run(tmp_path, capsys, "scanmux_unknown_device.stick.toml",
+                         "scanmux.spice")
+
+    assert code == 1
+    assert lines == ["strip nfet item 12 'mux_n5': no device mux_n5 in the schematic",
+                     "device mux_n3 (nfet) is in the schematic, not in the stick"]
+
+
+def test_wrong_strip_type_fails(tmp_path, capsys):
+    code, lines, _ = run(tmp_path, capsys, "scanmux_wrong_type.stick.toml", "scanmux.spice")
+
+    assert code == 1
+    assert lines[:2] == ["strip nfet item 2 'sce_p1': sce_p1 is a pfet in the schematic",
+                         "strip pfet item 2 'sce_n1': sce_n1 is an nfet in the schematic"]
+
+
+@pytest.mark.parametrize("schematic, stick, expected", [
+    ("inv_narrow.spice", "inv_two_fingers.stick.toml",
+     ["inv_n: finger 0.35 um under the nfet minimum 0.36 um"]),
+    ("inv_minimum.spice", "inv_two_fingers.stick.toml", []),
+    ("inv_wide.spice", "inv.stick.toml",
+     ["inv_n: finger 0.56 um over the nfet strip's maximum 0.55 um",
+      "inv_p: finger 0.85 um over the pfet strip's maximum 0.84 um"]),
+    ("inv_widest.spice", "inv.stick.toml", []),
+])
+def test_finger_limits(tmp_path, capsys, schematic, stick, expected):
+    code, lines, _ = run(tmp_path, capsys, stick, schematic, cell="ifl_inv_1")
+
+    assert code == (1 if expected else 0)
+    if expected:
+        assert lines == expected
+
+
+def test_even_fingers_between_two_nets_fail(tmp_path, capsys):
+    (tmp_path / "cells" / "case").mkdir(parents=True)
+    text = (CASES / "inv.stick.toml").read_text() + "\n[fingers]\ninv_n = 2\n"
+    (tmp_path / "cells" / "case" / "ifl_inv_1.stick.toml").write_text(text)
+    (tmp_path / "build" / "schematic").mkdir(parents=True)
+    shutil.copy(CASES / "inv_minimum.spice", tmp_path / "build" / "schematic" / "ifl_inv_1.spice")
+
+    code = check.main(argparse.Namespace(cell="ifl_inv_1", root=str(tmp_path)))
+
+    assert code == 1
+    assert "inv_n: 2 fingers need one net on both sides, the stick has VGND and Y" in (
+        capsys.readouterr().out)
+
+
+def test_garbled_stick_fails(tmp_path, capsys):
+    code, lines, error = run(tmp_path, capsys, "garbled.stick.toml", "scanmux.spice")
+
+    assert code == 2
+    assert lines == []
+    assert "ifl_scanmux_1.stick.toml: not TOML" in error
+
+
+def test_missing_schematic_fails(tmp_path, capsys):
+    code, _, error = run(tmp_path, capsys, "scanmux.stick.toml", None)
+
+    assert code == 2
+    assert "build/schematic/ifl_scanmux_1.spice: no schematic netlist" in error
+
+
+def test_missing_stick_fails(tmp_path, capsys):
+    code = check.main(argparse.Namespace(cell="ifl_scanmux_1", root=str(tmp_path)))
+
+    assert code == 2
+    assert "no stick for ifl_scanmux_1" in capsys.readouterr().err
+
+
+def test_schematic_without_cell_fails(tmp_path, capsys):
+    code, _, error = run(tmp_path, capsys, "inv.stick.toml", "scanmux.spice", cell="ifl_inv_1")
+
+    assert code == 2
+    assert "ifl_inv_1.spice: no .subckt ifl_inv_1" in error
+
+
+def test_missing_kit_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    code, _, error = run(tmp_path, capsys, "scanmux.stick.toml", "scanmux.spice")
+
+    assert code == 2
+    assert "nokit" in error
+
+
+def test_stacks_of_hdl21_output():
+    circuit = read_spice(FIXTURES / "hdl21_ifl_sdfq_1.spice", "ifl_sdfq_1")
+
+    assert [(stack.start, stack.end, stack.devices) for stack in check.stacks(circuit)] == [
+        ("VGND", "mux_b", ("mux_n1", "mux_n2")),
+        ("VGND", "mux_b", ("mux_n3", "mux_n4")),
+        ("VPWR", "mux_b", ("mux_p1", "mux_p2")),
+        ("VPWR", "mux_b", ("mux_p3", "mux_p4")),
+        ("VGND", "master", ("fbm_n1", "fbm_n2")),
+        ("VPWR", "master", ("fbm_p1", "fbm_p2")),
+        ("VGND", "slave", ("fbs_n1", "fbs_n2")),
+        ("VPWR", "slave", ("fbs_p1", "fbs_p2")),
+    ]

@@ -1,0 +1,124 @@
+from pathlib import Path
+
+import pytest
+
+from imprintflops.netlist import read_spice
+from imprintflops.stick import Gate, StickError, load, place
+
+CASES = Path(__file__).parent / "cases" / "stick"
+
+STRIPS = '''
+[[strip]]
+type = "nfet"
+sequence = {nfet}
+
+[[strip]]
+type = "pfet"
+sequence = {pfet}
+'''
+
+
+def write(tmp_path, nfet='["VGND", "inv_n", "Y"]', pfet='["VPWR", "inv_p", "Y"]', extra=""):
+    path = tmp_path / "ifl_inv_1.stick.toml"
+    path.write_text('cell = "ifl_inv_1"\n' + STRIPS.format(nfet=nfet, pfet=pfet) + extra)
+    return path
+
+
+def test_load():
+    stick = load(CASES / "scanmux.stick.toml")
+
+    assert stick.cell == "ifl_scanmux_1"
+    assert stick.strips["nfet"][:4] == ("VGND", "sce_n1", "sce_n", "|")
+    assert stick.fingers == {}
+    assert load(CASES / "inv_two_fingers.stick.toml").fingers == {"inv_n": 2, "inv_p": 2}
+
+
+def test_place_expands_fingers_and_breaks():
+    circuit = read_spice(CASES / "inv_minimum.spice", "ifl_inv_1")
+    placement = place(load(CASES / "inv_two_fingers.stick.toml"), circuit)
+
+    assert placement.columns == 3
+    nfet, pfet = placement.diffusions
+    assert (nfet.kind, nfet.nets) == ("nfet", ("VGND", "Y", "VGND"))
+    assert nfet.gates == (Gate(1, "inv_n", 0, "A", pytest.approx(0.36), 0.15),
+                          Gate(2, "inv_n", 1, "A", pytest.approx(0.36), 0.15))
+    assert (pfet.kind, pfet.nets) == ("pfet", ("VPWR", "Y", "VPWR"))
+
+
+def test_place_scan_mux_columns():
+    circuit = read_spice(CASES / "scanmux.spice", "ifl_scanmux_1")
+    placement = place(load(CASES / "scanmux.stick.toml"), circuit)
+
+    assert placement.columns == 6
+    mux = placement.diffusions[1]
+    assert [(gate.column, gate.device, gate.net) for gate in mux.gates] == [
+        (2, "mux_n1", "SCE"), (3, "mux_n2", "SCD"), (4, "mux_n4", "D"), (5, "mux_n3", "sce_n")]
+    assert mux.nets == ("VGND", "mux_a", "mux_b", "mux_d", "VGND")
+
+
+def test_place_draws_a_wrong_label():
+    circuit = read_spice(CASES / "scanmux.spice", "ifl_scanmux_1")
+    placement = place(load(CASES / "scanmux_swapped.stick.toml"), circuit)
+
+    assert placement.diffusions[1].nets[:3] == ("VGND", "mux_a", "mux_b")
+
+
+def test_place_unknown_device_fails():
+    circuit = read_spice(CASES / "scanmux.spice", "ifl_scanmux_1")
+    with pytest.raises(StickError, match=r"strip nfet item 12 'mux_n5': no device mux_n5"):
+        place(load(CASES / "scanmux_unknown_device.stick.toml"), circuit)
+
+
+def test_place_even_fingers_need_one_net(tmp_path):
+    circuit = read_spice(CASES / "inv_minimum.spice", "ifl_inv_1")
+    path = write(tmp_path, extra="[fingers]\ninv_n = 2\n")
+    with pytest.raises(StickError, match=r"'inv_n': 2 fingers need one net on both sides"):
+        place(load(path), circuit)
+
+
+def test_garbled_toml_fails():
+    with pytest.raises(StickError, match=r"garbled\.stick\.toml: not TOML"):
+        load(CASES / "garbled.stick.toml")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(StickError, match=r"cannot read"):
+        load(tmp_path / "nothing.stick.toml")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"extra": "width = 1\n"}, r"unknown key 'width'"),
+    ({"nfet": '["VGND", "inv_n", "|", "Y"]'}, r"strip nfet item 3 '\|': expected a net"),
+    ({"nfet": '["VGND", "inv_n"]'}, r"strip nfet item 2 'inv_n': expected a net at the end"),
+    ({"nfet": '["VGND", "inv_n", "Y", "|"]'}, r"strip nfet item 4 '\|': expected a net"),
+    ({"pfet": '["|"]'}, r"strip pfet is empty"),
+    ({"pfet": '[]'}, r"strip pfet is empty"),
+    ({"nfet": '["VGND", "inv_n", "Y", "inv_n", "VGND"]'},
+     r"strip nfet item 4 'inv_n': device listed twice, also at strip nfet item 2"),
+    ({"pfet": '["VPWR", "inv_n", "Y"]'},
+     r"strip pfet item 2 'inv_n': device listed twice, also at strip nfet item 2"),
+    ({"nfet": '["VGND", "inv_n", "Y", "VGND", "Y"]'},
+     r"strip nfet item 4 'VGND': expected a device, VGND labels a diffusion"),
+    ({"extra": "[fingers]\ninv_n = 0\n"}, r"fingers 'inv_n': 0 is not a positive integer"),
+    ({"extra": "[fingers]\ninv_n = 1.5\n"}, r"fingers 'inv_n': 1.5 is not a positive integer"),
+    ({"extra": '[fingers]\ninv_n = "2"\n'}, r"fingers 'inv_n': '2' is not a positive integer"),
+    ({"extra": "[fingers]\ninv_n = true\n"}, r"fingers 'inv_n': True is not a positive integer"),
+    ({"extra": "[fingers]\ninv_x = 2\n"}, r"fingers 'inv_x': not a device of any strip"),
+])
+def test_bad_stick_fails(tmp_path, arguments, message):
+    with pytest.raises(StickError, match=message):
+        load(write(tmp_path, **arguments))
+
+
+def test_strip_types_fail(tmp_path):
+    path = tmp_path / "ifl_inv_1.stick.toml"
+    path.write_text('cell = "ifl_inv_1"\n' + STRIPS.format(nfet='["Y"]', pfet='["Y"]')
+                    .replace('"pfet"', '"nfet"'))
+    with pytest.raises(StickError, match=r"strip 2: a second nfet strip"):
+        load(path)
+    path.write_text('cell = "ifl_inv_1"\n[[strip]]\ntype = "nfet"\nsequence = ["Y"]\n')
+    with pytest.raises(StickError, match=r"no pfet strip"):
+        load(path)
+    path.write_text('cell = "ifl_inv_1"\nrow = 1\n')
+    with pytest.raises(StickError, match=r"unknown key 'row'"):
+        load(path)
