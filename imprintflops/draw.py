@@ -213,7 +213,6 @@ class Drawing:
                     continue
                 rows, licons, patch = contact_geometry(net, diffusion.kind, licon_x, node_x, span, end)
                 self.contacts.append(Contact(net, diffusion.kind, node_x // GX, rows, licons, patch))
-                count[net] -= 1
 
         gates = {}
         for diffusion in self.placement.diffusions:
@@ -233,16 +232,17 @@ class Drawing:
                 self.groups.append(Group(column, gate.net, (kind,), ends[kind], {kind: ends[kind]}))
 
     def pad_allowed(self, group, row, side=0):
-        """Static legality of a poly contact centred between rows row and
-        row + 1, on the gate's column or, beside a break or the cell edge,
-        on the contact column next to it."""
+        """Static legality of a poly contact centred on a row, on the gate's
+        column or, beside a break or the cell edge, on the contact column next
+        to it. Its li reaches across to the next nodes on both sides, which
+        gives li.5 across and lets an mcon stack on the contact."""
         x = column_x(group.column)
         if side:
             beyond = group.column + side
             if any(g.column == beyond for g in self.groups):
                 return None
             x += side * GX
-        centre = row * GY + GY // 2
+        centre = row * GY
         licon = (x - LICON_HALF, centre - LICON_HALF, x + LICON_HALF, centre + LICON_HALF)
         pad = (x - PAD_HALF_X, centre - PAD_HALF_Y, x + PAD_HALF_X, centre + PAD_HALF_Y)
         if pad[0] < POLY_SPACE // 2 or pad[2] > self.width - POLY_SPACE // 2:
@@ -323,7 +323,7 @@ class Drawing:
                     if allowed is None:
                         continue
                     span, pad, licon, stub = allowed
-                    choices.append(Choice([("li", i + side, row), ("li", i + side, row + 1)],
+                    choices.append(Choice([("li", i + side + step, row) for step in (-1, 0, 1)],
                                           {"group": group, "span": span, "pad": pad, "licon": licon, "stub": stub}))
             if not choices:
                 raise DrawError(f"{self.placement.cell}: gate of {group.net} in column {group.column} has no room for a poly contact")
@@ -409,6 +409,20 @@ class Drawing:
             cell.add("viali", x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF)
             cell.add("metal1", x - PAD_M1_X, y - PAD_M1_Y, x + PAD_M1_X, y + PAD_M1_Y)
 
+        # nitride poly cut
+        # One NPC band over every poly contact, clear of the diffusion licons
+        # by licon.4. Magic's own NPC, grown from each contact and bridged,
+        # leaves necks under npc.1 between contacts that do not line up.
+        pad_licons = [licon for _, licon, _ in self.router.pads]
+        band_low = min(l[1] for l in pad_licons) - U(t.NPC_LICON_ENCLOSURE)
+        band_high = max(l[3] for l in pad_licons) + U(t.NPC_LICON_ENCLOSURE)
+        for contact in self.contacts:
+            for x1, y1, x2, y2 in contact.licons:
+                reach = U(t.NPC_DIFF_LICON_SPACING)
+                if y1 - reach < band_high and y2 + reach > band_low:
+                    raise DrawError(f"{cell.name}: NPC band {band_low} to {band_high} comes within licon.4 of a {contact.net} contact")
+        cell.properties.append(("MASKHINTS_NPC", f"0 {band_low} {width} {band_high}"))
+
         # wells, implants
         cell.add("nwell", 0, NWELL_Y, width, NWELL_TOP)
         cell.add("pwell", 0, 0, width, NWELL_Y - U(t.NWELL_NDIFF_SPACING))
@@ -420,19 +434,19 @@ class Drawing:
                 row_y = 0 if port == "VGND" else HEIGHT
                 use = "ground" if port == "VGND" else "power"
                 cell.labels.append(mag.Label("metal1", (0, row_y - RAIL_HALF, width, row_y + RAIL_HALF),
-                                             port, index, "bidirectional", use))
+                                             port, index, direction="bidirectional", use=use))
             elif port == "VPB":
                 cell.labels.append(mag.Label("nwell", (GX - LICON_HALF, HEIGHT - LICON_HALF, GX + LICON_HALF, HEIGHT + LICON_HALF),
-                                             port, index, "bidirectional", "power"))
+                                             port, index, direction="bidirectional", use="power"))
             elif port == "VNB":
                 cell.labels.append(mag.Label("pwell", (GX - LICON_HALF, 0, GX + LICON_HALF, LICON_HALF),
-                                             port, index, "bidirectional", "ground"))
+                                             port, index, direction="bidirectional", use="ground"))
             else:
                 i, k = self.router.pins[port]
                 x = i * GX
                 direction = "output" if self.is_output(port) else "input"
                 cell.labels.append(mag.Label("locali", (x - LI_HALF, k * GY - LI_HALF, x + LI_HALF, (k + 2) * GY + LI_HALF),
-                                             port, index, "signal", direction))
+                                             port, index, direction=direction, use="signal"))
 
         cell.properties += [
             ("LEFclass", "CORE"),

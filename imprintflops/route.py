@@ -26,6 +26,7 @@ class RouteError(Exception):
     pass
 
 
+
 @dataclass
 class Choice:
     nodes: list
@@ -129,12 +130,11 @@ class Router:
         if layer == "li":
             for di, dk, kind in ((1, 0, "horizontal"), (-1, 0, "horizontal"), (0, 1, "vertical"), (0, -1, "vertical")):
                 yield ("li", i + di, k + dk), COST[("li", kind)], None
-            if k % 2 == 1 and 3 <= k <= self.rows - 3 and self.mcon_clear(i, k, licons):
+            if 3 <= k <= self.rows - 3 and self.mcon_clear(i, k, licons):
                 yield ("m1", i, k), COST["via"], (i, k)
         else:
-            if k % 2 == 1:
-                yield ("m1", i + 1, k), COST[("m1", "horizontal")], None
-                yield ("m1", i - 1, k), COST[("m1", "horizontal")], None
+            yield ("m1", i + 1, k), COST[("m1", "horizontal")], None
+            yield ("m1", i - 1, k), COST[("m1", "horizontal")], None
             yield ("m1", i, k + 1), COST[("m1", "vertical")], None
             yield ("m1", i, k - 1), COST[("m1", "vertical")], None
             if self.mcon_clear(i, k, licons):
@@ -184,12 +184,15 @@ class Router:
                     heapq.heappush(queue, (total, following))
         return None, None, None
 
-    def choice_open(self, net, terminal, choice):
+    def choice_open(self, net, terminal, choice, taken=()):
         for node in choice.nodes:
             crowd = self.crowding(net, node)
             if crowd is None or (crowd and self.hard):
                 return False
         return True
+
+    def open_choices(self, net, terminal, taken):
+        return [c for c in terminal.choices if self.choice_open(net, terminal, c, taken)]
 
     def route_net(self, net, terminals, rail, pad_licons):
         route = Route()
@@ -201,7 +204,7 @@ class Router:
             fixed = [t for t in remaining if len(t.choices) == 1]
             first = fixed[0] if fixed else remaining[0]
             remaining.remove(first)
-            options = [c for c in first.choices if self.choice_open(net, first, c)]
+            options = self.open_choices(net, first, route.taken)
             if not options:
                 raise RouteError(f"{net}: {self.describe(first)} has no free place")
             choice = min(options, key=lambda c: sum(self.crowding(net, n) + self.history.get(n, 0.0) for n in c.nodes))
@@ -211,12 +214,11 @@ class Router:
         while remaining:
             targets = {}
             for index, terminal in enumerate(remaining):
-                for choice in terminal.choices:
-                    if self.choice_open(net, terminal, choice):
-                        for node in choice.nodes:
-                            targets.setdefault(node, (index, choice))
+                for choice in self.open_choices(net, terminal, route.taken):
+                    for node in choice.nodes:
+                        targets.setdefault(node, (index, choice))
             for index, terminal in enumerate(remaining):
-                if not any(self.choice_open(net, terminal, c) for c in terminal.choices):
+                if not self.open_choices(net, terminal, route.taken):
                     raise RouteError(f"{net}: {self.describe(terminal)} has no free place")
             own_licons = licons + [c.info["licon"] for t, c in route.taken if "licon" in c.info]
             path, vias, found = self.search(net, tree, targets, own_licons, route.vias)

@@ -55,13 +55,13 @@ def draw():
         row_y = 0 if port == "VGND" else HEIGHT
         use = "ground" if port == "VGND" else "power"
         cell.labels.append(mag.Label("metal1", (0, row_y - RAIL_HALF, width, row_y + RAIL_HALF),
-                                     port, index, "bidirectional", use))
+                                     port, index, direction="bidirectional", use=use))
     cell.properties += [
         ("LEFclass", "CORE WELLTAP"),
         ("LEFsite", t.SITE),
         ("LEFsymmetry", "X Y"),
-        ("MASKHINTS_PSDM", f"0 0 {width} {IMPLANT_Y}"),
-        ("MASKHINTS_NSDM", f"0 {IMPLANT_Y} {width} {HEIGHT}"),
+        ("MASKHINTS_PSDM", f"0 0 {width} {U(t.TAP_PSDM_TOP)}"),
+        ("MASKHINTS_NSDM", f"0 {U(t.TAP_NSDM_BOTTOM)} {width} {HEIGHT}"),
     ]
     check_implants(cell, implant_split=IMPLANT_Y, tap=True)
     return cell

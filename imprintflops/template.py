@@ -48,6 +48,8 @@ MET1_SPACING = 0.14                  # met1.2
 MET1_MCON_ENCLOSURE = 0.03           # met1.4
 MET1_MCON_ENCLOSURE_ONE_WAY = 0.06   # met1.5
 MET1_AREA = 0.083                    # met1.6
+NPC_LICON_ENCLOSURE = 0.1            # licon.5 in Magic's NPC rule
+NPC_DIFF_LICON_SPACING = 0.09        # licon.4
 TAP_DISTANCE = 15.0                  # signoff's tap distance for sky130
 
 CONTACTED_GATE_PITCH = POLY_WIDTH + 2 * LICON_GATE_SPACING + LICON
@@ -103,6 +105,7 @@ NWELL_HIGH = PDIFF_TOP - STRIP_MAX_WIDTH["pfet"] - NWELL_PDIFF_ENCLOSURE
 NWELL_Y = round((NWELL_LOW + NWELL_HIGH) / 2 / UNIT) * UNIT
 NWELL_TOP = ROW_HEIGHT + RAIL_WIDTH / 2
 IMPLANT_Y = NWELL_Y
+IMPLANT_SPACING = 0.38               # nsdm.1, psdm.1
 
 # TAP CELL
 # A p-tap on VGND at the bottom and an n-tap on VPWR at the top, one
@@ -110,6 +113,10 @@ IMPLANT_Y = NWELL_Y
 TAP_WIDTH_SITES = 1
 TAP_DIFF_WIDTH = LICON
 TAP_PITCH = 2 * TAP_DISTANCE - 2 * SITE_WIDTH
+# The tap's implants stop short of the split by nsdm.1 and psdm.1, so that
+# they never meet a neighbour's implant of the same kind corner to corner.
+TAP_PSDM_TOP = IMPLANT_Y - IMPLANT_SPACING
+TAP_NSDM_BOTTOM = IMPLANT_Y + IMPLANT_SPACING
 
 
 def check():

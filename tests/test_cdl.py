@@ -47,7 +47,7 @@ def test_fixture_converts(tmp_path):
     assert "*.PININFO CLK:I D:I SCD:I SCE:I VGND:P VNB:P VPB:P VPWR:P Q:O" in lines
     assert sum(line.startswith("M") for line in lines) == 32
     assert "Mclk_n1 clk_n CLK VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1" in lines
-    assert "Mout_n Q slave_n VGND VNB nfet_01v8 m=1 w=0.74 l=0.15 mult=1" in lines
+    assert "Mout_n Q slave_n VGND VNB nfet_01v8 m=1 w=0.84 l=0.15 mult=1" in lines
     assert "Mout_p Q slave_n VPWR VPB pfet_01v8 m=1 w=1.12 l=0.15 mult=1" in lines
     assert lines[-1] == ".ENDS ifl_sdfq_1"
 

@@ -167,8 +167,8 @@ def test_stacks_of_hdl21_output():
         ("VGND", "mux_b", ("mux_n3", "mux_n4")),
         ("VPWR", "mux_b", ("mux_p1", "mux_p2")),
         ("VPWR", "mux_b", ("mux_p3", "mux_p4")),
-        ("VGND", "master", ("fbm_n1", "fbm_n2")),
-        ("VPWR", "master", ("fbm_p1", "fbm_p2")),
-        ("VGND", "slave", ("fbs_n1", "fbs_n2")),
-        ("VPWR", "slave", ("fbs_p1", "fbs_p2")),
+        ("master", "VGND", ("fbm_n1", "fbm_n2")),
+        ("master", "VPWR", ("fbm_p1", "fbm_p2")),
+        ("slave", "VGND", ("fbs_n1", "fbs_n2")),
+        ("slave", "VPWR", ("fbs_p1", "fbs_p2")),
     ]

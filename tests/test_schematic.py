@@ -32,19 +32,19 @@ tgm_n nfet master clk_n mux_b 0.42
 tgm_p pfet master clk_p mux_b 0.42
 mst_n nfet master_n master VGND 0.42
 mst_p pfet master_n master VPWR 0.64
-fbm_n1 nfet fbm_a master_n VGND 0.42
-fbm_n2 nfet master clk_p fbm_a 0.42
-fbm_p1 pfet fbm_b master_n VPWR 0.42
-fbm_p2 pfet master clk_n fbm_b 0.42
+fbm_n1 nfet master master_n fbm_a 0.42
+fbm_n2 nfet fbm_a clk_p VGND 0.42
+fbm_p1 pfet master master_n fbm_b 0.42
+fbm_p2 pfet fbm_b clk_n VPWR 0.42
 tgs_n nfet slave clk_p master_n 0.42
 tgs_p pfet slave clk_n master_n 0.42
 slv_n nfet slave_n slave VGND 0.42
 slv_p pfet slave_n slave VPWR 0.64
-fbs_n1 nfet fbs_a slave_n VGND 0.42
-fbs_n2 nfet slave clk_n fbs_a 0.42
-fbs_p1 pfet fbs_b slave_n VPWR 0.42
-fbs_p2 pfet slave clk_p fbs_b 0.42
-out_n nfet Q slave_n VGND 0.74
+fbs_n1 nfet slave slave_n fbs_a 0.42
+fbs_n2 nfet fbs_a clk_n VGND 0.42
+fbs_p1 pfet slave slave_n fbs_b 0.42
+fbs_p2 pfet fbs_b clk_p VPWR 0.42
+out_n nfet Q slave_n VGND 0.84
 out_p pfet Q slave_n VPWR 1.12
 """
 

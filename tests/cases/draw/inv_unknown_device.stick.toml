@@ -1,0 +1,9 @@
+cell = "ifl_inv_1"
+
+[[strip]]
+type = "nfet"
+sequence = ["VGND", "inv_n", "Y"]
+
+[[strip]]
+type = "pfet"
+sequence = ["VPWR", "inv_x", "Y"]

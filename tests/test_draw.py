@@ -1,0 +1,173 @@
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from imprintflops import draw, mag, tap, template
+from imprintflops.draw import HEIGHT, IMPLANT_Y, U, DrawError, check_implants
+
+CASES = Path(__file__).parent / "cases" / "draw"
+
+GROW = U(template.IMPLANT_DIFF_ENCLOSURE)
+N_TYPES = ("ndiff", "scnfet", "ndiffc", "nsubdiff", "nsubdiffcont")
+P_TYPES = ("pdiff", "scpfet", "pdiffc", "psubdiff", "psubdiffcont")
+
+
+def lay_out(root, cell, stick, schematic=None):
+    family = cell.split("_")[1]
+    (root / "cells" / family).mkdir(parents=True)
+    shutil.copy(CASES / stick, root / "cells" / family / f"{cell}.stick.toml")
+    if schematic:
+        (root / "build" / "schematic").mkdir(parents=True)
+        shutil.copy(CASES / schematic, root / "build" / "schematic" / f"{cell}.spice")
+    return root
+
+
+def run(root, cell, capsys):
+    code = draw.main(argparse.Namespace(cell=cell, root=str(root)))
+    return code, capsys.readouterr().err
+
+
+def mag_files(root):
+    return sorted((root / "build" / "mag").glob("*"))
+
+
+def hint(cell, name):
+    value = dict(cell.properties)[f"MASKHINTS_{name}"]
+    return tuple(int(number) for number in value.split())
+
+
+def inside(rect, area):
+    return (area[1] <= rect[1] - GROW and rect[3] + GROW <= area[3]
+            and area[0] <= rect[0] and rect[2] <= area[2])
+
+
+# INVERTER
+
+def test_inverter_draws_the_same_text_every_run(tmp_path):
+    lay_out(tmp_path, "ifl_inv_1", "inv.stick.toml", "inv.spice")
+    text = mag.write(draw.draw(tmp_path, "ifl_inv_1"))
+    assert text == mag.write(draw.draw(tmp_path, "ifl_inv_1"))
+
+    # Each run in its own process, so that string hashing differs between them
+    output = tmp_path / "build" / "mag" / "ifl_inv_1.mag"
+    for seed in ("1", "2"):
+        result = subprocess.run([sys.executable, "-m", "imprintflops", "draw", "ifl_inv_1", "--root", str(tmp_path)],
+                                env=dict(os.environ, PYTHONHASHSEED=seed), capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        assert output.read_bytes() == text.encode()
+
+
+def test_inverter_implants(tmp_path):
+    lay_out(tmp_path, "ifl_inv_1", "inv.stick.toml", "inv.spice")
+    cell = draw.draw(tmp_path, "ifl_inv_1")
+    nsdm, psdm = hint(cell, "NSDM"), hint(cell, "PSDM")
+
+    assert nsdm == (0, 0, cell.width, IMPLANT_Y)
+    assert psdm == (0, IMPLANT_Y, cell.width, HEIGHT)
+    assert cell.shapes["ndiff"] and cell.shapes["pdiff"]
+    for layer, area in [(layer, nsdm) for layer in N_TYPES] + [(layer, psdm) for layer in P_TYPES]:
+        for rect in cell.shapes.get(layer, []):
+            assert inside(rect, area), (layer, rect)
+
+
+# IMPLANT CHECK
+
+def implant_case(layer, y1, y2):
+    cell = mag.Cell("ifl_case_1", 192, HEIGHT)
+    cell.add(layer, 29, y1, 163, y2)
+    return cell
+
+
+@pytest.mark.parametrize("layer, y1, y2", [
+    ("ndiff", 52, IMPLANT_Y - GROW),
+    ("pdiff", IMPLANT_Y + GROW, 614),
+])
+def test_diffusion_at_the_implant_limit_passes(layer, y1, y2):
+    check_implants(implant_case(layer, y1, y2), implant_split=IMPLANT_Y, tap=False)
+
+
+@pytest.mark.parametrize("layer, y1, y2", [
+    ("ndiff", 52, IMPLANT_Y - GROW + 1),
+    ("pdiff", IMPLANT_Y + GROW - 1, 614),
+    ("scnfet", 300, 340),
+])
+def test_diffusion_across_the_split_fails(layer, y1, y2):
+    with pytest.raises(DrawError, match=rf"ifl_case_1: {layer} at 29 {y1} 163 {y2} lies under both implants"):
+        check_implants(implant_case(layer, y1, y2), implant_split=IMPLANT_Y, tap=False)
+
+
+@pytest.mark.parametrize("layer, y1, y2", [
+    ("pdiff", 52, 136),
+    ("ndiffc", 499, 533),
+])
+def test_diffusion_under_the_wrong_implant_fails(layer, y1, y2):
+    with pytest.raises(DrawError, match=rf"ifl_case_1: {layer} at 29 {y1} 163 {y2} lies under the wrong implant"):
+        check_implants(implant_case(layer, y1, y2), implant_split=IMPLANT_Y, tap=False)
+
+
+def test_tap_implants_are_reversed():
+    cell = tap.draw()
+    psdm, nsdm = hint(cell, "PSDM"), hint(cell, "NSDM")
+
+    assert psdm[1] == 0 and psdm[3] < IMPLANT_Y < nsdm[1] and nsdm[3] == HEIGHT
+    assert [inside(rect, psdm) for rect in cell.shapes["psubdiff"]] == [True]
+    assert [inside(rect, nsdm) for rect in cell.shapes["nsubdiff"]] == [True]
+    check_implants(cell, implant_split=IMPLANT_Y, tap=True)
+    with pytest.raises(DrawError, match="nsubdiff .* lies under the wrong implant"):
+        check_implants(cell, implant_split=IMPLANT_Y, tap=False)
+
+
+# FAILURES
+
+def test_missing_schematic_fails(tmp_path, capsys):
+    lay_out(tmp_path, "ifl_inv_1", "inv.stick.toml")
+    code, error = run(tmp_path, "ifl_inv_1", capsys)
+
+    assert code != 0
+    assert f"{tmp_path}/build/schematic/ifl_inv_1.spice: missing schematic" in error
+    assert mag_files(tmp_path) == []
+
+
+def test_device_missing_from_the_schematic_fails(tmp_path, capsys):
+    lay_out(tmp_path, "ifl_inv_1", "inv_unknown_device.stick.toml", "inv.spice")
+    code, error = run(tmp_path, "ifl_inv_1", capsys)
+
+    assert code == 1
+    assert "strip pfet item 2 'inv_x': no device inv_x in the schematic" in error
+    assert mag_files(tmp_path) == []
+
+
+def test_unroutable_nets_are_named(tmp_path, capsys):
+    # A split gate column at the strip maximum widths leaves no free track for the pins
+    lay_out(tmp_path, "ifl_split_1", "split_gate.stick.toml", "split_gate.spice")
+    code, error = run(tmp_path, "ifl_split_1", capsys)
+
+    assert code == 1
+    assert error.rstrip().endswith("nets still crossing: A, B, Y")
+    assert mag_files(tmp_path) == []
+
+
+def test_gate_without_room_is_named(tmp_path, capsys):
+    lay_out(tmp_path, "ifl_split_1", "split_gate.stick.toml", "split_gate_wide.spice")
+    code, error = run(tmp_path, "ifl_split_1", capsys)
+
+    assert code == 1
+    assert "ifl_split_1: gate of A in column 0 has no room for a poly contact" in error
+    assert mag_files(tmp_path) == []
+
+
+# TEMPLATE
+
+def test_template_has_no_problems():
+    assert template.check() == []
+
+
+def test_site_lef():
+    lef = template.site_lef()
+    assert "SITE ifl_hs\n" in lef
+    assert "  SIZE 0.480 BY 3.330 ;\n" in lef

@@ -1,0 +1,43 @@
+# imprintflops
+
+imprintflops draws mux-scan and load-enable D flip-flops for SKY130 (sky130A) on a 3.33 um row, in the style of the kit's sky130_fd_sc_hs library, with the inverter, clock buffer, tie, tap and fill cells a block needs. Every cell starts from an Hdl21 schematic and a stick diagram written apart from it. A stick check compares the two before anything is drawn, and the drawing step writes a Magic .mag that Magic turns into GDS and LEF.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up both venvs, writes the schematics, checks the sticks, draws every cell, and writes GDS, LEF, site LEF and CDL under `build/` |
+| `make test` | runs pytest, builds the library as `make` does, and runs `signoff run signoff/imprintflops.toml` |
+| `make views` | copies the built .mag, LEF and CDL into `views/` for committing |
+
+Both commands set themselves up on a fresh machine: `.venv` holds the project and pytest, and `.venv-hdl21` holds Hdl21 7.0.0 and sky130-hdl21 7.0.0, pinned, because nothing else in the flow imports Hdl21. `.ci/run` installs what it needs from Debian and calls `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 | the generator and its tests |
+| Magic with the kit's magicrc | GDS and LEF from each .mag |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, spec rows, rebuilt views and faults |
+| PDK at `$PDK_ROOT` (sky130A) | rules, models and technology files, read where they lie |
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that list is what remains to be done.
+
+## Views
+
+vlsirtools 7.0.0 has no CDL writer (its CDL format raises NotImplementedError), so `imprintflops.views.cdl` writes the CDL view from the Hdl21 SPICE netlist.
+
+| view | written by | committed as |
+|---|---|---|
+| SPICE schematic | `cells/write_schematic.py` in `.venv-hdl21` | not committed, `build/schematic` |
+| CDL | `imprintflops.views.cdl` | `views/cdl/CELL.cdl` |
+| layout | `imprintflops draw` | `views/mag/CELL.mag` |
+| LEF | Magic `lef write` (`imprintflops/magic/finish.tcl`), and `imprintflops.template.site_lef` | `views/lef/CELL.lef`, `views/lef/site.lef` |
+
+A .mag must begin with the word `magic`, so the committed layouts cannot say in a first line that they are generated. `imprintflops draw` writes every one of them, and `signoff`'s rebuilt check compares each with the one just drawn.
+
+## Layout
+
+- `cells/FAMILY/schematic.py` is the Hdl21 schematic and `cells/FAMILY/CELL.stick.toml` the stick diagram.
+- `imprintflops check CELL` fails, naming the devices, when the stick and the schematic disagree on a device, a diffusion label, a series stack's order or a finger's width.
+- `doc/template.rst` gives the row template, and `doc/design_review.rst` the findings of the design review with what covers each.
