@@ -455,7 +455,7 @@ class Drawing:
             ("MASKHINTS_NSDM", f"0 0 {width} {IMPLANT_Y}"),
             ("MASKHINTS_PSDM", f"0 {IMPLANT_Y} {width} {HEIGHT}"),
         ]
-        check_implants(cell, implant_split=IMPLANT_Y, tap=False)
+        check_implants(cell)
 
     def gate_width(self, group, kind):
         for diffusion in self.placement.diffusions:
@@ -473,20 +473,41 @@ class Drawing:
         return False
 
 
-def check_implants(cell, implant_split, tap):
-    """Refuse a diffusion or tap under both implants (DR2)."""
-    nsdm_low, nsdm_high = (implant_split, cell.height) if tap else (0, implant_split)
+def hints(cell, implant):
+    for key, value in cell.properties:
+        if key == f"MASKHINTS_{implant}":
+            numbers = [int(v) for v in value.split()]
+            return [tuple(numbers[n:n + 4]) for n in range(0, len(numbers), 4)]
+    return []
+
+
+def check_implants(cell):
+    """Refuse a diffusion or tap under both implants, or under neither (DR2).
+
+    Each shape, grown by the implant enclosure, must lie inside a mask hint of
+    its own implant and clear of every hint of the other."""
     grow = U(t.IMPLANT_DIFF_ENCLOSURE)
     n_types = ("ndiff", "scnfet", "nsubdiff", "ndiffc", "nsubdiffcont")
     p_types = ("pdiff", "scpfet", "psubdiff", "pdiffc", "psubdiffcont")
+    nsdm, psdm = hints(cell, "NSDM"), hints(cell, "PSDM")
     for layer in n_types + p_types:
+        own, other = (nsdm, psdm) if layer in n_types else (psdm, nsdm)
         for x1, y1, x2, y2 in cell.shapes.get(layer, []):
-            inside_n = y1 - grow >= nsdm_low and y2 + grow <= nsdm_high
-            outside_n = y2 + grow <= nsdm_low or y1 - grow >= nsdm_high
-            if not (inside_n or outside_n):
+            grown = (x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+            touches_own = any(gap_overlap(grown, rect) for rect in own)
+            touches_other = any(gap_overlap(grown, rect) for rect in other)
+            if touches_own and touches_other:
                 raise DrawError(f"{cell.name}: {layer} at {x1} {y1} {x2} {y2} lies under both implants")
-            if (layer in n_types) != inside_n:
+            if not any(inside(grown, rect) for rect in own):
                 raise DrawError(f"{cell.name}: {layer} at {x1} {y1} {x2} {y2} lies under the wrong implant")
+
+
+def gap_overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def inside(a, b):
+    return b[0] <= a[0] and b[1] <= a[1] and a[2] <= b[2] and a[3] <= b[3]
 
 
 # ENTRY POINTS
@@ -516,6 +537,7 @@ def write_atomically(path, text):
     handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
     with os.fdopen(handle, "w") as out:
         out.write(text)
+    os.chmod(temporary, 0o644)
     os.replace(temporary, path)
 
 

@@ -13,6 +13,7 @@ COST = {
 }
 ITERATIONS = 80
 REPAIRS = 40
+REPAIR_REACH = 3
 PRESENT_START = 2.0
 PRESENT_GROWTH = 1.2
 HISTORY_STEP = 1.0
@@ -186,6 +187,8 @@ class Router:
 
     def choice_open(self, net, terminal, choice, taken=()):
         for node in choice.nodes:
+            if not self.inside(*node):
+                return False
             crowd = self.crowding(net, node)
             if crowd is None or (crowd and self.hard):
                 return False
@@ -354,6 +357,13 @@ class Router:
             crossing = sorted({net for _, net, _ in found} | {other for _, _, other in found if other in nets})
             start = attempt % len(crossing)
             crossing = crossing[start:] + crossing[:start]
+            if attempt >= REPAIRS // 2:
+                # Second half: free the neighbourhood of each crossing too.
+                spots = {(node[1], node[2]) for node, _, _ in found}
+                near = sorted(net for net, route in routes.items() if net not in crossing and net not in rail_nets
+                              and any(abs(i - x) <= REPAIR_REACH and abs(k - y) <= REPAIR_REACH
+                                      for _, i, k in route.nodes for x, y in spots))
+                crossing = crossing + near
             saved = {net: routes[net] for net in crossing}
             for net in crossing:
                 self.remove_usage(net, routes.pop(net))

@@ -1,7 +1,7 @@
 from imprintflops import mag
 from imprintflops import template as t
-from imprintflops.draw import (GX, GY, HEIGHT, IMPLANT_Y, LI_ENCLOSURE, LI_HALF, LICON, LICON_HALF,
-                               NWELL_Y, RAIL_HALF, SITE, U, check_implants)
+from imprintflops.draw import (GY, HEIGHT, LI_ENCLOSURE, LI_HALF, LICON, LICON_HALF, NWELL_Y, RAIL_HALF, SITE, U,
+                               check_implants)
 
 NAME = "ifl_tap_1"
 PORTS = ("VGND", "VPWR")
@@ -63,5 +63,5 @@ def draw():
         ("MASKHINTS_PSDM", f"0 0 {width} {U(t.TAP_PSDM_TOP)}"),
         ("MASKHINTS_NSDM", f"0 {U(t.TAP_NSDM_BOTTOM)} {width} {HEIGHT}"),
     ]
-    check_implants(cell, implant_split=IMPLANT_Y, tap=True)
+    check_implants(cell)
     return cell

@@ -75,11 +75,21 @@ def test_inverter_implants(tmp_path):
             assert inside(rect, area), (layer, rect)
 
 
+def test_inverter_stays_inside_its_width(tmp_path):
+    lay_out(tmp_path, "ifl_inv_1", "inv.stick.toml", "inv.spice")
+    cell = draw.draw(tmp_path, "ifl_inv_1")
+
+    outside = [(layer, rect) for layer, rects in cell.shapes.items() for rect in rects
+               if rect[0] < 0 or rect[2] > cell.width]
+    assert outside == []
+
+
 # IMPLANT CHECK
 
 def implant_case(layer, y1, y2):
     cell = mag.Cell("ifl_case_1", 192, HEIGHT)
     cell.add(layer, 29, y1, 163, y2)
+    cell.properties += [("MASKHINTS_NSDM", f"0 0 192 {IMPLANT_Y}"), ("MASKHINTS_PSDM", f"0 {IMPLANT_Y} 192 {HEIGHT}")]
     return cell
 
 
@@ -88,7 +98,7 @@ def implant_case(layer, y1, y2):
     ("pdiff", IMPLANT_Y + GROW, 614),
 ])
 def test_diffusion_at_the_implant_limit_passes(layer, y1, y2):
-    check_implants(implant_case(layer, y1, y2), implant_split=IMPLANT_Y, tap=False)
+    check_implants(implant_case(layer, y1, y2))
 
 
 @pytest.mark.parametrize("layer, y1, y2", [
@@ -98,7 +108,7 @@ def test_diffusion_at_the_implant_limit_passes(layer, y1, y2):
 ])
 def test_diffusion_across_the_split_fails(layer, y1, y2):
     with pytest.raises(DrawError, match=rf"ifl_case_1: {layer} at 29 {y1} 163 {y2} lies under both implants"):
-        check_implants(implant_case(layer, y1, y2), implant_split=IMPLANT_Y, tap=False)
+        check_implants(implant_case(layer, y1, y2))
 
 
 @pytest.mark.parametrize("layer, y1, y2", [
@@ -107,7 +117,7 @@ def test_diffusion_across_the_split_fails(layer, y1, y2):
 ])
 def test_diffusion_under_the_wrong_implant_fails(layer, y1, y2):
     with pytest.raises(DrawError, match=rf"ifl_case_1: {layer} at 29 {y1} 163 {y2} lies under the wrong implant"):
-        check_implants(implant_case(layer, y1, y2), implant_split=IMPLANT_Y, tap=False)
+        check_implants(implant_case(layer, y1, y2))
 
 
 def test_tap_implants_are_reversed():
@@ -117,9 +127,20 @@ def test_tap_implants_are_reversed():
     assert psdm[1] == 0 and psdm[3] < IMPLANT_Y < nsdm[1] and nsdm[3] == HEIGHT
     assert [inside(rect, psdm) for rect in cell.shapes["psubdiff"]] == [True]
     assert [inside(rect, nsdm) for rect in cell.shapes["nsubdiff"]] == [True]
-    check_implants(cell, implant_split=IMPLANT_Y, tap=True)
-    with pytest.raises(DrawError, match="nsubdiff .* lies under the wrong implant"):
-        check_implants(cell, implant_split=IMPLANT_Y, tap=False)
+    check_implants(cell)
+    cell.properties = [(key, value) for key, value in cell.properties if not key.startswith("MASKHINTS")]
+    cell.properties += [("MASKHINTS_NSDM", f"0 0 {cell.width} {IMPLANT_Y}"),
+                        ("MASKHINTS_PSDM", f"0 {IMPLANT_Y} {cell.width} {HEIGHT}")]
+    with pytest.raises(DrawError, match="subdiff .* lies under the wrong implant"):
+        check_implants(cell)
+
+
+def test_tap_diffusion_between_the_hints_fails():
+    cell = tap.draw()
+    psdm = hint(cell, "PSDM")
+    cell.add("psubdiff", 31, psdm[3], 65, psdm[3] + 40)
+    with pytest.raises(DrawError, match="psubdiff .* lies under the wrong implant"):
+        check_implants(cell)
 
 
 # FAILURES
@@ -143,7 +164,7 @@ def test_device_missing_from_the_schematic_fails(tmp_path, capsys):
 
 
 def test_unroutable_nets_are_named(tmp_path, capsys):
-    # A split gate column at the strip maximum widths leaves no free track for the pins
+    # A split gate column at the strip maximum widths is too crowded for three pins
     lay_out(tmp_path, "ifl_split_1", "split_gate.stick.toml", "split_gate.spice")
     code, error = run(tmp_path, "ifl_split_1", capsys)
 
