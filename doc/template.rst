@@ -104,6 +104,11 @@ Strips
   diffusion instead.
 - The poly endcap (poly.8, 0.13 um) below the nfets ends 0.13 um above the
   cell edge, clear of half of poly.2.
+- A poly contact is centred on a routing node in the middle band, on its gate's
+  column or, beside a break or the cell edge, on the contact column next to it.
+  Its li reaches the nodes on both sides, which gives li.5 across the contact
+  and lets an mcon stack on it. Its poly pad keeps licon.14 (0.19 um) from
+  ndiff and licon.9 with psdm.5a (0.235 um) from pdiff.
 - The widest finger is 0.55 um for nfets and 0.84 um for pfets, and the stick
   check fails a wider one. These two are set, not derived. The nfet strip
   reaches at most y = 0.81 um and the pfet strip down to 2.23 um.
