@@ -1,3 +1,4 @@
+import concurrent.futures
 import os
 import sys
 import tempfile
@@ -44,9 +45,11 @@ NWELL_Y = U(t.NWELL_Y)
 NWELL_TOP = U(t.NWELL_TOP)
 IMPLANT_Y = U(t.IMPLANT_Y)
 
-PAD_ROW_GAP = -(-(2 * (LICON_HALF + U(t.POLY_LICON_ENCLOSURE_ONE_WAY)) + POLY_SPACE) // GY)
+PAD_CENTRE_GAP = 2 * (LICON_HALF + U(t.POLY_LICON_ENCLOSURE_ONE_WAY)) + POLY_SPACE
 
+PINS_ONLY_USED = False
 SUPPLIES = {"nfet": "VGND", "pfet": "VPWR"}
+SEEDS = tuple(range(1, 17))
 BODIES = {"VPB", "VNB"}
 
 
@@ -231,21 +234,27 @@ class Drawing:
             for kind, gate in by_kind.items():
                 self.groups.append(Group(column, gate.net, (kind,), ends[kind], {kind: ends[kind]}))
 
-    def pad_allowed(self, group, row, side=0):
-        """Static legality of a poly contact centred on a row, on the gate's
-        column or, beside a break or the cell edge, on the contact column next
-        to it. Its li reaches across to the next nodes on both sides, which
-        gives li.5 across and lets an mcon stack on the contact."""
+    def pad_allowed(self, group, row, side=0, across=True):
+        """Static legality of a poly contact on the gate's column or, beside a
+        break or the cell edge, on the contact column next to it.
+
+        A contact across sits on a row, and its li reaches the nodes on both
+        sides, which gives li.5 across and lets an mcon stack on it. A contact
+        along sits between two rows, whose li squares give li.5 along the
+        column; it takes less room beside it but no mcon."""
         x = column_x(group.column)
         if side:
             beyond = group.column + side
             if any(g.column == beyond for g in self.groups):
                 return None
             x += side * GX
-        centre = row * GY
+        centre = row * GY if across else row * GY + GY // 2
         licon = (x - LICON_HALF, centre - LICON_HALF, x + LICON_HALF, centre + LICON_HALF)
         pad = (x - PAD_HALF_X, centre - PAD_HALF_Y, x + PAD_HALF_X, centre + PAD_HALF_Y)
         if pad[0] < POLY_SPACE // 2 or pad[2] > self.width - POLY_SPACE // 2:
+            return None
+        npc_margin = U(t.NPC_LICON_ENCLOSURE) + U(t.NPC_SPACING) // 2
+        if licon[0] < npc_margin or licon[2] > self.width - npc_margin:
             return None
         if "nfet" in group.kinds and "pfet" in group.kinds:
             if not (group.gate_ends["nfet"][1] <= pad[1] and pad[3] <= group.gate_ends["pfet"][0]):
@@ -280,8 +289,8 @@ class Drawing:
             return (x - POLY_HALF, min(pad[3], group.base[0] - 1), x + POLY_HALF, group.base[0])
         return None
 
-    def route(self):
-        router = Router(self.nodes, ROWS)
+    def route(self, seed=None):
+        router = Router(self.nodes, ROWS, seed=route_seed(self.placement, self.circuit) if seed is None else seed)
         nets = {}
 
         def terminal_list(net):
@@ -296,42 +305,48 @@ class Drawing:
             for licon in contact.licons:
                 router.licons.append(licon)
 
-        rows = {id(group): [r for r in range(1, ROWS - 1)
-                            if any(self.pad_allowed(group, r, side) for side in (0, -1, 1))]
-                for group in self.groups}
+        choices = {}
+        for group in self.groups:
+            i = column_x(group.column) // GX
+            found = []
+            for row in range(1, ROWS - 1):
+                for side in (0, -1, 1):
+                    for across in (True, False):
+                        allowed = self.pad_allowed(group, row, side, across)
+                        if allowed is None:
+                            continue
+                        span, pad, licon, stub = allowed
+                        if across:
+                            nodes = [("li", i + side + step, row) for step in (-1, 0, 1)]
+                        else:
+                            nodes = [("li", i + side, row), ("li", i + side, row + 1)]
+                        found.append(Choice(nodes, {"group": group, "span": span, "pad": pad,
+                                                    "licon": licon, "stub": stub}))
+            choices[id(group)] = found
+
+        # Split the band of a column with two gate nets, so that its two poly
+        # contacts can never come closer than poly.2 allows.
         for column in {group.column for group in self.groups}:
             split = [g for g in self.groups if g.column == column and len(g.kinds) == 1]
             if len(split) != 2:
                 continue
             lower, upper = sorted(split, key=lambda g: g.kinds != ("nfet",))
-            low_rows, high_rows = rows[id(lower)], rows[id(upper)]
-            if not low_rows or not high_rows:
+            low, high = choices[id(lower)], choices[id(upper)]
+            if not low or not high:
                 continue
-            first, last = low_rows[0], high_rows[-1]
-            # Split the band so that the two poly contacts of a column can
-            # never come closer than poly.2 allows.
-            middle = (first + last - PAD_ROW_GAP) // 2
-            rows[id(lower)] = [r for r in low_rows if r <= middle]
-            rows[id(upper)] = [r for r in high_rows if r >= middle + PAD_ROW_GAP]
+            centre = lambda choice: (choice.info["pad"][1] + choice.info["pad"][3]) // 2
+            line = (min(centre(c) for c in low) + max(centre(c) for c in high) - PAD_CENTRE_GAP) // 2
+            choices[id(lower)] = [c for c in low if centre(c) <= line]
+            choices[id(upper)] = [c for c in high if centre(c) >= line + PAD_CENTRE_GAP]
 
         for group in self.groups:
-            choices = []
-            i = column_x(group.column) // GX
-            for row in rows[id(group)]:
-                for side in (0, -1, 1):
-                    allowed = self.pad_allowed(group, row, side)
-                    if allowed is None:
-                        continue
-                    span, pad, licon, stub = allowed
-                    choices.append(Choice([("li", i + side + step, row) for step in (-1, 0, 1)],
-                                          {"group": group, "span": span, "pad": pad, "licon": licon, "stub": stub}))
-            if not choices:
+            if not choices[id(group)]:
                 raise DrawError(f"{self.placement.cell}: gate of {group.net} in column {group.column} has no room for a poly contact")
-            terminal_list(group.net).append(Terminal(choices, poly=(group.column, group)))
+            terminal_list(group.net).append(Terminal(choices[id(group)], poly=(group.column, group)))
             router.poly.setdefault(group.column, []).append((group, group.base))
 
         for index, port in enumerate(self.circuit.ports):
-            if port in BODIES or port in SUPPLIES.values():
+            if port in BODIES or port in SUPPLIES.values() or (PINS_ONLY_USED and port not in nets):
                 continue
             choices = []
             for i in range(1, self.nodes, 2):
@@ -341,6 +356,7 @@ class Drawing:
 
         self.router = router
         router.route(nets, rail_nets={"VGND": 0, "VPWR": ROWS})
+
 
     def emit(self):
         cell = self.cell
@@ -410,18 +426,30 @@ class Drawing:
             cell.add("metal1", x - PAD_M1_X, y - PAD_M1_Y, x + PAD_M1_X, y + PAD_M1_Y)
 
         # nitride poly cut
-        # One NPC band over every poly contact, clear of the diffusion licons
-        # by licon.4. Magic's own NPC, grown from each contact and bridged,
-        # leaves necks under npc.1 between contacts that do not line up.
-        pad_licons = [licon for _, licon, _ in self.router.pads]
-        band_low = min(l[1] for l in pad_licons) - U(t.NPC_LICON_ENCLOSURE)
-        band_high = max(l[3] for l in pad_licons) + U(t.NPC_LICON_ENCLOSURE)
-        for contact in self.contacts:
-            for x1, y1, x2, y2 in contact.licons:
-                reach = U(t.NPC_DIFF_LICON_SPACING)
-                if y1 - reach < band_high and y2 + reach > band_low:
-                    raise DrawError(f"{cell.name}: NPC band {band_low} to {band_high} comes within licon.4 of a {contact.net} contact")
-        cell.properties.append(("MASKHINTS_NPC", f"0 {band_low} {width} {band_high}"))
+        # Magic grows each poly contact into NPC and bridges gaps under npc.2,
+        # which leaves a neck under npc.1 between two contacts that come close
+        # without lining up. We draw the bounding box of every such pair as an
+        # NPC mask hint, clear of the diffusion licons by licon.4.
+        grow = U(t.NPC_LICON_ENCLOSURE)
+        reach = 2 * grow + U(t.NPC_SPACING)
+        squares = sorted((l[0] - grow, l[1] - grow, l[2] + grow, l[3] + grow) for _, l, _ in self.router.pads)
+        fills = []
+        for index, first in enumerate(squares):
+            for second in squares[index + 1:]:
+                dx = max(first[0], second[0]) - min(first[2], second[2])
+                dy = max(first[1], second[1]) - min(first[3], second[3])
+                aligned = first[0] == second[0] or first[1] == second[1]
+                if dx < reach - 2 * grow and dy < reach - 2 * grow and not aligned:
+                    fills.append((min(first[0], second[0]), min(first[1], second[1]),
+                                  max(first[2], second[2]), max(first[3], second[3])))
+        spacing = U(t.NPC_DIFF_LICON_SPACING)
+        for fill in fills:
+            for contact in self.contacts:
+                for licon in contact.licons:
+                    if gap(fill, licon) < spacing or fill[0] < licon[2] and licon[0] < fill[2] and fill[1] < licon[3] and licon[1] < fill[3]:
+                        raise DrawError(f"{cell.name}: NPC between poly contacts at {fill} comes within licon.4 of a {contact.net} contact")
+        if fills:
+            cell.properties.append(("MASKHINTS_NPC", " ".join(f"{x1} {y1} {x2} {y2}" for x1, y1, x2, y2 in mag.decompose(fills))))
 
         # wells, implants
         cell.add("nwell", 0, NWELL_Y, width, NWELL_TOP)
@@ -510,6 +538,34 @@ def inside(a, b):
     return b[0] <= a[0] and b[1] <= a[1] and a[2] <= b[2] and a[3] <= b[3]
 
 
+# SEEDS
+# The negotiation can end with a few nets still crossing for one shuffle
+# seed and route for another. We try the seeds in order, as many at once as
+# there are cores, and keep the lowest that routes, so the result does not
+# depend on the number of cores.
+def routes_with(placement, circuit, seed):
+    drawing = Drawing(placement, circuit)
+    drawing.build_devices()
+    try:
+        drawing.route(seed=seed)
+    except RouteError as error:
+        return str(error)
+    return None
+
+
+def route_seed(placement, circuit):
+    errors = {}
+    workers = max(1, min(os.cpu_count() or 1, len(SEEDS)))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        outcomes = pool.map(routes_with, [placement] * len(SEEDS), [circuit] * len(SEEDS), SEEDS)
+        for seed, error in zip(SEEDS, outcomes):
+            if error is None:
+                pool.shutdown(cancel_futures=True)
+                return seed
+            errors[seed] = error
+    raise RouteError(f"{placement.cell}: no seed of {SEEDS[0]} to {SEEDS[-1]} routes; seed {SEEDS[-1]}: {errors[SEEDS[-1]]}")
+
+
 # ENTRY POINTS
 def find_stick(root, cell):
     found = sorted(Path(root).glob(f"cells/*/{cell}.stick.toml"))
@@ -529,6 +585,7 @@ def draw(root, cell):
     drawing.build_devices()
     drawing.route()
     drawing.emit()
+    drawing.cell.seed = drawing.router.seed
     return drawing.cell
 
 
@@ -554,5 +611,6 @@ def main(arguments):
         return 1
     output = root / "build" / "mag" / f"{arguments.cell}.mag"
     write_atomically(output, mag.write(cell))
-    print(f"{output}: {cell.width * t.UNIT:.2f} x {cell.height * t.UNIT:.2f} um")
+    seed = f", routing seed {cell.seed}" if getattr(cell, "seed", None) else ""
+    print(f"{output}: {cell.width * t.UNIT:.2f} x {cell.height * t.UNIT:.2f} um{seed}")
     return 0

@@ -1,4 +1,5 @@
 import heapq
+import random
 from dataclasses import dataclass, field
 
 # COSTS
@@ -11,12 +12,15 @@ COST = {
     ("m1", "vertical"): 2.5,
     "via": 3.0,
 }
-ITERATIONS = 80
+ITERATIONS = 150
 REPAIRS = 40
+RESTARTS = 60
 REPAIR_REACH = 3
+SPREAD = 0.0
+SEED = 1
 PRESENT_START = 2.0
-PRESENT_GROWTH = 1.2
-HISTORY_STEP = 1.0
+PRESENT_GROWTH = 1.1
+HISTORY_STEP = 2.0
 
 MCON_HALF = 17
 GRID_X = 48
@@ -55,7 +59,8 @@ class Router:
     node costs more the longer the two keep meeting, until no two nets come
     within one node of each other on one layer and no two mcons touch."""
 
-    def __init__(self, nodes, rows):
+    def __init__(self, nodes, rows, seed=SEED):
+        self.seed = seed
         self.nodes = nodes
         self.rows = rows
         self.licons = []
@@ -142,32 +147,47 @@ class Router:
                 yield ("li", i, k), COST["via"], (i, k)
 
     def search(self, net, tree, targets, licons, own_vias):
+        """Cheapest path from the tree to a terminal, where reaching a choice
+        also pays for the nodes of the choice beyond the one reached."""
         queue = []
         best = {}
         came = {}
+        serial = 0
         for node in sorted(tree):
             best[node] = 0.0
-            queue.append((0.0, node))
+            queue.append((0.0, 0, node, 0, None))
         heapq.heapify(queue)
         while queue:
-            cost, node = heapq.heappop(queue)
-            if cost > best.get(node, float("inf")):
-                continue
-            if node in targets:
+            cost, kind, node, _, found = heapq.heappop(queue)
+            if kind == 1:
                 path, vias = [node], []
                 while path[-1] in came:
                     previous, via = came[path[-1]]
                     if via is not None:
                         vias.append(via)
                     path.append(previous)
-                return path, vias, targets[node]
+                return path, vias, found
+            if cost > best.get(node, float("inf")):
+                continue
+            for index, choice in targets.get(node, ()):
+                arrival = came.get(node, (None, None))[1]
+                licon = choice.info.get("licon")
+                if arrival is not None and licon is not None and not self.mcon_clear(arrival[0], arrival[1], [licon]):
+                    continue
+                extra = 0.0
+                for other in choice.nodes:
+                    if other == node or other in tree:
+                        continue
+                    step = self.node_cost(net, other, 1.0)
+                    if step is None:
+                        break
+                    extra += step
+                else:
+                    serial += 1
+                    heapq.heappush(queue, (cost + extra, 1, node, serial, (index, choice)))
             for following, base, via in self.steps(net, node, licons):
                 if following in tree or not self.inside(*following):
                     continue
-                if via is not None and following in targets:
-                    licon = targets[following][1].info.get("licon")
-                    if licon is not None and not self.mcon_clear(via[0], via[1], [licon]):
-                        continue
                 step = self.node_cost(net, following, base)
                 if step is None:
                     continue
@@ -182,7 +202,7 @@ class Router:
                 if total < best.get(following, float("inf")):
                     best[following] = total
                     came[following] = (node, via)
-                    heapq.heappush(queue, (total, following))
+                    heapq.heappush(queue, (total, 0, following, 0, None))
         return None, None, None
 
     def choice_open(self, net, terminal, choice, taken=()):
@@ -219,7 +239,7 @@ class Router:
             for index, terminal in enumerate(remaining):
                 for choice in self.open_choices(net, terminal, route.taken):
                     for node in choice.nodes:
-                        targets.setdefault(node, (index, choice))
+                        targets.setdefault(node, []).append((index, choice))
             for index, terminal in enumerate(remaining):
                 if not self.open_choices(net, terminal, route.taken):
                     raise RouteError(f"{net}: {self.describe(terminal)} has no free place")
@@ -301,6 +321,7 @@ class Router:
         self.history = {}
         self.present = PRESENT_START
         self.hard = False
+        self.shuffle = random.Random(self.seed)
         routes = {}
         pad_licons = {}
         best = None
@@ -330,10 +351,47 @@ class Router:
             if best is None or len(found) < best[0]:
                 best = (len(found), dict(routes))
             for node, net, other in found:
-                self.history[node] = self.history.get(node, 0.0) + HISTORY_STEP
+                if node[0] == "via":
+                    self.history[node] = self.history.get(node, 0.0) + HISTORY_STEP
+                    continue
+                for near in self.neighbourhood(*node):
+                    self.history[near] = self.history.get(near, 0.0) + HISTORY_STEP * SPREAD
+                self.history[node] = self.history.get(node, 0.0) + HISTORY_STEP * (1.0 - SPREAD)
             self.present *= PRESENT_GROWTH
             crossing = sorted({net for _, net, _ in found} | {other for _, _, other in found if other in nets})
-            order = crossing + [net for net in order if net not in crossing]
+            rest = [net for net in order if net not in crossing]
+            self.shuffle.shuffle(crossing)
+            order = crossing + rest
+
+        # RESTARTS
+        # Route every net again in a shuffled order, refusing any node near
+        # another net, with the history of the negotiation as the guide.
+        self.hard = True
+        worst_first = sorted(nets, key=lambda net: -sum(self.history.get(n, 0.0) for n in best[1][net].nodes))
+        for attempt in range(RESTARTS):
+            self.usage, self.via_usage, pad_licons = {}, {}, {}
+            trial = {}
+            sequence = [net for net in worst_first if net in rail_nets] + [net for net in worst_first if net not in rail_nets]
+            if attempt:
+                head = [net for net in sequence if net not in rail_nets]
+                self.shuffle.shuffle(head)
+                sequence = [net for net in sequence if net in rail_nets] + head
+            try:
+                for net in sequence:
+                    trial[net] = self.route_net(net, nets[net], rail_nets.get(net), pad_licons)
+                    self.add_usage(net, trial[net])
+                    for terminal, choice in trial[net].taken:
+                        if "licon" in choice.info:
+                            pad_licons[(net, id(choice))] = choice.info["licon"]
+            except RouteError:
+                continue
+            routes = trial
+            if not faults():
+                self.finish(routes)
+                self.iterations = ITERATIONS + attempt + 1
+                self.hard = False
+                return routes
+        self.hard = False
 
         # REPAIR
         # Take the least crossed iteration and route its crossing nets again,

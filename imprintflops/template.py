@@ -49,6 +49,7 @@ MET1_MCON_ENCLOSURE = 0.03           # met1.4
 MET1_MCON_ENCLOSURE_ONE_WAY = 0.06   # met1.5
 MET1_AREA = 0.083                    # met1.6
 NPC_LICON_ENCLOSURE = 0.1            # licon.5 in Magic's NPC rule
+NPC_SPACING = 0.27                   # npc.1, npc.2
 NPC_DIFF_LICON_SPACING = 0.09        # licon.4
 TAP_DISTANCE = 15.0                  # signoff's tap distance for sky130
 

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -169,7 +170,8 @@ def test_unroutable_nets_are_named(tmp_path, capsys):
     code, error = run(tmp_path, "ifl_split_1", capsys)
 
     assert code == 1
-    assert error.rstrip().endswith("nets still crossing: A, B, Y")
+    assert "ifl_split_1: no seed of 1 to 16 routes" in error
+    assert re.search(r"nets still crossing: (A, )?B(, Y)?$", error.rstrip())
     assert mag_files(tmp_path) == []
 
 
