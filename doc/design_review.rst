@@ -29,15 +29,16 @@ order of work.
      - Implant edges per kind of cell, reversed in the tap (see the row
        template). The draw step refuses any tap or diffusion under both
        implants.
-     - Issue 2 builds the refusal in the draw step. ``signoff run`` in CI
-       judges drc of ``ifl_tap_1``.
+     - ``check_implants`` in the draw step, with ``tests/test_draw.py``
+       (straddling, wrong-implant and tap cases). ``signoff run`` in CI
+       judges drc and abutment of ``ifl_tap_1`` beside ``ifl_sdfq_1``.
    * - DR3
      - Hdl21 writes the cell as ``.SUBCKT 42_`` and every instance with an
        extra ``x``.
      - blocks the release
      - The writer sets the subcircuit name to the cell name. The stick check
        removes exactly one ``x`` per level.
-     - Issue 2. ``tests/test_schematic.py`` on real Hdl21 output and
+     - ``tests/test_schematic.py`` on real Hdl21 output and
        ``tests/test_netlist.py``.
    * - DR4
      - Width minima gated the device, not the finger, and the nfet floor of
@@ -46,7 +47,7 @@ order of work.
      - ``imprintflops/rules.py`` computes the minima from the kit at run
        time and gates every finger, nfet 0.36 um, pfet 0.42 um. No step
        simulates a schematic with an nfet finger under 0.42 um.
-     - Issue 2. ``tests/test_rules.py``, fingers at 0.35, 0.36, 0.41 and
+     - ``tests/test_rules.py``, fingers at 0.35, 0.36, 0.41 and
        0.42 um, and missing or garbled kit files.
    * - DR5
      - netgen's pin verdict depends on the circuit order, and the report
@@ -91,7 +92,8 @@ order of work.
 Second review of the plan
 -------------------------
 
-Issue 4 brings three cases found by reading the plan and the specification.
+A second review of the plan brought three cases found by reading the plan and
+the specification.
 Nothing was simulated for them. Each falls in a part that is not built yet,
 so we adopt a rule for that part and list the case as pending.
 

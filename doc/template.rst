@@ -145,12 +145,14 @@ implant never meets a neighbour's implant of the same kind corner to corner.
 The draw step refuses any diffusion or tap that, grown by nsd.5a and psd.5a
 (0.125 um), lies under both implants or under the wrong one.
 
-We also write the nitride poly cut as a mask hint, MASKHINTS_NPC. Magic's own
-NPC, grown from each poly contact and bridged, leaves necks under npc.1
-between contacts that do not line up. Our hint is one band over the full
-cell width, from the lowest poly contact less 0.1 um to the highest plus
-0.1 um (licon.5 in Magic's NPC rule). The draw step stops when the band comes
-within licon.4 (0.09 um) of a diffusion contact.
+We also write parts of the nitride poly cut as a mask hint, MASKHINTS_NPC.
+Magic grows each poly contact by 0.1 um into NPC and bridges gaps under
+npc.2 (0.27 um), which leaves a neck under npc.1 between two contacts that
+come that close without lining up. For each such pair we add the bounding
+box of their two grown contacts. The draw step stops when a box comes within
+licon.4 (0.09 um) of a diffusion contact. A poly contact also keeps its
+grown NPC half of npc.2 from the cell edge, so that a mirrored neighbour's
+NPC stays clear of it.
 
 Pins
 ----

@@ -75,6 +75,9 @@ class Router:
         return 3 <= k <= self.rows - 3
 
     def mcon_clear(self, i, k, licons):
+        """An mcon may stack exactly on a licon or keep clear of it."""
+        if (i, k) in self.under_licon:
+            return False
         x1, y1 = i * GRID_X - MCON_HALF, k * GRID_Y - MCON_HALF
         x2, y2 = x1 + 2 * MCON_HALF, y1 + 2 * MCON_HALF
         for lx1, ly1, lx2, ly2 in licons:
@@ -84,6 +87,18 @@ class Router:
                 return False
         return True
 
+    def mark_licons(self):
+        """Nodes where an mcon would overlap a diffusion licon without
+        lining up with it."""
+        self.under_licon = set()
+        for lx1, ly1, lx2, ly2 in self.licons:
+            for i in range(lx1 // GRID_X - 1, lx2 // GRID_X + 2):
+                for k in range(ly1 // GRID_Y - 1, ly2 // GRID_Y + 2):
+                    x1, y1 = i * GRID_X - MCON_HALF, k * GRID_Y - MCON_HALF
+                    x2, y2 = x1 + 2 * MCON_HALF, y1 + 2 * MCON_HALF
+                    if (lx1, ly1, lx2, ly2) != (x1, y1, x2, y2) and lx1 < x2 and x1 < lx2 and ly1 < y2 and y1 < ly2:
+                        self.under_licon.add((i, k))
+
     # USAGE
     def neighbourhood(self, layer, i, k):
         for di in (-1, 0, 1):
@@ -91,19 +106,15 @@ class Router:
                 yield (layer, i + di, k + dk)
 
     def crowding(self, net, node):
-        layer, i, k = node
-        others = set()
-        for near in self.neighbourhood(layer, i, k):
-            for owner in self.usage.get(near, ()):
-                if owner != net:
-                    others.add(owner)
-        if node in self.fixed and self.fixed[node] != net:
+        """Other nets within one node; None where a fixed node of another
+        net is that close."""
+        fixed = self.fixed_near.get(node)
+        if fixed is not None and (len(fixed) > 1 or net not in fixed):
             return None
-        for near in self.neighbourhood(layer, i, k):
-            owner = self.fixed.get(near)
-            if owner is not None and owner != net:
-                return None
-        return len(others)
+        near = self.near.get(node)
+        if not near:
+            return 0
+        return len(near) - (1 if net in near else 0)
 
     def via_crowding(self, net, i, k):
         count = 0
@@ -112,17 +123,31 @@ class Router:
                 count += sum(1 for owner in self.via_usage.get((i + di, k + dk), ()) if owner != net)
         return count
 
+    def count_near(self, net, node, step):
+        for near in self.neighbourhood(*node):
+            counts = self.near.setdefault(near, {})
+            total = counts.get(net, 0) + step
+            if total:
+                counts[net] = total
+            else:
+                del counts[net]
+
     def add_usage(self, net, route):
         for node in route.nodes:
             self.usage.setdefault(node, set()).add(net)
+            self.count_near(net, node, 1)
         for via in route.vias:
             self.via_usage.setdefault(via, set()).add(net)
 
     def remove_usage(self, net, route):
         for node in route.nodes:
             self.usage[node].discard(net)
+            self.count_near(net, node, -1)
         for via in route.vias:
             self.via_usage[via].discard(net)
+
+    def reset_usage(self):
+        self.usage, self.via_usage, self.near = {}, {}, {}
 
     def node_cost(self, net, node, base):
         crowd = self.crowding(net, node)
@@ -219,7 +244,7 @@ class Router:
 
     def route_net(self, net, terminals, rail, pad_licons):
         route = Route()
-        licons = self.licons + [licon for other, licon in pad_licons.items() if other[0] != net]
+        licons = [licon for other, licon in pad_licons.items() if other[0] != net]
         remaining = list(terminals)
         if rail is not None:
             tree = {("li", i, rail) for i in range(0, self.nodes + 1)}
@@ -315,9 +340,13 @@ class Router:
                             raise RouteError(f"{net}: contact node {node} clashes with {self.fixed[node]}")
                         self.fixed[node] = net
 
+        self.mark_licons()
+        self.fixed_near = {}
+        for node, owner in self.fixed.items():
+            for near in self.neighbourhood(*node):
+                self.fixed_near.setdefault(near, set()).add(owner)
         order = sorted(nets, key=lambda net: (net not in rail_nets, -len(nets[net]), net))
-        self.usage = {}
-        self.via_usage = {}
+        self.reset_usage()
         self.history = {}
         self.present = PRESENT_START
         self.hard = False
@@ -369,7 +398,8 @@ class Router:
         self.hard = True
         worst_first = sorted(nets, key=lambda net: -sum(self.history.get(n, 0.0) for n in best[1][net].nodes))
         for attempt in range(RESTARTS):
-            self.usage, self.via_usage, pad_licons = {}, {}, {}
+            self.reset_usage()
+            pad_licons = {}
             trial = {}
             sequence = [net for net in worst_first if net in rail_nets] + [net for net in worst_first if net not in rail_nets]
             if attempt:
@@ -398,7 +428,8 @@ class Router:
         # this time refusing any node near another net, in turn from each
         # crossing net.
         routes = dict(best[1])
-        self.usage, self.via_usage, pad_licons = {}, {}, {}
+        self.reset_usage()
+        pad_licons = {}
         for net, route in routes.items():
             self.add_usage(net, route)
             for terminal, choice in route.taken:

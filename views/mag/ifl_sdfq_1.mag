@@ -3,69 +3,70 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect 0 320 2208 714
+rect 0 320 2304 714
 << pwell >>
-rect 0 0 2208 252
+rect 0 0 2304 252
 << scnfet >>
 rect 81 52 111 136
 rect 177 52 207 136
 rect 369 52 399 136
-rect 465 52 495 136
 rect 561 52 591 136
 rect 657 52 687 136
 rect 753 52 783 136
-rect 945 52 975 136
-rect 1137 52 1167 136
+rect 849 52 879 136
+rect 1041 52 1071 136
 rect 1233 52 1263 136
 rect 1329 52 1359 136
-rect 1521 52 1551 136
+rect 1425 52 1455 136
 rect 1617 52 1647 136
 rect 1713 52 1743 136
-rect 1905 52 1935 136
+rect 1809 52 1839 136
 rect 2001 52 2031 136
 rect 2097 52 2127 136
+rect 2193 52 2223 136
 << scpfet >>
 rect 81 486 111 614
 rect 177 486 207 614
 rect 369 486 399 614
-rect 465 486 495 614
 rect 561 486 591 614
 rect 657 486 687 614
 rect 753 486 783 614
-rect 945 486 975 614
-rect 1905 486 1935 614
-rect 2001 502 2031 614
+rect 849 486 879 614
+rect 1041 486 1071 614
+rect 2001 486 2031 614
 rect 2097 502 2127 614
-rect 1137 530 1167 614
+rect 2193 502 2223 614
 rect 1233 530 1263 614
 rect 1329 530 1359 614
-rect 1521 530 1551 614
+rect 1425 530 1455 614
 rect 1617 530 1647 614
 rect 1713 530 1743 614
+rect 1809 530 1839 614
 << ndiff >>
 rect 29 52 81 77
 rect 111 52 177 77
 rect 207 52 259 77
 rect 317 52 369 77
-rect 399 52 465 77
-rect 495 52 561 136
-rect 591 52 657 94
-rect 687 52 753 136
-rect 783 52 835 77
-rect 893 52 945 77
-rect 975 52 1027 77
-rect 1085 52 1137 77
-rect 1167 52 1233 136
-rect 1263 52 1329 94
-rect 1359 52 1411 77
-rect 1469 52 1521 77
-rect 1551 52 1617 94
-rect 1647 52 1713 136
-rect 1743 52 1795 77
-rect 1853 52 1905 77
-rect 1935 52 2001 77
-rect 2031 52 2097 94
-rect 2127 52 2179 77
+rect 399 52 451 77
+rect 509 52 561 77
+rect 591 52 657 136
+rect 687 52 753 94
+rect 783 52 849 136
+rect 879 52 931 77
+rect 989 52 1041 77
+rect 1071 52 1123 77
+rect 1181 52 1233 77
+rect 1263 52 1329 136
+rect 1359 52 1425 94
+rect 1455 52 1507 77
+rect 1565 52 1617 77
+rect 1647 52 1713 94
+rect 1743 52 1809 136
+rect 1839 52 1891 77
+rect 1949 52 2001 77
+rect 2031 52 2097 77
+rect 2127 52 2193 94
+rect 2223 52 2275 77
 rect 29 77 37 111
 rect 71 77 81 111
 rect 111 77 127 111
@@ -74,358 +75,371 @@ rect 207 77 217 111
 rect 251 77 259 111
 rect 317 77 325 111
 rect 359 77 369 111
-rect 399 77 415 111
-rect 449 77 465 111
-rect 783 77 793 111
-rect 827 77 835 111
-rect 893 77 901 111
-rect 935 77 945 111
-rect 975 77 985 111
-rect 1019 77 1027 111
-rect 1085 77 1093 111
-rect 1127 77 1137 111
-rect 1359 77 1369 111
-rect 1403 77 1411 111
-rect 1469 77 1477 111
-rect 1511 77 1521 111
-rect 1743 77 1753 111
-rect 1787 77 1795 111
-rect 1853 77 1861 111
-rect 1895 77 1905 111
-rect 1935 77 1951 111
-rect 1985 77 2001 111
-rect 2127 77 2137 111
-rect 2171 77 2179 111
-rect 591 94 607 128
-rect 641 94 657 128
-rect 1263 94 1279 128
-rect 1313 94 1329 128
-rect 1551 94 1567 128
-rect 1601 94 1617 128
-rect 2031 94 2047 128
-rect 2081 94 2097 128
+rect 399 77 409 111
+rect 443 77 451 111
+rect 509 77 517 111
+rect 551 77 561 111
+rect 879 77 889 111
+rect 923 77 931 111
+rect 989 77 997 111
+rect 1031 77 1041 111
+rect 1071 77 1081 111
+rect 1115 77 1123 111
+rect 1181 77 1189 111
+rect 1223 77 1233 111
+rect 1455 77 1465 111
+rect 1499 77 1507 111
+rect 1565 77 1573 111
+rect 1607 77 1617 111
+rect 1839 77 1849 111
+rect 1883 77 1891 111
+rect 1949 77 1957 111
+rect 1991 77 2001 111
+rect 2031 77 2047 111
+rect 2081 77 2097 111
+rect 2223 77 2233 111
+rect 2267 77 2275 111
+rect 687 94 703 128
+rect 737 94 753 128
+rect 1359 94 1375 128
+rect 1409 94 1425 128
+rect 1647 94 1663 128
+rect 1697 94 1713 128
+rect 2127 94 2143 128
+rect 2177 94 2193 128
 rect 29 111 81 136
 rect 111 111 177 136
 rect 207 111 259 136
 rect 317 111 369 136
-rect 399 111 465 136
-rect 783 111 835 136
-rect 893 111 945 136
-rect 975 111 1027 136
-rect 1085 111 1137 136
-rect 1359 111 1411 136
-rect 1469 111 1521 136
-rect 1743 111 1795 136
-rect 1853 111 1905 136
-rect 1935 111 2001 136
-rect 2127 111 2179 136
-rect 591 128 657 136
-rect 1263 128 1329 136
-rect 1551 128 1617 136
-rect 2031 128 2097 136
+rect 399 111 451 136
+rect 509 111 561 136
+rect 879 111 931 136
+rect 989 111 1041 136
+rect 1071 111 1123 136
+rect 1181 111 1233 136
+rect 1455 111 1507 136
+rect 1565 111 1617 136
+rect 1839 111 1891 136
+rect 1949 111 2001 136
+rect 2031 111 2097 136
+rect 2223 111 2275 136
+rect 687 128 753 136
+rect 1359 128 1425 136
+rect 1647 128 1713 136
+rect 2127 128 2193 136
 << pdiff >>
 rect 29 486 81 538
 rect 111 486 177 499
 rect 207 486 259 538
 rect 317 486 369 538
-rect 399 486 465 499
-rect 495 486 561 614
-rect 591 486 657 538
-rect 687 486 753 614
-rect 783 486 835 499
-rect 893 486 945 499
-rect 975 486 1027 538
-rect 1853 486 1905 538
-rect 1935 486 1986 502
+rect 399 486 451 499
+rect 509 486 561 499
+rect 591 486 657 614
+rect 687 486 753 538
+rect 783 486 849 614
+rect 879 486 931 499
+rect 989 486 1041 499
+rect 1071 486 1123 538
+rect 1949 486 2001 538
+rect 2031 486 2082 502
 rect 111 499 127 533
 rect 161 499 177 533
-rect 399 499 415 533
-rect 449 499 465 533
-rect 783 499 793 533
-rect 827 499 835 533
-rect 893 499 901 533
-rect 935 499 945 533
-rect 1935 502 2001 541
-rect 2031 502 2097 538
-rect 2127 502 2179 541
-rect 1085 530 1137 555
-rect 1167 530 1233 538
-rect 1263 530 1329 614
-rect 1359 530 1411 555
-rect 1469 530 1521 555
-rect 1551 530 1617 614
-rect 1647 530 1713 538
-rect 1743 530 1795 555
+rect 399 499 409 533
+rect 443 499 451 533
+rect 509 499 517 533
+rect 551 499 561 533
+rect 879 499 889 533
+rect 923 499 931 533
+rect 989 499 997 533
+rect 1031 499 1041 533
+rect 2031 502 2097 541
+rect 2127 502 2193 538
+rect 2223 502 2275 541
+rect 1181 530 1233 555
+rect 1263 530 1329 538
+rect 1359 530 1425 614
+rect 1455 530 1507 555
+rect 1565 530 1617 555
+rect 1647 530 1713 614
+rect 1743 530 1809 538
+rect 1839 530 1891 555
 rect 111 533 177 567
-rect 399 533 465 567
-rect 783 533 835 567
-rect 893 533 945 567
+rect 399 533 451 567
+rect 509 533 561 567
+rect 879 533 931 567
+rect 989 533 1041 567
 rect 29 538 37 572
 rect 71 538 81 572
 rect 207 538 217 572
 rect 251 538 259 572
 rect 317 538 325 572
 rect 359 538 369 572
-rect 591 538 607 572
-rect 641 538 657 572
-rect 975 538 985 572
-rect 1019 538 1027 572
-rect 1167 538 1183 572
-rect 1217 538 1233 572
-rect 1647 538 1663 572
-rect 1697 538 1713 572
-rect 1853 538 1861 572
-rect 1895 538 1905 572
-rect 2031 538 2047 572
-rect 2081 538 2097 572
-rect 1935 541 1951 575
-rect 1985 541 2001 575
-rect 2127 541 2137 575
-rect 2171 541 2179 575
-rect 1085 555 1093 589
-rect 1127 555 1137 589
-rect 1359 555 1369 589
-rect 1403 555 1411 589
-rect 1469 555 1477 589
-rect 1511 555 1521 589
-rect 1743 555 1753 589
-rect 1787 555 1795 589
+rect 687 538 703 572
+rect 737 538 753 572
+rect 1071 538 1081 572
+rect 1115 538 1123 572
+rect 1263 538 1279 572
+rect 1313 538 1329 572
+rect 1743 538 1759 572
+rect 1793 538 1809 572
+rect 1949 538 1957 572
+rect 1991 538 2001 572
+rect 2127 538 2143 572
+rect 2177 538 2193 572
+rect 2031 541 2047 575
+rect 2081 541 2097 575
+rect 2223 541 2233 575
+rect 2267 541 2275 575
+rect 1181 555 1189 589
+rect 1223 555 1233 589
+rect 1455 555 1465 589
+rect 1499 555 1507 589
+rect 1565 555 1573 589
+rect 1607 555 1617 589
+rect 1839 555 1849 589
+rect 1883 555 1891 589
 rect 111 567 127 601
 rect 161 567 177 601
-rect 399 567 415 601
-rect 449 567 465 601
-rect 783 567 793 601
-rect 827 567 835 601
-rect 893 567 901 601
-rect 935 567 945 601
+rect 399 567 409 601
+rect 443 567 451 601
+rect 509 567 517 601
+rect 551 567 561 601
+rect 879 567 889 601
+rect 923 567 931 601
+rect 989 567 997 601
+rect 1031 567 1041 601
 rect 29 572 81 614
 rect 207 572 259 614
 rect 317 572 369 614
-rect 591 572 657 614
-rect 975 572 1027 614
-rect 1167 572 1233 614
-rect 1647 572 1713 614
-rect 1853 572 1905 614
-rect 2031 572 2097 614
-rect 1935 575 2001 614
-rect 2127 575 2179 614
-rect 1085 589 1137 614
-rect 1359 589 1411 614
-rect 1469 589 1521 614
-rect 1743 589 1795 614
+rect 687 572 753 614
+rect 1071 572 1123 614
+rect 1263 572 1329 614
+rect 1743 572 1809 614
+rect 1949 572 2001 614
+rect 2127 572 2193 614
+rect 2031 575 2097 614
+rect 2223 575 2275 614
+rect 1181 589 1233 614
+rect 1455 589 1507 614
+rect 1565 589 1617 614
+rect 1839 589 1891 614
 rect 111 601 177 614
-rect 399 601 465 614
-rect 783 601 835 614
-rect 893 601 945 614
+rect 399 601 451 614
+rect 509 601 561 614
+rect 879 601 931 614
+rect 989 601 1041 614
 << ndiffc >>
 rect 37 77 71 111
 rect 127 77 161 111
 rect 217 77 251 111
 rect 325 77 359 111
-rect 415 77 449 111
-rect 793 77 827 111
-rect 901 77 935 111
-rect 985 77 1019 111
-rect 1093 77 1127 111
-rect 1369 77 1403 111
-rect 1477 77 1511 111
-rect 1753 77 1787 111
-rect 1861 77 1895 111
-rect 1951 77 1985 111
-rect 2137 77 2171 111
-rect 607 94 641 128
-rect 1279 94 1313 128
-rect 1567 94 1601 128
-rect 2047 94 2081 128
+rect 409 77 443 111
+rect 517 77 551 111
+rect 889 77 923 111
+rect 997 77 1031 111
+rect 1081 77 1115 111
+rect 1189 77 1223 111
+rect 1465 77 1499 111
+rect 1573 77 1607 111
+rect 1849 77 1883 111
+rect 1957 77 1991 111
+rect 2047 77 2081 111
+rect 2233 77 2267 111
+rect 703 94 737 128
+rect 1375 94 1409 128
+rect 1663 94 1697 128
+rect 2143 94 2177 128
 << pdiffc >>
 rect 127 499 161 533
-rect 415 499 449 533
-rect 793 499 827 533
-rect 901 499 935 533
+rect 409 499 443 533
+rect 517 499 551 533
+rect 889 499 923 533
+rect 997 499 1031 533
 rect 37 538 71 572
 rect 217 538 251 572
 rect 325 538 359 572
-rect 607 538 641 572
-rect 985 538 1019 572
-rect 1183 538 1217 572
-rect 1663 538 1697 572
-rect 1861 538 1895 572
-rect 2047 538 2081 572
-rect 1951 541 1985 575
-rect 2137 541 2171 575
-rect 1093 555 1127 589
-rect 1369 555 1403 589
-rect 1477 555 1511 589
-rect 1753 555 1787 589
+rect 703 538 737 572
+rect 1081 538 1115 572
+rect 1279 538 1313 572
+rect 1759 538 1793 572
+rect 1957 538 1991 572
+rect 2143 538 2177 572
+rect 2047 541 2081 575
+rect 2233 541 2267 575
+rect 1189 555 1223 589
+rect 1465 555 1499 589
+rect 1573 555 1607 589
+rect 1849 555 1883 589
 rect 127 567 161 601
-rect 415 567 449 601
-rect 793 567 827 601
-rect 901 567 935 601
+rect 409 567 443 601
+rect 517 567 551 601
+rect 889 567 923 601
+rect 997 567 1031 601
 << poly >>
 rect 81 26 111 52
 rect 177 26 207 52
 rect 369 26 399 52
-rect 465 26 495 52
 rect 561 26 591 52
 rect 657 26 687 52
 rect 753 26 783 52
-rect 945 26 975 52
-rect 1137 26 1167 52
+rect 849 26 879 52
+rect 1041 26 1071 52
 rect 1233 26 1263 52
 rect 1329 26 1359 52
-rect 1521 26 1551 52
+rect 1425 26 1455 52
 rect 1617 26 1647 52
 rect 1713 26 1743 52
-rect 1905 26 1935 52
+rect 1809 26 1839 52
 rect 2001 26 2031 52
 rect 2097 26 2127 52
-rect 81 136 111 263
-rect 177 136 207 355
+rect 2193 26 2223 52
+rect 81 136 111 318
+rect 177 136 207 318
 rect 369 136 399 281
-rect 465 136 495 170
-rect 561 136 591 281
-rect 657 136 687 374
-rect 753 136 783 170
-rect 945 136 975 170
-rect 1137 136 1167 207
-rect 1233 136 1263 300
-rect 1329 136 1359 429
-rect 1521 136 1551 189
-rect 1617 136 1647 300
-rect 1713 136 1743 374
-rect 1905 136 1935 263
-rect 2001 136 2031 244
-rect 2097 136 2127 263
-rect 453 170 507 186
-rect 753 170 843 186
-rect 885 170 975 186
-rect 453 186 463 220
-rect 497 186 507 220
-rect 753 186 799 220
-rect 833 186 843 220
-rect 885 186 895 220
-rect 929 186 975 220
-rect 1509 189 1563 205
-rect 1509 205 1519 239
-rect 1553 205 1563 239
-rect 1125 207 1179 223
-rect 453 220 507 236
-rect 753 220 843 236
-rect 885 220 975 236
-rect 1125 223 1135 257
-rect 1169 223 1179 257
-rect 945 236 975 486
-rect 1509 239 1563 255
-rect 1989 244 2043 260
-rect 1521 255 1551 530
-rect 1125 257 1179 273
-rect 1989 260 1999 294
-rect 2033 260 2043 294
-rect 69 263 123 279
-rect 1845 263 1935 279
-rect 2085 263 2139 279
-rect 1137 273 1167 530
-rect 69 279 79 313
-rect 113 279 123 313
-rect 1845 279 1855 313
-rect 1889 279 1935 313
-rect 2085 279 2095 313
-rect 2129 279 2139 313
+rect 561 136 591 170
+rect 657 136 687 318
+rect 753 136 783 189
+rect 849 136 879 170
+rect 1041 136 1071 281
+rect 1233 136 1263 355
+rect 1329 136 1359 226
+rect 1425 136 1455 429
+rect 1617 136 1647 392
+rect 1713 136 1743 226
+rect 1809 136 1839 392
+rect 2001 136 2031 281
+rect 2097 136 2127 244
+rect 2193 136 2223 337
+rect 501 170 591 186
+rect 849 170 939 186
+rect 501 186 511 220
+rect 545 186 591 220
+rect 849 186 895 220
+rect 929 186 939 220
+rect 741 189 795 205
+rect 741 205 751 239
+rect 785 205 795 239
+rect 501 220 591 236
+rect 849 220 939 236
+rect 1317 226 1371 242
+rect 1701 226 1755 242
+rect 741 239 795 255
+rect 1317 242 1327 276
+rect 1361 242 1371 276
+rect 1701 242 1711 276
+rect 1745 242 1755 276
+rect 2085 244 2139 260
+rect 753 255 783 486
+rect 2085 260 2095 294
+rect 2129 260 2139 294
+rect 1317 276 1371 292
+rect 1701 276 1755 292
 rect 357 281 411 297
-rect 549 281 603 297
-rect 1989 294 2043 310
+rect 1041 281 1131 297
+rect 1941 281 2031 297
+rect 1329 292 1359 530
+rect 1713 292 1743 530
+rect 2085 294 2139 310
 rect 357 297 367 331
 rect 401 297 411 331
-rect 549 297 559 331
-rect 593 297 603 331
-rect 1221 300 1275 316
-rect 1605 300 1659 316
-rect 2001 310 2031 502
-rect 69 313 123 329
-rect 1845 313 1935 329
-rect 2085 313 2139 329
-rect 1221 316 1231 350
-rect 1265 316 1275 350
-rect 1605 316 1615 350
-rect 1649 316 1659 350
-rect 81 329 111 486
-rect 1905 329 1935 486
-rect 2097 329 2127 502
+rect 1041 297 1087 331
+rect 1121 297 1131 331
+rect 1941 297 1951 331
+rect 1985 297 2031 331
+rect 2097 310 2127 502
+rect 69 318 123 334
+rect 165 318 219 334
+rect 645 318 699 334
 rect 357 331 411 347
-rect 549 331 603 347
+rect 1041 331 1131 347
+rect 1941 331 2031 347
+rect 69 334 79 368
+rect 113 334 123 368
+rect 165 334 175 368
+rect 209 334 219 368
+rect 645 334 655 368
+rect 689 334 699 368
+rect 2181 337 2235 353
 rect 369 347 399 486
-rect 561 347 591 486
-rect 1221 350 1275 366
-rect 1605 350 1659 366
-rect 165 355 219 371
-rect 453 355 507 371
-rect 753 355 843 371
-rect 1233 366 1263 530
-rect 1617 366 1647 530
-rect 165 371 175 405
-rect 209 371 219 405
-rect 453 371 463 405
-rect 497 371 507 405
-rect 753 371 799 405
-rect 833 371 843 405
-rect 645 374 699 390
-rect 1701 374 1755 390
-rect 645 390 655 424
-rect 689 390 699 424
-rect 1701 390 1711 424
-rect 1745 390 1755 424
-rect 165 405 219 421
-rect 453 405 507 421
-rect 753 405 843 421
-rect 177 421 207 486
-rect 465 421 495 486
-rect 753 421 783 486
-rect 645 424 699 440
-rect 1701 424 1755 440
-rect 1317 429 1371 445
-rect 657 440 687 486
-rect 1713 440 1743 530
-rect 1317 445 1327 479
-rect 1361 445 1371 479
-rect 1317 479 1371 495
-rect 1329 495 1359 530
+rect 1041 347 1071 486
+rect 2001 347 2031 486
+rect 2181 353 2191 387
+rect 2225 353 2235 387
+rect 501 355 591 371
+rect 837 355 891 371
+rect 1173 355 1263 371
+rect 69 368 123 384
+rect 165 368 219 384
+rect 645 368 699 384
+rect 501 371 511 405
+rect 545 371 591 405
+rect 837 371 847 405
+rect 881 371 891 405
+rect 1173 371 1183 405
+rect 1217 371 1263 405
+rect 81 384 111 486
+rect 177 384 207 486
+rect 657 384 687 486
+rect 2181 387 2235 403
+rect 1605 392 1659 408
+rect 1809 392 1899 408
+rect 2193 403 2223 502
+rect 501 405 591 421
+rect 837 405 891 421
+rect 1173 405 1263 421
+rect 1605 408 1615 442
+rect 1649 408 1659 442
+rect 1809 408 1855 442
+rect 1889 408 1899 442
+rect 561 421 591 486
+rect 849 421 879 486
+rect 1233 421 1263 530
+rect 1425 429 1515 445
+rect 1605 442 1659 458
+rect 1809 442 1899 458
+rect 1425 445 1471 479
+rect 1505 445 1515 479
+rect 1617 458 1647 530
+rect 1809 458 1839 530
+rect 1425 479 1515 495
+rect 1425 495 1455 530
 rect 81 614 111 640
 rect 177 614 207 640
 rect 369 614 399 640
-rect 465 614 495 640
 rect 561 614 591 640
 rect 657 614 687 640
 rect 753 614 783 640
-rect 945 614 975 640
-rect 1137 614 1167 640
+rect 849 614 879 640
+rect 1041 614 1071 640
 rect 1233 614 1263 640
 rect 1329 614 1359 640
-rect 1521 614 1551 640
+rect 1425 614 1455 640
 rect 1617 614 1647 640
 rect 1713 614 1743 640
-rect 1905 614 1935 640
+rect 1809 614 1839 640
 rect 2001 614 2031 640
 rect 2097 614 2127 640
+rect 2193 614 2223 640
 << polycont >>
-rect 463 186 497 220
-rect 799 186 833 220
+rect 511 186 545 220
 rect 895 186 929 220
-rect 1519 205 1553 239
-rect 1135 223 1169 257
-rect 1999 260 2033 294
-rect 79 279 113 313
-rect 1855 279 1889 313
-rect 2095 279 2129 313
+rect 751 205 785 239
+rect 1327 242 1361 276
+rect 1711 242 1745 276
+rect 2095 260 2129 294
 rect 367 297 401 331
-rect 559 297 593 331
-rect 1231 316 1265 350
-rect 1615 316 1649 350
-rect 175 371 209 405
-rect 463 371 497 405
-rect 799 371 833 405
-rect 655 390 689 424
-rect 1711 390 1745 424
-rect 1327 445 1361 479
+rect 1087 297 1121 331
+rect 1951 297 1985 331
+rect 79 334 113 368
+rect 175 334 209 368
+rect 655 334 689 368
+rect 2191 353 2225 387
+rect 511 371 545 405
+rect 847 371 881 405
+rect 1183 371 1217 405
+rect 1615 408 1649 442
+rect 1855 408 1889 442
+rect 1471 445 1505 479
 << locali >>
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -450,196 +464,216 @@ rect 1793 -17 1855 17
 rect 1889 -17 1951 17
 rect 1985 -17 2047 17
 rect 2081 -17 2143 17
-rect 2177 -17 2208 17
+rect 2177 -17 2239 17
+rect 2273 -17 2304 17
 rect 127 17 161 77
-rect 415 17 449 77
-rect 793 17 833 77
-rect 895 17 935 77
-rect 1087 17 1127 77
-rect 1753 17 1793 77
-rect 1951 17 1985 77
-rect 2137 17 2177 77
+rect 409 17 449 77
+rect 511 17 551 77
+rect 889 17 929 77
+rect 991 17 1031 77
+rect 1183 17 1223 77
+rect 1849 17 1889 77
+rect 2047 17 2081 77
+rect 2233 17 2273 77
 rect 31 57 71 77
 rect 217 57 257 77
 rect 319 57 359 77
-rect 607 57 737 91
-rect 985 57 1025 77
-rect 1279 57 1313 94
-rect 1369 57 1409 77
-rect 1471 57 1511 77
-rect 1567 57 1601 94
-rect 1855 57 1895 77
-rect 2047 57 2081 94
+rect 703 57 833 91
+rect 1081 57 1121 77
+rect 1375 57 1409 94
+rect 1465 57 1505 77
+rect 1567 57 1607 77
+rect 1663 57 1697 94
+rect 1951 57 1991 77
+rect 2143 57 2177 94
 rect 31 77 37 111
 rect 251 77 257 111
 rect 319 77 325 111
-rect 827 77 833 111
-rect 895 77 901 111
-rect 1019 77 1025 111
-rect 1087 77 1093 111
-rect 1403 77 1409 111
-rect 1471 77 1477 111
-rect 1787 77 1793 111
-rect 1855 77 1861 111
-rect 2171 77 2177 111
-rect 607 91 641 94
-rect 703 91 737 316
-rect 1601 94 1663 128
+rect 443 77 449 111
+rect 511 77 517 111
+rect 923 77 929 111
+rect 991 77 997 111
+rect 1115 77 1121 111
+rect 1183 77 1189 111
+rect 1499 77 1505 111
+rect 1567 77 1573 111
+rect 1883 77 1889 111
+rect 1951 77 1957 111
+rect 2267 77 2273 111
+rect 703 91 737 94
+rect 799 91 833 94
 rect 31 111 71 128
 rect 127 111 161 128
 rect 217 111 257 128
 rect 319 111 359 128
-rect 415 111 449 128
-rect 793 111 833 128
-rect 895 111 935 128
-rect 985 111 1025 128
-rect 1087 111 1127 128
-rect 1369 111 1409 128
-rect 1471 111 1511 128
-rect 1753 111 1793 128
-rect 1855 111 1895 128
-rect 1951 111 1985 128
-rect 2137 111 2177 128
+rect 409 111 449 128
+rect 511 111 551 128
+rect 889 111 929 128
+rect 991 111 1031 128
+rect 1081 111 1121 128
+rect 1183 111 1223 128
+rect 1465 111 1505 128
+rect 1567 111 1607 128
+rect 1849 111 1889 128
+rect 1951 111 1991 128
+rect 2047 111 2081 128
+rect 2233 111 2273 128
 rect 31 128 65 131
 rect 223 128 257 131
-rect 319 128 353 168
-rect 607 128 641 165
-rect 991 128 1025 316
-rect 1279 128 1313 131
-rect 1375 128 1409 353
+rect 319 128 353 131
+rect 703 128 737 165
+rect 1087 128 1121 205
+rect 1375 128 1409 131
 rect 1471 128 1505 131
-rect 1567 128 1601 165
-rect 1855 128 1889 168
-rect 2047 128 2081 168
-rect 1231 131 1313 165
-rect 223 165 257 168
-rect 1231 165 1265 242
-rect 175 168 257 202
-rect 415 168 497 186
+rect 1567 128 1601 168
+rect 1663 128 1697 131
+rect 1759 128 1793 242
+rect 1951 128 1985 131
+rect 2143 128 2177 168
+rect 1279 131 1409 165
+rect 319 165 353 205
+rect 1279 165 1313 168
+rect 1471 165 1505 316
+rect 415 168 545 186
+rect 799 168 833 205
 rect 895 168 929 186
-rect 1711 168 1903 202
-rect 415 186 463 220
-rect 175 202 209 205
-rect 1135 202 1169 223
-rect 1711 202 1745 316
-rect 1505 205 1519 239
-rect 1553 205 1601 239
-rect 415 220 497 239
-rect 799 220 833 239
+rect 1183 168 1313 202
+rect 415 186 511 202
+rect 415 202 449 242
+rect 1183 202 1217 279
+rect 271 205 353 239
+rect 703 205 751 239
+rect 785 205 833 239
+rect 511 220 545 239
 rect 895 220 929 242
-rect 415 239 449 242
-rect 31 242 65 279
-rect 367 242 415 276
-rect 607 242 641 279
-rect 1135 257 1169 276
-rect 367 276 401 297
-rect 1807 276 1841 279
-rect 31 279 79 313
-rect 113 279 161 313
-rect 559 279 641 297
-rect 1807 279 1855 313
-rect 1889 279 1937 313
-rect 2033 279 2095 294
-rect 2129 279 2177 313
-rect 1999 294 2095 313
-rect 593 297 641 331
-rect 31 313 65 350
-rect 799 313 833 371
-rect 1855 313 1889 353
-rect 1999 313 2033 353
-rect 991 316 1231 350
-rect 1265 316 1279 350
-rect 1567 316 1615 350
-rect 1649 316 1745 350
-rect 367 331 401 350
-rect 559 331 641 350
-rect 463 350 497 371
-rect 991 350 1025 501
-rect 161 353 209 371
-rect 1375 353 1423 387
-rect 1951 353 2033 387
-rect 161 371 175 387
-rect 127 387 175 405
-rect 1951 387 1985 427
-rect 607 390 655 424
-rect 689 390 737 424
-rect 1169 390 1217 424
-rect 1663 390 1711 424
-rect 1745 390 1793 424
-rect 127 405 209 424
-rect 463 405 497 424
-rect 799 405 833 424
-rect 703 424 737 498
-rect 1183 424 1217 538
-rect 1663 424 1697 427
-rect 1327 427 1361 445
-rect 1567 427 1697 461
-rect 1855 427 1985 461
-rect 1567 461 1601 538
-rect 1855 461 1889 501
+rect 271 239 305 390
+rect 799 239 833 276
+rect 1903 239 1937 279
+rect 31 242 65 316
+rect 1313 242 1327 276
+rect 1361 242 1409 276
+rect 1663 242 1711 276
+rect 1745 242 1793 276
+rect 2081 242 2129 260
+rect 2081 260 2095 276
+rect 415 276 449 279
+rect 367 279 449 297
+rect 1087 279 1183 297
+rect 1855 279 1985 297
+rect 2095 294 2129 353
+rect 401 297 449 331
+rect 1121 297 1183 313
+rect 1855 297 1951 313
+rect 991 313 1025 390
+rect 1855 313 1889 316
+rect 31 316 113 334
+rect 175 316 209 334
+rect 655 316 737 334
+rect 1423 316 1505 350
+rect 1711 316 1889 350
+rect 367 331 449 350
+rect 1087 331 1121 350
+rect 1951 331 1985 350
+rect 31 334 79 350
+rect 689 334 737 368
+rect 847 350 881 371
+rect 1279 350 1313 538
+rect 1423 350 1457 353
+rect 1711 350 1745 501
+rect 511 353 545 371
+rect 1183 353 1217 371
+rect 1375 353 1457 387
+rect 2095 353 2191 387
+rect 2225 353 2273 387
+rect 79 368 113 387
+rect 655 368 737 387
+rect 703 387 737 424
+rect 1375 387 1409 464
+rect 2095 387 2129 427
+rect 271 390 511 405
+rect 991 390 1121 424
+rect 1951 390 2033 427
+rect 271 405 545 424
+rect 847 405 881 424
+rect 319 424 353 501
+rect 1087 424 1121 501
+rect 1471 427 1505 445
+rect 1951 427 2129 461
+rect 1615 442 1649 461
+rect 1855 442 1889 461
+rect 31 461 65 501
+rect 1951 461 1985 501
 rect 127 464 161 499
-rect 415 464 449 499
-rect 793 464 833 499
-rect 895 464 935 499
-rect 1279 464 1327 479
-rect 1279 479 1361 498
-rect 31 498 65 501
+rect 409 464 449 499
+rect 511 464 551 499
+rect 889 464 929 499
+rect 991 464 1031 499
+rect 1505 464 1519 479
+rect 1471 479 1519 498
 rect 223 498 257 501
-rect 319 498 353 501
-rect 607 498 641 538
-rect 1087 498 1121 538
-rect 1279 498 1313 538
-rect 1759 498 1793 538
-rect 2047 498 2081 538
-rect 827 499 833 533
-rect 895 499 901 533
-rect 31 501 71 538
+rect 751 498 785 501
+rect 1183 498 1217 538
+rect 443 499 449 533
+rect 511 499 517 533
+rect 923 499 929 533
+rect 991 499 997 533
+rect 65 501 71 535
 rect 217 501 257 538
 rect 319 501 359 538
-rect 985 501 1025 538
-rect 1663 501 1697 538
-rect 1855 501 1895 538
-rect 1951 501 1985 541
-rect 2137 501 2177 541
+rect 703 501 785 535
+rect 1081 501 1121 538
+rect 1711 501 1793 535
+rect 1951 501 1991 538
+rect 2047 501 2081 541
+rect 2233 501 2273 541
 rect 127 533 161 567
-rect 415 533 449 567
-rect 793 533 833 567
-rect 895 533 935 567
+rect 409 533 449 567
+rect 511 533 551 567
+rect 889 533 929 567
+rect 991 533 1031 567
+rect 31 535 71 538
+rect 703 535 737 538
+rect 1759 535 1793 538
+rect 1855 535 1889 538
+rect 2143 535 2177 538
 rect 31 538 37 572
 rect 251 538 257 572
 rect 319 538 325 572
-rect 1019 538 1025 572
-rect 1087 538 1127 555
-rect 1369 538 1409 555
-rect 1471 538 1511 555
-rect 1753 538 1793 555
-rect 1855 538 1861 572
-rect 2171 541 2177 575
-rect 1087 555 1093 589
-rect 1403 555 1409 589
-rect 1471 555 1477 589
-rect 1787 555 1793 589
-rect 827 567 833 601
-rect 895 567 901 601
+rect 1115 538 1121 572
+rect 1183 538 1223 555
+rect 1465 538 1505 555
+rect 1567 538 1607 555
+rect 1849 538 1889 555
+rect 1951 538 1957 572
+rect 2267 541 2273 575
+rect 1183 555 1189 589
+rect 1499 555 1505 589
+rect 1567 555 1573 589
+rect 1883 555 1889 589
+rect 443 567 449 601
+rect 511 567 517 601
+rect 923 567 929 601
+rect 991 567 997 601
 rect 31 572 71 609
 rect 217 572 257 609
 rect 319 572 359 609
-rect 607 572 641 609
-rect 985 572 1025 609
-rect 1183 572 1217 609
-rect 1663 572 1697 609
-rect 1855 572 1895 609
-rect 2047 572 2081 609
-rect 1951 575 1985 649
-rect 2137 575 2177 649
-rect 1087 589 1127 609
-rect 1369 589 1409 649
-rect 1471 589 1511 649
-rect 1753 589 1793 609
+rect 703 572 737 609
+rect 1081 572 1121 609
+rect 1279 572 1313 609
+rect 1759 572 1793 609
+rect 1951 572 1991 609
+rect 2143 572 2177 609
+rect 2047 575 2081 649
+rect 2233 575 2273 649
+rect 1183 589 1223 609
+rect 1465 589 1505 649
+rect 1567 589 1607 649
+rect 1849 589 1889 609
 rect 127 601 161 649
-rect 415 601 449 649
-rect 793 601 833 649
-rect 895 601 935 649
+rect 409 601 449 649
+rect 511 601 551 649
+rect 889 601 929 649
+rect 991 601 1031 649
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -663,7 +697,8 @@ rect 1793 649 1855 683
 rect 1889 649 1951 683
 rect 1985 649 2047 683
 rect 2081 649 2143 683
-rect 2177 649 2208 683
+rect 2177 649 2239 683
+rect 2273 649 2304 683
 << viali >>
 rect 31 -17 65 17
 rect 127 -17 161 17
@@ -688,40 +723,40 @@ rect 1855 -17 1889 17
 rect 1951 -17 1985 17
 rect 2047 -17 2081 17
 rect 2143 -17 2177 17
-rect 1663 94 1697 128
+rect 2239 -17 2273 17
+rect 799 94 833 128
+rect 1759 94 1793 128
 rect 31 131 65 165
 rect 223 131 257 165
+rect 319 131 353 165
 rect 1471 131 1505 165
-rect 319 168 353 202
-rect 799 168 833 202
-rect 1135 168 1169 202
-rect 1903 168 1937 202
-rect 2047 168 2081 202
-rect 175 205 209 239
-rect 1471 205 1505 239
+rect 1663 131 1697 165
+rect 1951 131 1985 165
+rect 1567 168 1601 202
+rect 2143 168 2177 202
+rect 1087 205 1121 239
+rect 1903 205 1937 239
 rect 415 242 449 276
 rect 895 242 929 276
-rect 1231 242 1265 276
-rect 1807 242 1841 276
-rect 1999 242 2033 276
-rect 799 279 833 313
-rect 463 316 497 350
-rect 703 316 737 350
+rect 1279 242 1313 276
+rect 2047 242 2081 276
+rect 991 279 1025 313
+rect 1183 279 1217 313
+rect 847 316 881 350
 rect 1279 316 1313 350
-rect 127 353 161 387
-rect 1423 353 1457 387
-rect 1855 353 1889 387
-rect 1135 390 1169 424
-rect 31 464 65 498
+rect 175 353 209 387
+rect 1183 390 1217 424
+rect 1615 390 1649 424
+rect 1855 390 1889 424
+rect 31 427 65 461
 rect 223 464 257 498
-rect 319 464 353 498
-rect 607 464 641 498
-rect 1087 464 1121 498
-rect 1759 464 1793 498
-rect 2047 464 2081 498
-rect 1279 538 1313 572
-rect 1567 538 1601 572
-rect 1663 538 1697 572
+rect 751 464 785 498
+rect 1183 464 1217 498
+rect 1375 464 1409 498
+rect 1519 464 1553 498
+rect 31 501 65 535
+rect 1855 501 1889 535
+rect 2143 501 2177 535
 rect 31 649 65 683
 rect 127 649 161 683
 rect 223 649 257 683
@@ -745,8 +780,9 @@ rect 1855 649 1889 683
 rect 1951 649 1985 683
 rect 2047 649 2081 683
 rect 2143 649 2177 683
+rect 2239 649 2273 683
 << metal1 >>
-rect 0 -48 2208 -17
+rect 0 -48 2304 -17
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -770,177 +806,180 @@ rect 1793 -17 1855 17
 rect 1889 -17 1951 17
 rect 1985 -17 2047 17
 rect 2081 -17 2143 17
-rect 2177 -17 2208 17
-rect 0 17 2208 48
-rect 217 88 935 125
-rect 1651 88 1799 94
-rect 1651 94 1663 128
-rect 1697 94 1799 125
+rect 2177 -17 2239 17
+rect 2273 -17 2304 17
+rect 0 17 2304 48
+rect 313 88 647 125
+rect 787 88 1223 94
+rect 1321 88 1511 125
+rect 1747 88 1895 94
+rect 787 94 799 128
+rect 833 94 1223 125
+rect 1747 94 1759 128
+rect 1793 94 1895 125
 rect 19 125 77 131
-rect 211 125 1319 131
-rect 1459 125 1607 131
-rect 1697 125 1847 128
-rect 1651 128 1847 134
+rect 121 125 269 131
+rect 307 125 695 131
+rect 833 125 1517 128
+rect 1651 125 1709 131
+rect 1793 125 2087 128
+rect 787 128 1517 131
+rect 1747 128 2087 131
 rect 19 131 31 165
 rect 65 131 77 165
-rect 211 131 223 165
-rect 257 131 1319 134
-rect 1459 131 1471 165
-rect 1505 131 1607 162
-rect 257 134 269 165
-rect 889 134 1319 162
-rect 1753 134 1847 171
-rect 307 162 845 168
-rect 889 162 1367 168
-rect 1505 162 1655 165
-rect 1891 162 1991 168
-rect 2035 162 2135 168
+rect 121 131 223 165
+rect 257 131 269 165
+rect 307 131 319 165
+rect 353 131 695 134
+rect 787 131 1471 134
+rect 1505 131 1517 165
+rect 1651 131 1663 165
+rect 1697 131 1709 162
+rect 1747 131 1951 134
+rect 1985 131 2087 165
+rect 353 134 365 165
+rect 601 134 695 162
+rect 1177 134 1367 171
+rect 1459 134 1471 165
+rect 1849 134 1951 165
+rect 601 162 839 171
+rect 1555 162 1613 168
+rect 1697 162 1799 165
+rect 2131 162 2189 168
 rect 19 165 77 171
-rect 211 165 269 171
-rect 1459 165 1655 171
-rect 307 168 319 202
-rect 353 168 799 202
-rect 833 168 845 202
-rect 889 168 1135 171
-rect 1169 168 1367 171
-rect 1891 168 1903 202
-rect 1937 168 1991 202
-rect 2035 168 2047 202
-rect 2081 168 2135 202
+rect 121 165 269 171
+rect 307 165 365 171
+rect 1459 165 1517 171
+rect 1651 165 1799 171
+rect 1849 165 2087 171
+rect 1555 168 1567 199
+rect 1601 168 1613 202
+rect 2131 168 2143 202
+rect 2177 168 2189 202
 rect 25 171 71 347
-rect 1123 171 1135 202
-rect 1169 171 1181 202
-rect 1273 171 1367 199
-rect 1561 171 1655 208
-rect 1801 171 1847 236
-rect 163 199 221 205
-rect 1273 199 1517 205
-rect 307 202 845 208
-rect 1123 202 1181 208
-rect 1891 202 1991 208
-rect 2035 202 2135 208
-rect 163 205 175 239
-rect 209 205 221 239
-rect 1273 205 1471 208
-rect 1505 205 1517 239
-rect 313 208 359 310
-rect 1321 208 1471 239
-rect 1609 208 1655 273
-rect 1945 208 1991 236
-rect 2089 208 2135 310
-rect 403 236 839 242
-rect 883 236 1277 242
-rect 1795 236 1853 242
-rect 1945 236 2045 242
-rect 163 239 221 245
-rect 1321 239 1517 245
+rect 121 171 167 199
+rect 649 171 839 199
+rect 1657 171 1799 199
+rect 2041 171 2087 236
+rect 121 199 263 245
+rect 649 199 887 208
+rect 1075 199 1567 202
+rect 1657 199 1949 205
+rect 1075 202 1613 205
+rect 2131 202 2189 208
+rect 1075 205 1087 236
+rect 1121 205 1613 208
+rect 1657 205 1903 208
+rect 1937 205 1949 239
+rect 793 208 887 236
+rect 1121 208 1607 236
+rect 1753 208 1903 239
+rect 2137 208 2183 495
+rect 403 236 503 242
+rect 793 236 941 242
+rect 1033 236 1087 239
+rect 1121 236 1703 239
+rect 2035 236 2093 242
+rect 1033 239 1703 242
+rect 1753 239 1949 245
 rect 403 242 415 276
-rect 449 242 839 273
-rect 883 242 895 276
-rect 929 242 1231 276
-rect 1265 242 1277 276
-rect 1795 242 1807 276
-rect 1841 242 1853 276
-rect 1945 242 1999 276
-rect 2033 242 2045 276
-rect 169 245 215 273
-rect 169 273 263 319
-rect 449 273 845 276
-rect 1321 273 1655 310
-rect 403 276 845 279
-rect 883 276 1277 282
-rect 1795 276 1853 282
-rect 1945 276 2045 282
-rect 403 279 799 282
-rect 833 279 845 313
-rect 787 282 799 313
-rect 985 282 1031 347
-rect 313 310 509 316
-rect 691 310 749 316
-rect 1267 310 1799 316
-rect 2041 310 2135 356
-rect 787 313 845 319
-rect 313 316 463 350
-rect 497 316 509 350
-rect 691 316 703 347
-rect 737 316 749 350
-rect 1267 316 1279 350
-rect 1313 316 1799 319
-rect 217 319 263 421
-rect 1313 319 1367 350
-rect 1561 319 1799 356
-rect 25 347 173 353
-rect 649 347 703 350
-rect 985 347 1127 384
-rect 1411 347 1469 353
-rect 1843 347 1901 353
-rect 313 350 509 356
-rect 649 350 749 356
-rect 1267 350 1367 356
-rect 25 353 127 387
-rect 161 353 173 387
-rect 1411 353 1423 384
-rect 1457 353 1469 387
-rect 1843 353 1855 387
-rect 1889 353 1901 387
-rect 361 356 407 458
-rect 649 356 743 393
-rect 1753 356 1799 421
-rect 2041 356 2087 458
-rect 985 384 1181 390
-rect 1321 384 1423 387
-rect 25 387 173 393
-rect 1321 387 1469 393
-rect 1843 387 1901 393
-rect 985 390 1135 393
-rect 1169 390 1181 424
-rect 25 393 71 458
-rect 649 393 695 458
-rect 1081 393 1135 424
-rect 1321 393 1463 421
-rect 1849 393 1895 532
-rect 169 421 263 458
-rect 1225 421 1463 430
-rect 1705 421 1799 458
-rect 1081 424 1181 430
-rect 1225 430 1367 458
-rect 19 458 119 464
-rect 169 458 269 464
-rect 307 458 407 464
-rect 595 458 1367 464
-rect 1705 458 1805 464
-rect 2035 458 2093 464
-rect 19 464 31 498
-rect 65 464 119 498
-rect 169 464 223 498
-rect 257 464 269 498
-rect 307 464 319 498
-rect 353 464 407 498
-rect 595 464 607 498
-rect 641 464 1087 498
-rect 1121 464 1367 467
-rect 1705 464 1759 498
-rect 1793 464 1805 498
-rect 2035 464 2047 498
-rect 2081 464 2093 498
-rect 1121 467 1271 498
-rect 19 498 119 504
-rect 169 498 269 504
-rect 307 498 407 504
-rect 595 498 1271 504
-rect 1705 498 1805 504
-rect 2035 498 2093 504
-rect 73 504 119 532
-rect 73 532 1613 538
-rect 1651 532 1895 538
-rect 73 538 1279 572
-rect 1313 538 1567 572
-rect 1601 538 1613 572
-rect 1651 538 1663 572
-rect 1697 538 1895 572
-rect 73 572 1613 578
-rect 1651 572 1895 578
-rect 0 618 2208 649
+rect 449 242 503 276
+rect 793 242 895 245
+rect 929 242 941 276
+rect 1033 242 1279 245
+rect 1313 242 1703 245
+rect 2035 242 2047 276
+rect 2081 242 2093 276
+rect 217 245 263 273
+rect 841 245 895 276
+rect 1033 245 1127 273
+rect 1267 245 1279 276
+rect 1313 245 1325 276
+rect 1513 245 1703 273
+rect 217 273 311 319
+rect 979 273 1127 279
+rect 1171 273 1229 279
+rect 1513 273 1991 282
+rect 403 276 503 282
+rect 841 276 941 282
+rect 1267 276 1325 282
+rect 2035 276 2093 282
+rect 979 279 991 313
+rect 1025 279 1127 282
+rect 1171 279 1183 313
+rect 1217 279 1229 310
+rect 457 282 503 310
+rect 1025 282 1079 313
+rect 1657 282 1991 310
+rect 457 310 893 316
+rect 1217 310 1325 313
+rect 1657 310 2039 319
+rect 979 313 1079 319
+rect 1171 313 1325 316
+rect 457 316 847 350
+rect 881 316 893 350
+rect 1171 316 1279 319
+rect 1313 316 1325 350
+rect 265 319 311 421
+rect 1177 319 1279 350
+rect 1945 319 2039 356
+rect 25 347 221 353
+rect 1753 347 1895 384
+rect 457 350 893 356
+rect 1177 350 1325 356
+rect 25 353 175 387
+rect 209 353 221 387
+rect 1993 356 2039 495
+rect 649 384 1661 390
+rect 1753 384 1901 390
+rect 25 387 221 393
+rect 649 390 1183 421
+rect 1217 390 1615 424
+rect 1649 390 1661 424
+rect 1753 390 1855 393
+rect 1889 390 1901 424
+rect 25 393 71 421
+rect 1753 393 1799 458
+rect 1843 393 1855 424
+rect 19 421 77 427
+rect 265 421 1183 424
+rect 265 424 1661 430
+rect 1843 424 1901 430
+rect 19 427 31 461
+rect 65 427 77 461
+rect 265 430 695 458
+rect 211 458 695 464
+rect 739 458 1421 464
+rect 1507 458 1799 464
+rect 19 461 77 467
+rect 211 464 223 498
+rect 257 464 695 467
+rect 739 464 751 498
+rect 785 464 1183 498
+rect 1217 464 1375 498
+rect 1409 464 1421 498
+rect 1507 464 1519 498
+rect 1553 464 1799 498
+rect 257 467 311 498
+rect 19 495 167 501
+rect 1843 495 2039 501
+rect 2131 495 2189 501
+rect 211 498 311 504
+rect 739 498 1421 504
+rect 1507 498 1799 504
+rect 19 501 31 535
+rect 65 501 167 532
+rect 1843 501 1855 535
+rect 1889 501 2039 535
+rect 2131 501 2143 535
+rect 2177 501 2189 535
+rect 1753 504 1799 532
+rect 65 532 1799 535
+rect 19 535 1799 541
+rect 1843 535 2039 541
+rect 2131 535 2189 541
+rect 121 541 1799 578
+rect 0 618 2304 649
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -964,33 +1003,34 @@ rect 1793 649 1855 683
 rect 1889 649 1951 683
 rect 1985 649 2047 683
 rect 2081 649 2143 683
-rect 2177 649 2208 683
-rect 0 683 2208 714
+rect 2177 649 2239 683
+rect 2273 649 2304 683
+rect 0 683 2304 714
 << labels >>
 flabel locali s 31 242 65 350 0 FreeSans 200 0 0 0 CLK
 port 1 nsew signal input
-flabel locali s 703 390 737 498 0 FreeSans 200 0 0 0 D
+flabel locali s 799 168 833 276 0 FreeSans 200 0 0 0 D
 port 2 nsew signal input
-flabel locali s 607 242 641 350 0 FreeSans 200 0 0 0 SCD
+flabel locali s 703 316 737 424 0 FreeSans 200 0 0 0 SCD
 port 3 nsew signal input
-flabel locali s 415 168 449 276 0 FreeSans 200 0 0 0 SCE
+flabel locali s 415 242 449 350 0 FreeSans 200 0 0 0 SCE
 port 4 nsew signal input
-flabel metal1 s 0 -48 2208 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 2304 48 0 FreeSans 200 0 0 0 VGND
 port 5 nsew ground bidirectional
 flabel pwell s 31 0 65 17 0 FreeSans 200 0 0 0 VNB
 port 6 nsew ground bidirectional
 flabel nwell s 31 649 65 683 0 FreeSans 200 0 0 0 VPB
 port 7 nsew power bidirectional
-flabel metal1 s 0 618 2208 714 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 618 2304 714 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional
-flabel locali s 2047 94 2081 202 0 FreeSans 200 0 0 0 Q
+flabel locali s 2143 94 2177 202 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 2208 666
-string MASKHINTS_NPC 347 166 613 277 1499 185 1669 296 1115 203 1285 370 1979 240 2149 333 59 259 229 425 347 277 709 425 1499 296 1765 370 1595 370 1765 444 539 425 709 444
+string FIXED_BBOX 0 0 2304 666
+string MASKHINTS_NPC 2075 240 2245 407 1067 277 1237 425 1835 277 2005 462
 string LEFclass CORE
 string LEFsite ifl_hs
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 2208 320
-string MASKHINTS_PSDM 0 320 2208 666
+string MASKHINTS_NSDM 0 0 2304 320
+string MASKHINTS_PSDM 0 320 2304 666
 << end >>

@@ -40,4 +40,5 @@ A .mag must begin with the word `magic`, so the committed layouts cannot say in 
 
 - `cells/FAMILY/schematic.py` is the Hdl21 schematic and `cells/FAMILY/CELL.stick.toml` the stick diagram.
 - `imprintflops check CELL` fails, naming the devices, when the stick and the schematic disagree on a device, a diffusion label, a series stack's order or a finger's width.
+- `imprintflops draw CELL` places the stick on the row template and routes it on poly, li1 and met1 with a negotiated-congestion maze router (`imprintflops/route.py`). A shuffle seed decides the order in which crossing nets are routed again; the draw tries seeds 1 to 16, as many at once as there are cores, and keeps the lowest that routes, so the result is the same on every machine. It prints the seed it kept. Drawing ifl_sdfq_1 takes a few minutes for that reason.
 - `doc/template.rst` gives the row template, and `doc/design_review.rst` the findings of the design review with what covers each.
