@@ -79,9 +79,11 @@ signoff: finish $(CELLS:%=build/cdl/%.cdl)
 # A cell that does not build yet is judged missing by signoff, whose pending
 # list names it, so the build goes on past it.
 test: .venv/.done .venv-hdl21/.done
-	$(VENV)/python -m pytest -q
-	$(MAKE) -k finish $(CELLS:%=build/cdl/%.cdl) || echo "make test: not every cell built; see signoff/pending"
-	signoff run signoff/imprintflops.toml
+	@start=$$(date +%s); $(VENV)/python -m pytest -q; echo "== pytest took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) -k finish $(CELLS:%=build/cdl/%.cdl) || echo "make test: not every cell built; see signoff/pending"; \
+		echo "== build took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/imprintflops.toml; status=$$?; \
+		echo "== signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

@@ -149,6 +149,17 @@ class Router:
     def reset_usage(self):
         self.usage, self.via_usage, self.near = {}, {}, {}
 
+    def lay(self, net, route, pad_licons):
+        self.add_usage(net, route)
+        for terminal, choice in route.taken:
+            if "licon" in choice.info:
+                pad_licons[(net, id(choice))] = choice.info["licon"]
+
+    def lift(self, net, route, pad_licons):
+        self.remove_usage(net, route)
+        for key in [key for key in pad_licons if key[0] == net]:
+            del pad_licons[key]
+
     def node_cost(self, net, node, base):
         crowd = self.crowding(net, node)
         if crowd is None or (crowd and self.hard):
@@ -357,14 +368,9 @@ class Router:
 
         def reroute(net):
             if net in routes:
-                self.remove_usage(net, routes[net])
-                for key in [key for key in pad_licons if key[0] == net]:
-                    del pad_licons[key]
+                self.lift(net, routes[net], pad_licons)
             routes[net] = self.route_net(net, nets[net], rail_nets.get(net), pad_licons)
-            self.add_usage(net, routes[net])
-            for terminal, choice in routes[net].taken:
-                if "licon" in choice.info:
-                    pad_licons[(net, id(choice))] = choice.info["licon"]
+            self.lay(net, routes[net], pad_licons)
 
         def faults():
             return self.conflicts(routes) + [(node, net, "diagonal") for net, node in self.diagonal_faults(routes)]
@@ -409,10 +415,7 @@ class Router:
             try:
                 for net in sequence:
                     trial[net] = self.route_net(net, nets[net], rail_nets.get(net), pad_licons)
-                    self.add_usage(net, trial[net])
-                    for terminal, choice in trial[net].taken:
-                        if "licon" in choice.info:
-                            pad_licons[(net, id(choice))] = choice.info["licon"]
+                    self.lay(net, trial[net], pad_licons)
             except RouteError:
                 continue
             routes = trial
@@ -431,10 +434,7 @@ class Router:
         self.reset_usage()
         pad_licons = {}
         for net, route in routes.items():
-            self.add_usage(net, route)
-            for terminal, choice in route.taken:
-                if "licon" in choice.info:
-                    pad_licons[(net, id(choice))] = choice.info["licon"]
+            self.lay(net, route, pad_licons)
         self.hard = True
         for attempt in range(REPAIRS):
             found = faults()
@@ -455,28 +455,18 @@ class Router:
                 crossing = crossing + near
             saved = {net: routes[net] for net in crossing}
             for net in crossing:
-                self.remove_usage(net, routes.pop(net))
-                for key in [key for key in pad_licons if key[0] == net]:
-                    del pad_licons[key]
+                self.lift(net, routes.pop(net), pad_licons)
             try:
                 for net in crossing:
                     routes[net] = self.route_net(net, nets[net], rail_nets.get(net), pad_licons)
-                    self.add_usage(net, routes[net])
-                    for terminal, choice in routes[net].taken:
-                        if "licon" in choice.info:
-                            pad_licons[(net, id(choice))] = choice.info["licon"]
+                    self.lay(net, routes[net], pad_licons)
             except RouteError:
                 for net in crossing:
                     if net in routes:
-                        self.remove_usage(net, routes.pop(net))
-                        for key in [key for key in pad_licons if key[0] == net]:
-                            del pad_licons[key]
+                        self.lift(net, routes.pop(net), pad_licons)
                 for net, route in saved.items():
                     routes[net] = route
-                    self.add_usage(net, route)
-                    for terminal, choice in route.taken:
-                        if "licon" in choice.info:
-                            pad_licons[(net, id(choice))] = choice.info["licon"]
+                    self.lay(net, route, pad_licons)
         self.hard = False
         last = faults()
         self.unfinished = routes
