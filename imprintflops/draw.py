@@ -47,7 +47,6 @@ IMPLANT_Y = U(t.IMPLANT_Y)
 
 PAD_CENTRE_GAP = 2 * (LICON_HALF + U(t.POLY_LICON_ENCLOSURE_ONE_WAY)) + POLY_SPACE
 
-PINS_ONLY_USED = False
 SUPPLIES = {"nfet": "VGND", "pfet": "VPWR"}
 SEEDS = tuple(range(1, 17))
 BODIES = {"VPB", "VNB"}
@@ -281,14 +280,6 @@ class Drawing:
                     return None
         return span, pad, licon, stub
 
-    def stub_rect(self, group, pad):
-        x = column_x(group.column)
-        if group.kinds == ("nfet",):
-            return (x - POLY_HALF, group.base[1], x + POLY_HALF, max(pad[1], group.base[1] + 1))
-        if group.kinds == ("pfet",):
-            return (x - POLY_HALF, min(pad[3], group.base[0] - 1), x + POLY_HALF, group.base[0])
-        return None
-
     def route(self, seed=None):
         router = Router(self.nodes, ROWS, seed=route_seed(self.placement, self.circuit) if seed is None else seed)
         nets = {}
@@ -346,7 +337,7 @@ class Drawing:
             router.poly.setdefault(group.column, []).append((group, group.base))
 
         for index, port in enumerate(self.circuit.ports):
-            if port in BODIES or port in SUPPLIES.values() or (PINS_ONLY_USED and port not in nets):
+            if port in BODIES or port in SUPPLIES.values():
                 continue
             choices = []
             for i in range(1, self.nodes, 2):

@@ -16,7 +16,6 @@ ITERATIONS = 150
 REPAIRS = 40
 RESTARTS = 60
 REPAIR_REACH = 3
-SPREAD = 0.0
 SEED = 1
 PRESENT_START = 2.0
 PRESENT_GROWTH = 1.1
@@ -386,12 +385,7 @@ class Router:
             if best is None or len(found) < best[0]:
                 best = (len(found), dict(routes))
             for node, net, other in found:
-                if node[0] == "via":
-                    self.history[node] = self.history.get(node, 0.0) + HISTORY_STEP
-                    continue
-                for near in self.neighbourhood(*node):
-                    self.history[near] = self.history.get(near, 0.0) + HISTORY_STEP * SPREAD
-                self.history[node] = self.history.get(node, 0.0) + HISTORY_STEP * (1.0 - SPREAD)
+                self.history[node] = self.history.get(node, 0.0) + HISTORY_STEP
             self.present *= PRESENT_GROWTH
             crossing = sorted({net for _, net, _ in found} | {other for _, _, other in found if other in nets})
             rest = [net for net in order if net not in crossing]
@@ -469,7 +463,6 @@ class Router:
                     self.lay(net, route, pad_licons)
         self.hard = False
         last = faults()
-        self.unfinished = routes
         nets_in_conflict = sorted({net for _, net, _ in last})
         raise RouteError(f"no routing after {ITERATIONS} iterations and {REPAIRS} repairs; "
                          f"nets still crossing: {', '.join(nets_in_conflict)}")
