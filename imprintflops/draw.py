@@ -546,7 +546,7 @@ def routes_with(placement, circuit, seed):
 
 def route_seed(placement, circuit):
     errors = {}
-    workers = max(1, min(os.cpu_count() or 1, len(SEEDS)))
+    workers = max(1, min(len(os.sched_getaffinity(0)), len(SEEDS)))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         outcomes = pool.map(routes_with, [placement] * len(SEEDS), [circuit] * len(SEEDS), SEEDS)
         for seed, error in zip(SEEDS, outcomes):
