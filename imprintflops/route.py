@@ -2,6 +2,8 @@ import heapq
 import random
 from dataclasses import dataclass, field
 
+from imprintflops import template as t
+
 # COSTS
 # li is cheap upward and met1 cheap across, so that li drops into the
 # strips and met1 carries nets along the row.
@@ -21,9 +23,9 @@ PRESENT_START = 2.0
 PRESENT_GROWTH = 1.1
 HISTORY_STEP = 2.0
 
-MCON_HALF = 17
-GRID_X = 48
-GRID_Y = 37
+MCON_HALF = t.units(t.MCON) // 2
+GRID_X = t.units(t.GRID_X)
+GRID_Y = t.units(t.GRID_Y)
 
 
 class RouteError(Exception):
