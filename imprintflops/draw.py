@@ -280,8 +280,8 @@ class Drawing:
                     return None
         return span, pad, licon, stub
 
-    def route(self, seed=None):
-        router = Router(self.nodes, ROWS, seed=route_seed(self.placement, self.circuit) if seed is None else seed)
+    def route(self, seed):
+        router = Router(self.nodes, ROWS, seed=seed)
         nets = {}
 
         def terminal_list(net):
@@ -348,18 +348,11 @@ class Drawing:
         self.router = router
         router.route(nets, rail_nets={"VGND": 0, "VPWR": ROWS})
 
-
     def emit(self):
         cell = self.cell
         width = self.width
 
-        # rails
-        for row_y in (0, HEIGHT):
-            cell.add("metal1", 0, row_y - RAIL_HALF, width, row_y + RAIL_HALF)
-            cell.add("locali", 0, row_y - LI_HALF, width, row_y + LI_HALF)
-            for i in range(1, self.nodes, 2):
-                x = i * GX
-                cell.add("viali", x - LICON_HALF, row_y - LICON_HALF, x + LICON_HALF, row_y + LICON_HALF)
+        add_rails(cell)
 
         # contacts
         for contact in self.contacts:
@@ -437,7 +430,7 @@ class Drawing:
         for fill in fills:
             for contact in self.contacts:
                 for licon in contact.licons:
-                    if gap(fill, licon) < spacing or fill[0] < licon[2] and licon[0] < fill[2] and fill[1] < licon[3] and licon[1] < fill[3]:
+                    if gap(fill, licon) < spacing:
                         raise DrawError(f"{cell.name}: NPC between poly contacts at {fill} comes within licon.4 of a {contact.net} contact")
         if fills:
             cell.properties.append(("MASKHINTS_NPC", " ".join(f"{x1} {y1} {x2} {y2}" for x1, y1, x2, y2 in mag.decompose(fills))))
@@ -450,10 +443,7 @@ class Drawing:
         ports = list(self.circuit.ports)
         for index, port in enumerate(ports, start=1):
             if port in ("VGND", "VPWR"):
-                row_y = 0 if port == "VGND" else HEIGHT
-                use = "ground" if port == "VGND" else "power"
-                cell.labels.append(mag.Label("metal1", (0, row_y - RAIL_HALF, width, row_y + RAIL_HALF),
-                                             port, index, direction="bidirectional", use=use))
+                add_rail_label(cell, port, index)
             elif port == "VPB":
                 cell.labels.append(mag.Label("nwell", (GX - LICON_HALF, HEIGHT - LICON_HALF, GX + LICON_HALF, HEIGHT + LICON_HALF),
                                              port, index, direction="bidirectional", use="power"))
@@ -490,6 +480,23 @@ class Drawing:
             if port in diffusion.nets:
                 return True
         return False
+
+
+def add_rails(cell):
+    """met1 rails with li1 under them, joined by an mcon on every li1 track."""
+    for row_y in (0, HEIGHT):
+        cell.add("metal1", 0, row_y - RAIL_HALF, cell.width, row_y + RAIL_HALF)
+        cell.add("locali", 0, row_y - LI_HALF, cell.width, row_y + LI_HALF)
+        for i in range(1, cell.width // GX, 2):
+            x = i * GX
+            cell.add("viali", x - LICON_HALF, row_y - LICON_HALF, x + LICON_HALF, row_y + LICON_HALF)
+
+
+def add_rail_label(cell, port, index):
+    row_y = 0 if port == "VGND" else HEIGHT
+    use = "ground" if port == "VGND" else "power"
+    cell.labels.append(mag.Label("metal1", (0, row_y - RAIL_HALF, cell.width, row_y + RAIL_HALF),
+                                 port, index, direction="bidirectional", use=use))
 
 
 def hints(cell, implant):
@@ -534,25 +541,27 @@ def inside(a, b):
 # seed and route for another. We try the seeds in order, as many at once as
 # there are cores, and keep the lowest that routes, so the result does not
 # depend on the number of cores.
-def routes_with(placement, circuit, seed):
+def drawn_with(placement, circuit, seed):
     drawing = Drawing(placement, circuit)
     drawing.build_devices()
     try:
-        drawing.route(seed=seed)
+        drawing.route(seed)
     except RouteError as error:
-        return str(error)
-    return None
+        return None, str(error)
+    drawing.emit()
+    drawing.cell.seed = seed
+    return drawing.cell, None
 
 
-def route_seed(placement, circuit):
+def draw_with_seeds(placement, circuit):
     errors = {}
     workers = max(1, min(len(os.sched_getaffinity(0)), len(SEEDS)))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        outcomes = pool.map(routes_with, [placement] * len(SEEDS), [circuit] * len(SEEDS), SEEDS)
-        for seed, error in zip(SEEDS, outcomes):
-            if error is None:
+        outcomes = pool.map(drawn_with, [placement] * len(SEEDS), [circuit] * len(SEEDS), SEEDS)
+        for seed, (cell, error) in zip(SEEDS, outcomes):
+            if cell is not None:
                 pool.shutdown(cancel_futures=True)
-                return seed
+                return cell
             errors[seed] = error
     raise RouteError(f"{placement.cell}: no seed of {SEEDS[0]} to {SEEDS[-1]} routes; seed {SEEDS[-1]}: {errors[SEEDS[-1]]}")
 
@@ -572,12 +581,7 @@ def draw(root, cell):
         raise DrawError(f"{schematic}: missing schematic (run make schematics)")
     circuit = netlist.read_spice(schematic, cell)
     placement = stick.place(stick.load(stick_path), circuit)
-    drawing = Drawing(placement, circuit)
-    drawing.build_devices()
-    drawing.route()
-    drawing.emit()
-    drawing.cell.seed = drawing.router.seed
-    return drawing.cell
+    return draw_with_seeds(placement, circuit)
 
 
 def write_atomically(path, text):
@@ -602,6 +606,6 @@ def main(arguments):
         return 1
     output = root / "build" / "mag" / f"{arguments.cell}.mag"
     write_atomically(output, mag.write(cell))
-    seed = f", routing seed {cell.seed}" if getattr(cell, "seed", None) else ""
+    seed = f", routing seed {cell.seed}" if cell.seed is not None else ""
     print(f"{output}: {cell.width * t.UNIT:.2f} x {cell.height * t.UNIT:.2f} um{seed}")
     return 0

@@ -37,6 +37,7 @@ class Cell:
     shapes: dict = field(default_factory=dict)
     labels: list = field(default_factory=list)
     properties: list = field(default_factory=list)
+    seed: int = None
 
     def add(self, layer, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:

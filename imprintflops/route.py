@@ -75,29 +75,26 @@ class Router:
             return 0 <= k <= self.rows
         return 3 <= k <= self.rows - 3
 
-    def mcon_clear(self, i, k, licons):
+    def mcon_overlaps(self, i, k, licon):
         """An mcon may stack exactly on a licon or keep clear of it."""
-        if (i, k) in self.under_licon:
-            return False
         x1, y1 = i * GRID_X - MCON_HALF, k * GRID_Y - MCON_HALF
         x2, y2 = x1 + 2 * MCON_HALF, y1 + 2 * MCON_HALF
-        for lx1, ly1, lx2, ly2 in licons:
-            if (lx1, ly1, lx2, ly2) == (x1, y1, x2, y2):
-                continue
-            if lx1 < x2 and x1 < lx2 and ly1 < y2 and y1 < ly2:
-                return False
-        return True
+        lx1, ly1, lx2, ly2 = licon
+        return (lx1, ly1, lx2, ly2) != (x1, y1, x2, y2) and lx1 < x2 and x1 < lx2 and ly1 < y2 and y1 < ly2
+
+    def mcon_clear(self, i, k, licons):
+        if (i, k) in self.under_licon:
+            return False
+        return not any(self.mcon_overlaps(i, k, licon) for licon in licons)
 
     def mark_licons(self):
         """Nodes where an mcon would overlap a diffusion licon without
         lining up with it."""
         self.under_licon = set()
-        for lx1, ly1, lx2, ly2 in self.licons:
-            for i in range(lx1 // GRID_X - 1, lx2 // GRID_X + 2):
-                for k in range(ly1 // GRID_Y - 1, ly2 // GRID_Y + 2):
-                    x1, y1 = i * GRID_X - MCON_HALF, k * GRID_Y - MCON_HALF
-                    x2, y2 = x1 + 2 * MCON_HALF, y1 + 2 * MCON_HALF
-                    if (lx1, ly1, lx2, ly2) != (x1, y1, x2, y2) and lx1 < x2 and x1 < lx2 and ly1 < y2 and y1 < ly2:
+        for licon in self.licons:
+            for i in range(licon[0] // GRID_X - 1, licon[2] // GRID_X + 2):
+                for k in range(licon[1] // GRID_Y - 1, licon[3] // GRID_Y + 2):
+                    if self.mcon_overlaps(i, k, licon):
                         self.under_licon.add((i, k))
 
     # USAGE
@@ -135,20 +132,18 @@ class Router:
 
     def add_usage(self, net, route):
         for node in route.nodes:
-            self.usage.setdefault(node, set()).add(net)
             self.count_near(net, node, 1)
         for via in route.vias:
             self.via_usage.setdefault(via, set()).add(net)
 
     def remove_usage(self, net, route):
         for node in route.nodes:
-            self.usage[node].discard(net)
             self.count_near(net, node, -1)
         for via in route.vias:
             self.via_usage[via].discard(net)
 
     def reset_usage(self):
-        self.usage, self.via_usage, self.near = {}, {}, {}
+        self.via_usage, self.near = {}, {}
 
     def lay(self, net, route, pad_licons):
         self.add_usage(net, route)
@@ -242,7 +237,7 @@ class Router:
                     heapq.heappush(queue, (total, 0, following, 0, None))
         return None, None, None
 
-    def choice_open(self, net, terminal, choice, taken=()):
+    def choice_open(self, net, choice):
         for node in choice.nodes:
             if not self.inside(*node):
                 return False
@@ -251,8 +246,8 @@ class Router:
                 return False
         return True
 
-    def open_choices(self, net, terminal, taken):
-        return [c for c in terminal.choices if self.choice_open(net, terminal, c, taken)]
+    def open_choices(self, net, terminal):
+        return [c for c in terminal.choices if self.choice_open(net, c)]
 
     def route_net(self, net, terminals, rail, pad_licons):
         route = Route()
@@ -264,7 +259,7 @@ class Router:
             fixed = [t for t in remaining if len(t.choices) == 1]
             first = fixed[0] if fixed else remaining[0]
             remaining.remove(first)
-            options = self.open_choices(net, first, route.taken)
+            options = self.open_choices(net, first)
             if not options:
                 raise RouteError(f"{net}: {self.describe(first)} has no free place")
             choice = min(options, key=lambda c: sum(self.crowding(net, n) + self.history.get(n, 0.0) for n in c.nodes))
@@ -274,11 +269,11 @@ class Router:
         while remaining:
             targets = {}
             for index, terminal in enumerate(remaining):
-                for choice in self.open_choices(net, terminal, route.taken):
+                for choice in self.open_choices(net, terminal):
                     for node in choice.nodes:
                         targets.setdefault(node, []).append((index, choice))
             for index, terminal in enumerate(remaining):
-                if not self.open_choices(net, terminal, route.taken):
+                if not self.open_choices(net, terminal):
                     raise RouteError(f"{net}: {self.describe(terminal)} has no free place")
             own_licons = licons + [c.info["licon"] for t, c in route.taken if "licon" in c.info]
             path, vias, found = self.search(net, tree, targets, own_licons, route.vias)

@@ -1,7 +1,7 @@
 from imprintflops import mag
 from imprintflops import template as t
-from imprintflops.draw import (GY, HEIGHT, LI_ENCLOSURE, LI_HALF, LICON, LICON_HALF, NWELL_Y, RAIL_HALF, SITE, U,
-                               check_implants)
+from imprintflops.draw import (GY, HEIGHT, LI_ENCLOSURE, LI_HALF, LICON, LICON_HALF, NWELL_Y, SITE, U, add_rail_label,
+                               add_rails, check_implants)
 
 NAME = "ifl_tap_1"
 PORTS = ("VGND", "VPWR")
@@ -27,11 +27,7 @@ def draw():
     half_tap = U(t.TAP_DIFF_WIDTH) // 2
     length = tap_length()
 
-    # rails
-    for row_y in (0, HEIGHT):
-        cell.add("metal1", 0, row_y - RAIL_HALF, width, row_y + RAIL_HALF)
-        cell.add("locali", 0, row_y - LI_HALF, width, row_y + LI_HALF)
-        cell.add("viali", x - LICON_HALF, row_y - LICON_HALF, x + LICON_HALF, row_y + LICON_HALF)
+    add_rails(cell)
 
     # p-tap on VGND
     centre = P_TAP_ROW * GY
@@ -52,10 +48,7 @@ def draw():
     cell.add("nwell", -reach, NWELL_Y, width + reach, U(t.NWELL_TOP))
 
     for index, port in enumerate(PORTS, start=1):
-        row_y = 0 if port == "VGND" else HEIGHT
-        use = "ground" if port == "VGND" else "power"
-        cell.labels.append(mag.Label("metal1", (0, row_y - RAIL_HALF, width, row_y + RAIL_HALF),
-                                     port, index, direction="bidirectional", use=use))
+        add_rail_label(cell, port, index)
     cell.properties += [
         ("LEFclass", "CORE WELLTAP"),
         ("LEFsite", t.SITE),
