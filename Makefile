@@ -2,7 +2,8 @@ PYTHON ?= python3.11
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS = ifl_sdfq_1 ifl_tap_1
+FILLS = ifl_fill_1 ifl_fill_2 ifl_fill_4 ifl_fill_8
+CELLS = ifl_sdfq_1 ifl_tap_1 $(FILLS)
 STICK_CELLS = ifl_sdfq_1
 
 VENV = .venv/bin
@@ -38,8 +39,8 @@ check: $(STICK_CELLS:%=build/check/%.ok)
 
 # DRAWING
 
-build/mag/ifl_tap_1.mag: build/schematic/ifl_tap_1.spice .venv/.done $(SOURCES)
-	$(IMPRINTFLOPS) draw ifl_tap_1
+build/mag/ifl_tap_1.mag $(FILLS:%=build/mag/%.mag): build/mag/%.mag: build/schematic/%.spice .venv/.done $(SOURCES)
+	$(IMPRINTFLOPS) draw $*
 
 build/mag/%.mag: build/check/%.ok
 	$(IMPRINTFLOPS) draw $*

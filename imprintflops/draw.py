@@ -42,6 +42,7 @@ PDIFF_TOP = U(t.PDIFF_TOP)
 NWELL_Y = t.NWELL_Y_UNITS
 NWELL_TOP = t.NWELL_TOP_UNITS
 IMPLANT_Y = t.IMPLANT_Y_UNITS
+RAIL_IMPLANT = t.RAIL_IMPLANT_UNITS
 
 # The L1M1_PR via of the sky130hs technology LEF: its mcon and its met1 pad
 MCON_HALF = U(t.MCON) // 2
@@ -678,8 +679,8 @@ class Drawing:
             ("LEFclass", "CORE"),
             ("LEFsite", t.SITE),
             ("LEFsymmetry", "X Y"),
-            ("MASKHINTS_NSDM", f"0 0 {width} {IMPLANT_Y}"),
-            ("MASKHINTS_PSDM", f"0 {IMPLANT_Y} {width} {HEIGHT}"),
+            ("MASKHINTS_NSDM", f"0 {-RAIL_IMPLANT} {width} {IMPLANT_Y}"),
+            ("MASKHINTS_PSDM", f"0 {IMPLANT_Y} {width} {HEIGHT + RAIL_IMPLANT}"),
         ]
         check_implants(cell)
 
@@ -762,6 +763,9 @@ def main(arguments):
         if arguments.cell == "ifl_tap_1":
             from imprintflops import tap
             cell = tap.draw()
+        elif arguments.cell.startswith("ifl_fill_"):
+            from imprintflops import fill
+            cell = fill.draw(arguments.cell)
         else:
             cell = draw(root, arguments.cell)
     except (DrawError, RouteError, netlist.NetlistError, stick.StickError) as error:

@@ -3,7 +3,6 @@ from imprintflops import template as t
 from imprintflops.row import add_rail_label, add_rails, check_implants
 
 U = t.units
-GY = t.GRID_Y_UNITS
 HEIGHT = t.HEIGHT_UNITS
 LICON = t.LICON_UNITS
 LICON_HALF = t.LICON_HALF_UNITS
@@ -13,8 +12,7 @@ LI_ENCLOSURE = t.LI_ENCLOSURE_UNITS
 NAME = "ifl_tap_1"
 PORTS = ("VGND", "VPWR")
 
-P_TAP_ROW = 2
-N_TAP_ROW = HEIGHT // GY - 2
+RAIL_IMPLANT = t.RAIL_IMPLANT_UNITS
 
 
 def tap_length():
@@ -37,14 +35,17 @@ def draw():
     add_rails(cell)
 
     # p-tap on VGND
-    centre = P_TAP_ROW * GY
-    cell.add("psubdiff", x - half_tap, centre - length // 2, x + half_tap, centre + length // 2)
+    # Each tap sits just clear of its rail's implant band by nsd.5a and psd.5a.
+    bottom = RAIL_IMPLANT + U(t.IMPLANT_DIFF_ENCLOSURE)
+    centre = bottom + length // 2
+    cell.add("psubdiff", x - half_tap, bottom, x + half_tap, bottom + length)
     cell.add("psubdiffcont", x - LICON_HALF, centre - LICON_HALF, x + LICON_HALF, centre + LICON_HALF)
     cell.add("locali", x - LI_HALF, 0, x + LI_HALF, centre + LICON_HALF + LI_ENCLOSURE)
 
     # n-tap on VPWR
-    centre = N_TAP_ROW * GY
-    cell.add("nsubdiff", x - half_tap, centre - length // 2, x + half_tap, centre + length // 2)
+    top = HEIGHT - bottom
+    centre = top - length // 2
+    cell.add("nsubdiff", x - half_tap, top - length, x + half_tap, top)
     cell.add("nsubdiffcont", x - LICON_HALF, centre - LICON_HALF, x + LICON_HALF, centre + LICON_HALF)
     cell.add("locali", x - LI_HALF, centre - LICON_HALF - LI_ENCLOSURE, x + LI_HALF, HEIGHT)
 
@@ -60,8 +61,10 @@ def draw():
         ("LEFclass", "CORE WELLTAP"),
         ("LEFsite", t.SITE),
         ("LEFsymmetry", "X Y"),
-        ("MASKHINTS_PSDM", f"0 0 {width} {U(t.TAP_PSDM_TOP)}"),
-        ("MASKHINTS_NSDM", f"0 {U(t.TAP_NSDM_BOTTOM)} {width} {HEIGHT}"),
+        ("MASKHINTS_NSDM", f"0 {-RAIL_IMPLANT} {width} {RAIL_IMPLANT} "
+                           f"0 {U(t.TAP_NSDM_BOTTOM)} {width} {HEIGHT - RAIL_IMPLANT}"),
+        ("MASKHINTS_PSDM", f"0 {RAIL_IMPLANT} {width} {U(t.TAP_PSDM_TOP)} "
+                           f"0 {HEIGHT - RAIL_IMPLANT} {width} {HEIGHT + RAIL_IMPLANT}"),
     ]
     check_implants(cell)
     return cell

@@ -107,6 +107,11 @@ NWELL_Y = round((NWELL_LOW + NWELL_HIGH) / 2 / UNIT) * UNIT
 NWELL_TOP = ROW_HEIGHT + RAIL_WIDTH / 2
 IMPLANT_Y = NWELL_Y
 IMPLANT_SPACING = 0.38               # nsdm.1, psdm.1
+IMPLANT_WIDTH = 0.38                 # nsdm.2, psdm.2
+# Every cell's implants reach past the rail's centre line by half of nsdm.2
+# and psdm.2, as in the kit's hs cells, so that a tap's rail band is whole in
+# a lone cell and meets its neighbours' implants edge to edge.
+RAIL_IMPLANT = IMPLANT_WIDTH / 2
 
 # TAP CELL
 # A p-tap on VGND at the bottom and an n-tap on VPWR at the top, one
@@ -114,8 +119,12 @@ IMPLANT_SPACING = 0.38               # nsdm.1, psdm.1
 TAP_WIDTH_SITES = 1
 TAP_DIFF_WIDTH = LICON
 TAP_PITCH = 2 * TAP_DISTANCE - 2 * SITE_WIDTH
-# The tap's implants stop short of the split by nsdm.1 and psdm.1, so that
-# they never meet a neighbour's implant of the same kind corner to corner.
+# The tap's reversed implants stop short of the split by nsdm.1 and psdm.1,
+# so that they never meet a neighbour's implant of the same kind corner to
+# corner. Along each rail the tap keeps the implant of a transistor cell in a
+# band of RAIL_IMPLANT to either side of the rail's centre, so that every
+# cell edge on a row boundary carries the same implant. The taps stand inside
+# the reversed implants.
 TAP_PSDM_TOP = IMPLANT_Y - IMPLANT_SPACING
 TAP_NSDM_BOTTOM = IMPLANT_Y + IMPLANT_SPACING
 
@@ -135,6 +144,7 @@ LI_ENCLOSURE_UNITS = units(LI_LICON_ENCLOSURE_ONE_WAY)
 NWELL_Y_UNITS = units(NWELL_Y)
 NWELL_TOP_UNITS = units(NWELL_TOP)
 IMPLANT_Y_UNITS = units(IMPLANT_Y)
+RAIL_IMPLANT_UNITS = units(RAIL_IMPLANT)
 
 def check():
     problems = []

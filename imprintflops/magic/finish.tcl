@@ -8,16 +8,45 @@ file mkdir $root/build/gds $root/build/lef
 # technology LEF (ODB-0176), which has no wells. The well shapes therefore
 # leave every port, and a port left with no shape leaves its pin. Only the body
 # pins VPB and VNB may end that way; signoff's lef check refuses the kit's met1
-# squares in the rail corners for them, as they lie on the rails' nets.
+# squares in the rail corners for them, as they lie on the rails' nets. A well
+# on no net, as in a fill cell, leaves the obstructions for the same reason.
 proc openroad_lef {lines} {
     set kept {}
     set pin ""
     set port {}
     set in_port 0
+    set in_obs 0
     set in_well 0
     set shapes 0
     foreach line $lines {
         if {[regexp {^\s*NOWIREEXTENSIONATPIN\M} $line]} {
+            continue
+        }
+        if {$in_obs} {
+            if {[regexp {^\s*END\s*$} $line]} {
+                set in_obs 0
+                if {$shapes > 0} {
+                    lappend kept {*}$port $line
+                }
+                continue
+            }
+            if {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} {
+                set in_well [expr {$layer in {nwell pwell}}]
+            }
+            if {$in_well} {
+                continue
+            }
+            if {[regexp {^\s*(RECT|POLYGON)\M} $line]} {
+                incr shapes
+            }
+            lappend port $line
+            continue
+        }
+        if {!$in_port && [regexp {^\s*OBS\s*$} $line]} {
+            set in_obs 1
+            set in_well 0
+            set shapes 0
+            set port [list $line]
             continue
         }
         if {!$in_port} {

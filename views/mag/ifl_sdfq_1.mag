@@ -873,6 +873,6 @@ string MASKHINTS_NPC 155 166 517 444 1115 166 1381 444 1499 166 1957 499
 string LEFclass CORE
 string LEFsite ifl_hs
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 2304 320
-string MASKHINTS_PSDM 0 320 2304 666
+string MASKHINTS_NSDM 0 -38 2304 320
+string MASKHINTS_PSDM 0 320 2304 704
 << end >>

@@ -5,22 +5,22 @@ timestamp 0
 << nwell >>
 rect -5 320 101 714
 << psubdiff >>
-rect 31 32 65 57
-rect 31 91 65 116
+rect 31 63 65 88
+rect 31 122 65 147
 << nsubdiff >>
-rect 31 550 65 575
-rect 31 609 65 634
+rect 31 519 65 544
+rect 31 578 65 603
 << psubdiffcont >>
-rect 31 57 65 91
+rect 31 88 65 122
 << nsubdiffcont >>
-rect 31 575 65 609
+rect 31 544 65 578
 << locali >>
 rect 0 -17 31 17
 rect 65 -17 96 17
-rect 31 17 65 57
-rect 31 91 65 107
-rect 31 559 65 575
-rect 31 609 65 649
+rect 31 17 65 88
+rect 31 122 65 138
+rect 31 528 65 544
+rect 31 578 65 649
 rect 0 649 31 683
 rect 65 649 96 683
 << viali >>
@@ -45,6 +45,6 @@ string FIXED_BBOX 0 0 96 666
 string LEFclass CORE WELLTAP
 string LEFsite ifl_hs
 string LEFsymmetry X Y
-string MASKHINTS_PSDM 0 0 96 244
-string MASKHINTS_NSDM 0 396 96 666
+string MASKHINTS_NSDM 0 -38 96 38 0 396 96 628
+string MASKHINTS_PSDM 0 38 96 244 0 628 96 704
 << end >>
