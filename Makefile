@@ -11,10 +11,10 @@ IMPRINTFLOPS = $(VENV)/imprintflops
 
 SOURCES = $(wildcard imprintflops/*.py imprintflops/views/*.py)
 
-.PHONY: all schematics check draw finish access views signoff test clean
+.PHONY: all schematics check draw finish access block views signoff test clean
 .DELETE_ON_ERROR:
 
-all: finish $(CELLS:%=build/cdl/%.cdl)
+all: finish $(CELLS:%=build/cdl/%.cdl) block
 
 include cells/hdl21.mk
 
@@ -69,6 +69,24 @@ build/access/%.ok: build/lef/%.lef build/lef/site.lef .venv/.done $(SOURCES) imp
 
 access: $(CELLS:%=build/access/%.ok)
 
+# BLOCK
+# The flow writes only under build/block. KLayout and Yosys would otherwise
+# make folders of their own in the home folder.
+BLOCK_FLOPS = 16
+BLOCK_WORK = $(CURDIR)/build/block
+BLOCK_RESULTS = $(BLOCK_WORK)/results/sky130hs/scan_chain/base
+
+build/block/ifl_scan_chain.v: block/netlist.py .venv/.done
+	$(VENV)/python block/netlist.py $(BLOCK_FLOPS) $@
+
+block: finish build/block/ifl_scan_chain.v
+	rm -rf $(BLOCK_WORK)/logs $(BLOCK_WORK)/objects $(BLOCK_WORK)/reports $(BLOCK_WORK)/results
+	KLAYOUT_HOME=$(BLOCK_WORK)/klayout XDG_STATE_HOME=$(BLOCK_WORK)/state $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK) > $(BLOCK_WORK)/flow.log 2>&1 \
+		|| (tail -40 $(BLOCK_WORK)/flow.log; exit 1)
+	sed -n '/^Log .*Elapsed/,$$p' $(BLOCK_WORK)/flow.log
+	$(IMPRINTFLOPS) block $(BLOCK_RESULTS)/6_final.odb
+
 # VIEWS
 
 build/cdl/%.cdl: build/schematic/%.spice .venv/.done
@@ -87,8 +105,9 @@ signoff: finish $(CELLS:%=build/cdl/%.cdl)
 	signoff run signoff/imprintflops.toml
 
 # A cell that does not build yet is judged missing by signoff, whose pending
-# list names it, so the build goes on past it. A cell short of pin access lets
-# signoff run too, so that one run shows both, and fails make test at the end.
+# list names it, so the build goes on past it. A cell short of pin access or a
+# block that fails lets signoff run too, so that one run shows all, and fails
+# make test at the end.
 test: .venv/.done .venv-hdl21/.done
 	@start=$$(date +%s); $(VENV)/python -m pytest -q; status=$$?; \
 		echo "== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
@@ -96,9 +115,12 @@ test: .venv/.done .venv-hdl21/.done
 		echo "== build took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) -k access; access=$$?; \
 		echo "== pin access took $$(( $$(date +%s) - start )) s"; \
+		start=$$(date +%s); $(MAKE) block; block=$$?; \
+		echo "== block took $$(( $$(date +%s) - start )) s"; \
 		start=$$(date +%s); signoff run signoff/imprintflops.toml; status=$$?; \
 		echo "== signoff run took $$(( $$(date +%s) - start )) s"; \
-		if [ $$access -ne 0 ]; then echo "make test: pin access failed (above)"; exit 1; fi; exit $$status
+		if [ $$access -ne 0 ]; then echo "make test: pin access failed (above)"; exit 1; fi; \
+		if [ $$block -ne 0 ]; then echo "make test: the block failed (above)"; exit 1; fi; exit $$status
 
 clean:
 	rm -rf build

@@ -19,9 +19,12 @@ order of work.
      - The sky130hs config.mk, read after the design's, sets PLACE_SITE and
        TAP_CELL_NAME with a plain ``=``, so rows use the kit's site and tap.
      - blocks the release
-     - ``override export`` for both in the design's config.
-     - Not built yet, the routed block. Its test fails on any
-       ``sky130_fd_sc_hs__`` master or any row not on ``ifl_hs``.
+     - ``override export`` for both in ``block/config.mk``.
+     - ``imprintflops block`` on the block's final database in ``make
+       block``, which fails on any ``sky130_fd_sc_hs__`` master, any row
+       not on ``ifl_hs`` or any routing violation.
+       ``tests/test_block.py`` runs it on a kit master, a row on ``unit``, a
+       violation and a missing or garbled database, each of which fails.
    * - DR2
      - A tap under the transistor cells' implant hints gets both implants,
        and Magic's DRC reads the n-tap as a p-tap (diff/tap.11).
@@ -131,7 +134,11 @@ order of work.
      - wrong setting
      - ``override export`` for TIEHI, TIELO and MIN_BUF in the block's config,
        and the block test checks the floorplan log for our tie cell.
-     - Not built yet, the routed block (step 3) and the tie cell (step 8).
+     - Partly built. The block test, ``imprintflops block`` with
+       ``tests/test_block.py``, fails on any kit master in the final
+       database, so a kit tie or buffer placed by the flow fails it. The
+       overrides and the log check wait for ``ifl_tie_1`` and
+       ``ifl_clkbuf_2`` (step 8), and ``signoff/pending`` lists each.
    * - DR15
      - No horizontal poly jumper fits between gate columns whose poly runs
        straight through the channel.

@@ -11,7 +11,8 @@ the present values.
 
 Both cells are written as Magic .mag files. ``ifl_sdfq_1`` is drawn by
 ``imprintflops/draw.py`` from its stick, its schematic and this template.
-``ifl_tap_1`` is drawn by ``imprintflops/tap.py`` from the template alone. No
+``ifl_tap_1`` and the fills are drawn by ``imprintflops/tap.py`` and
+``imprintflops/fill.py`` from the template alone. No
 cell uses the gdstk path. Magic Tcl writes each cell's GDS and LEF from the
 .mag.
 
@@ -131,19 +132,30 @@ full cell width, so that abutted and flipped rows merge.
    * - cells
      - NSDM (y, um)
      - PSDM (y, um)
-   * - transistor cells
-     - 0 to 1.6
-     - 1.6 to 3.33
+   * - transistor cells and fills
+     - -0.19 to 1.6
+     - 1.6 to 3.52
    * - ``ifl_tap_1``
-     - 1.98 to 3.33
-     - 0 to 1.22
+     - -0.19 to 0.19, 1.98 to 3.14
+     - 0.19 to 1.22, 3.14 to 3.52
 
 Implants span the full cell width and are written as the mask hints
 MASKHINTS_NSDM and MASKHINTS_PSDM. Magic adds a hint to the implant it derives
 from the diffusion, so our edges reach the cell boundary and no sliver is
-left between neighbours. In the tap the implants are reversed (the design review, DR2)
-and stop short of the split by nsdm.1 and psdm.1 (0.38 um), so that a tap's
-implant never meets a neighbour's implant of the same kind corner to corner.
+left between neighbours. Every cell's implants reach 0.19 um, half of nsdm.2
+and psdm.2, past the centre line of each rail, as in the kit's hs cells.
+
+In the tap the implants are reversed between the rails (the design review,
+DR2) and stop short of the split by nsdm.1 and psdm.1 (0.38 um), so that a
+tap's implant never meets a neighbour's implant of the same kind corner to
+corner. Along each rail the tap keeps the implant of a transistor cell in a
+band 0.19 um to either side of the rail's centre, so that every cell edge on
+a row boundary carries the same implant. An earlier tap carried its reversed
+implants up to the row edges. Where a tap in one row and a tap in the next
+row met at one corner, their NSDM and their PSDM touched corner to corner
+across the row boundary. ``signoff``'s abutment array showed this as nsdm.1,
+nsdm.2, psdm.1 and psdm.2 faults once the fills were added to it.
+
 The draw step refuses any diffusion or tap that, grown by nsd.5a and psd.5a
 (0.125 um), lies under both implants or under the wrong one.
 
@@ -253,11 +265,11 @@ Tap cell
      - one site
      -
    * - p-tap
-     - VGND, centred at y = 0.37 um
-     -
+     - VGND, from y = 0.315 to 0.735 um
+     - nsd.5a and psd.5a (0.125 um) clear of the VGND rail's implant band
    * - n-tap
-     - VPWR, centred at y = 2.96 um
-     -
+     - VPWR, from y = 2.595 to 3.015 um
+     - the same, below the VPWR rail's band
    * - each tap
      - 0.17 x 0.42 um, one licon
      - licon.7 (0.12 um) at each end, and 0.0714 um2 over nsd.10b and psd.10b
@@ -269,3 +281,17 @@ Tap cell
      - 29.04 um (60.5 sites)
      - twice ``signoff``'s tap distance for sky130 (15 um) less two sites. A
        point midway between taps lies 14.52 um from either tap's centre
+
+Fill cells
+----------
+
+``ifl_fill_1``, ``ifl_fill_2``, ``ifl_fill_4`` and ``ifl_fill_8`` are 1, 2, 4
+and 8 sites wide. Each has the rails with their li1 and mcons, the n-well and
+both implant hints of a transistor cell, and nothing else. Their schematic has
+the ports VGND and VPWR only, as the tap's has, because a fill has no device
+and so no body. The LEF class is CORE SPACER.
+
+A fill's n-well is on no net, so Magic writes it as an obstruction in the LEF.
+``finish.tcl`` drops well layers from the obstructions, as it does from the
+ports, because OpenROAD warns on a layer that the sky130hs technology LEF does
+not have.

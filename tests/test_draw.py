@@ -8,13 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from imprintflops import draw, mag, route, tap, template
+from imprintflops import draw, fill, mag, route, tap, template
 from imprintflops.route import LI, M1, Routing
 from imprintflops.row import DrawError, check_implants
 
 U = template.units
 HEIGHT = template.HEIGHT_UNITS
 IMPLANT_Y = template.IMPLANT_Y_UNITS
+RAIL_IMPLANT = template.RAIL_IMPLANT_UNITS
 
 CASES = Path(__file__).parent / "cases" / "draw"
 
@@ -42,9 +43,14 @@ def mag_files(root):
     return sorted((root / "build" / "mag").glob("*"))
 
 
+def hints(cell, name):
+    numbers = [int(number) for number in dict(cell.properties)[f"MASKHINTS_{name}"].split()]
+    return [tuple(numbers[n:n + 4]) for n in range(0, len(numbers), 4)]
+
+
 def hint(cell, name):
-    value = dict(cell.properties)[f"MASKHINTS_{name}"]
-    return tuple(int(number) for number in value.split())
+    (rect,) = hints(cell, name)
+    return rect
 
 
 def inside(rect, area):
@@ -73,8 +79,8 @@ def test_inverter_implants(tmp_path):
     cell = draw.draw(tmp_path, "ifl_inv_1")
     nsdm, psdm = hint(cell, "NSDM"), hint(cell, "PSDM")
 
-    assert nsdm == (0, 0, cell.width, IMPLANT_Y)
-    assert psdm == (0, IMPLANT_Y, cell.width, HEIGHT)
+    assert nsdm == (0, -RAIL_IMPLANT, cell.width, IMPLANT_Y)
+    assert psdm == (0, IMPLANT_Y, cell.width, HEIGHT + RAIL_IMPLANT)
     assert cell.shapes["ndiff"] and cell.shapes["pdiff"]
     for layer, area in [(layer, nsdm) for layer in N_TYPES] + [(layer, psdm) for layer in P_TYPES]:
         for rect in cell.shapes.get(layer, []):
@@ -126,13 +132,16 @@ def test_diffusion_under_the_wrong_implant_fails(layer, y1, y2):
         check_implants(implant_case(layer, y1, y2))
 
 
-def test_tap_implants_are_reversed():
+def test_tap_implants_are_reversed_between_rail_bands():
     cell = tap.draw()
-    psdm, nsdm = hint(cell, "PSDM"), hint(cell, "NSDM")
+    nsdm, psdm = hints(cell, "NSDM"), hints(cell, "PSDM")
 
-    assert psdm[1] == 0 and psdm[3] < IMPLANT_Y < nsdm[1] and nsdm[3] == HEIGHT
-    assert [inside(rect, psdm) for rect in cell.shapes["psubdiff"]] == [True]
-    assert [inside(rect, nsdm) for rect in cell.shapes["nsubdiff"]] == [True]
+    assert nsdm == [(0, -RAIL_IMPLANT, cell.width, RAIL_IMPLANT),
+                    (0, template.units(template.TAP_NSDM_BOTTOM), cell.width, HEIGHT - RAIL_IMPLANT)]
+    assert psdm == [(0, RAIL_IMPLANT, cell.width, template.units(template.TAP_PSDM_TOP)),
+                    (0, HEIGHT - RAIL_IMPLANT, cell.width, HEIGHT + RAIL_IMPLANT)]
+    assert [inside(rect, psdm[0]) for rect in cell.shapes["psubdiff"]] == [True]
+    assert [inside(rect, nsdm[1]) for rect in cell.shapes["nsubdiff"]] == [True]
     check_implants(cell)
     cell.properties = [(key, value) for key, value in cell.properties if not key.startswith("MASKHINTS")]
     cell.properties += [("MASKHINTS_NSDM", f"0 0 {cell.width} {IMPLANT_Y}"),
@@ -141,12 +150,50 @@ def test_tap_implants_are_reversed():
         check_implants(cell)
 
 
+def test_tap_meets_its_rail_band_by_the_implant_enclosure():
+    cell = tap.draw()
+    (p_tap,), (n_tap,) = cell.shapes["psubdiff"], cell.shapes["nsubdiff"]
+    enclosure = template.units(template.IMPLANT_DIFF_ENCLOSURE)
+
+    assert p_tap[1] - RAIL_IMPLANT == enclosure
+    assert HEIGHT - RAIL_IMPLANT - n_tap[3] == enclosure
+
+
+def test_tap_diffusion_in_a_rail_band_fails():
+    cell = tap.draw()
+    cell.add("psubdiff", 31, 0, 65, 40)
+    with pytest.raises(DrawError, match="psubdiff at 31 0 65 40 lies under both implants"):
+        check_implants(cell)
+
+
 def test_tap_diffusion_between_the_hints_fails():
     cell = tap.draw()
-    psdm = hint(cell, "PSDM")
+    psdm = hints(cell, "PSDM")[0]
     cell.add("psubdiff", 31, psdm[3], 65, psdm[3] + 40)
     with pytest.raises(DrawError, match="psubdiff .* lies under the wrong implant"):
         check_implants(cell)
+
+
+# FILL
+
+@pytest.mark.parametrize("sites", [1, 2, 4, 8])
+def test_fill_has_rails_well_and_implants_only(sites):
+    cell = fill.draw(f"ifl_fill_{sites}")
+    width = sites * template.SITE_UNITS
+
+    assert (cell.width, cell.height) == (width, HEIGHT)
+    assert sorted(cell.shapes) == ["locali", "metal1", "nwell", "viali"]
+    assert cell.shapes["nwell"] == [(0, template.NWELL_Y_UNITS, width, template.NWELL_TOP_UNITS)]
+    assert hints(cell, "NSDM") == [(0, -RAIL_IMPLANT, width, IMPLANT_Y)]
+    assert hints(cell, "PSDM") == [(0, IMPLANT_Y, width, HEIGHT + RAIL_IMPLANT)]
+    assert [label.text for label in cell.labels] == ["VGND", "VPWR"]
+    assert ("LEFclass", "CORE SPACER") in cell.properties
+
+
+@pytest.mark.parametrize("name", ["ifl_fill_3", "ifl_fill_16", "ifl_fill_", "ifl_fill_0"])
+def test_fill_of_an_unknown_width_fails(name):
+    with pytest.raises(DrawError, match=f"{name}: not a fill cell"):
+        fill.draw(name)
 
 
 # FAILURES

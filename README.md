@@ -6,8 +6,9 @@ imprintflops draws mux-scan and load-enable D flip-flops for SKY130 (sky130A) on
 
 | command | what it does |
 |---|---|
-| `make` | sets up both venvs, writes the schematics, checks the sticks, draws every cell, and writes GDS, LEF, site LEF and CDL under `build/` |
-| `make test` | runs pytest, builds the library as `make` does, counts each cell's pin access (`make access`), and runs `signoff run signoff/imprintflops.toml` |
+| `make` | sets up both venvs, writes the schematics, checks the sticks, draws every cell, writes GDS, LEF, site LEF and CDL under `build/`, and routes the block (`make block`) |
+| `make block` | writes the scan chain's netlist, places and routes it with OpenROAD-flow-scripts under `build/block`, and checks the final database with `imprintflops block` |
+| `make test` | runs pytest, builds the library, counts each cell's pin access (`make access`), routes the block, and runs `signoff run signoff/imprintflops.toml` |
 | `make views` | copies the built .mag, LEF and CDL into `views/` for committing |
 
 Both commands set themselves up on a fresh machine: `.venv` holds the project and pytest, and `.venv-hdl21` holds Hdl21 7.0.0 and sky130-hdl21 7.0.0, pinned, because nothing else in the flow imports Hdl21. `.ci/run` installs what it needs from Debian and calls `make test`.
@@ -18,7 +19,8 @@ Both commands set themselves up on a fresh machine: `.venv` holds the project an
 |---|---|
 | Python 3.11 | the generator and its tests |
 | Magic with the kit's magicrc | GDS and LEF from each .mag |
-| OpenROAD with the sky130hs platform at `$FLOW_HOME/platforms/sky130hs` | pin access of each cell, and the test that reads every LEF |
+| OpenROAD with the sky130hs platform at `$FLOW_HOME/platforms/sky130hs` | pin access of each cell, the test that reads every LEF, and the block check |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with Yosys and KLayout | the routed block |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, spec rows, rebuilt views and faults |
 | PDK at `$PDK_ROOT` (sky130A) | rules, models and technology files, read where they lie |
 
@@ -46,3 +48,9 @@ A .mag must begin with the word `magic`, so the committed layouts cannot say in 
 - `imprintflops draw CELL` places the stick on the row template and routes it on li1 and poly, and on met1 only on the inner tracks that the stick lists (at most two), with a negotiated-congestion maze router (`imprintflops/route.py`). The stick commits the shuffle seed that decides the order in which crossing nets are routed again. The draw routes once on that seed, the same on every machine, and fails naming the seed and the stick when it does not route. `imprintflops draw CELL --search N` tries seeds 1 to N on all cores while a stick is being written; no build calls it. Every signal pin keeps an mcon site on two met1 tracks, held in the route.
 - `imprintflops access CELL` places the cell's LEF alone in OpenROAD, in R0 and in MX, runs the detailed router's `pin_access` and prints the access points of each signal pin. It fails when a signal pin has fewer than two in either orientation. `doc/pin_access.rst` describes the measure and compares ifl_sdfq_1 with sky130_fd_sc_hs__sdfxtp_1.
 - `doc/template.rst` gives the row template, `doc/stick_check.rst` the stick check and its crossing model, and `doc/design_review.rst` the findings of the design review with what covers each.
+
+## Block
+
+`block/` holds an OpenROAD-flow-scripts design on the sky130hs platform that uses our cells only: a scan chain of 16 `ifl_sdfq_1`, with `ifl_tap_1` placed by the platform's tapcell script and our four fills placed by the filler step. `block/netlist.py` writes its structural netlist, which the flow takes in place of synthesis. The flow writes only under `build/block`. `signoff`'s routed check runs DRC and LVS on the block's final GDS.
+
+The first block has no clock tree. Its clock is routed as a plain net, because we have no buffer or clock buffer with a Liberty view yet, and `repair_design` and `clock_tree_synthesis` are replaced with nothing. `doc/block.rst` gives the settings, the results and what waits for which cell.
