@@ -24,14 +24,23 @@ def main(argv=None):
                              "(default: build/lef/site.lef and build/lef/CELL.lef)")
     access.add_argument("--macro", help="the LEF macro to place (default: CELL)")
 
+    block = commands.add_parser("block", help="check a routed block's final database in OpenROAD")
+    block.add_argument("database", help="a .odb, or a .def read with the LEFs")
+    block.add_argument("--root", default=".")
+    block.add_argument("--lef", action="append", metavar="FILE",
+                       help="a LEF to read after the technology LEF for a .def, repeatable "
+                            "(default: the platform's cells, build/lef/site.lef and build/lef/*.lef)")
+
     arguments = parser.parse_args(argv)
 
     if arguments.command == "check":
         from imprintflops import check as module
     elif arguments.command == "draw":
         from imprintflops import draw as module
-    else:
+    elif arguments.command == "access":
         from imprintflops import access as module
+    else:
+        from imprintflops import block as module
     return module.main(arguments)
 
 
