@@ -84,7 +84,7 @@ block: finish build/block/ifl_scan_chain.v
 	KLAYOUT_HOME=$(BLOCK_WORK)/klayout XDG_STATE_HOME=$(BLOCK_WORK)/state $(MAKE) -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK) > $(BLOCK_WORK)/flow.log 2>&1 \
 		|| (tail -40 $(BLOCK_WORK)/flow.log; exit 1)
-	sed -n '/^Log .*Elapsed/,$$p' $(BLOCK_WORK)/flow.log
+	awk '/^Log .*Elapsed/ {table = ""} {table = table $$0 "\n"} END {printf "%s", table}' $(BLOCK_WORK)/flow.log
 	$(IMPRINTFLOPS) block $(BLOCK_RESULTS)/6_final.odb
 
 # VIEWS

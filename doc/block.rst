@@ -130,3 +130,39 @@ cases in ``tests/cases/block/``.
 every row cell as now drawn, and its GDS passes Magic's and KLayout's DRC and
 LVS against the database's netlist. That check leaves out timing, antennas
 and density.
+
+Results
+-------
+
+From ``make test`` in the CI run of commit 5fec36b, on a clean clone pinned to
+two cores. The flow is deterministic, and the stage databases' checksums were
+the same in the runs before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - figure
+     - value
+   * - flops, rows
+     - 16, 11 rows on ``ifl_hs`` (6 R0, 5 MX), 80 sites each
+   * - die, core
+     - 41.17 x 41.17 um, 38.40 x 36.63 um
+   * - utilisation of the core, fills left out
+     - 45.1 %
+   * - masters in the final database
+     - ``ifl_sdfq_1`` 16, ``ifl_tap_1`` 13, ``ifl_fill_8`` 47, ``ifl_fill_4``
+       15, ``ifl_fill_2`` 15, ``ifl_fill_1`` 17, no kit master
+   * - detailed route
+     - 0 violations, 528 um of wire (met1 196, met2 230, met3 101), 186 vias
+   * - ``imprintflops block`` on ``6_final.odb``
+     - 0 violations
+   * - ``signoff`` routed
+     - passes: every row cell used as drawn, Magic and KLayout DRC clean.
+       ``signoff run --only routed -v`` on the same database prints
+       "lvs: 512 devices match"
+   * - flow stages, s
+     - synthesis 2, floorplan 8, placement 11, CTS 2, global route 4,
+       detailed route 4, fill 4, merge 3, report 3, 41 in all
+   * - ``make block`` with the flow's own overhead
+     - 78 s
