@@ -13,61 +13,32 @@ file mkdir $root/build/gds $root/build/lef
 proc openroad_lef {lines} {
     set kept {}
     set pin ""
-    set port {}
-    set in_port 0
-    set in_obs 0
+    set section ""
+    set held {}
     set in_well 0
     set shapes 0
     foreach line $lines {
         if {[regexp {^\s*NOWIREEXTENSIONATPIN\M} $line]} {
             continue
         }
-        if {$in_obs} {
-            if {[regexp {^\s*END\s*$} $line]} {
-                set in_obs 0
-                if {$shapes > 0} {
-                    lappend kept {*}$port $line
-                }
-                continue
-            }
-            if {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} {
-                set in_well [expr {$layer in {nwell pwell}}]
-            }
-            if {$in_well} {
-                continue
-            }
-            if {[regexp {^\s*(RECT|POLYGON)\M} $line]} {
-                incr shapes
-            }
-            lappend port $line
-            continue
-        }
-        if {!$in_port && [regexp {^\s*OBS\s*$} $line]} {
-            set in_obs 1
-            set in_well 0
-            set shapes 0
-            set port [list $line]
-            continue
-        }
-        if {!$in_port} {
+        if {$section eq ""} {
             regexp {^\s*PIN\s+(\S+)} $line -> pin
-            if {[regexp {^\s*PORT\s*$} $line]} {
-                set in_port 1
+            if {[regexp {^\s*(PORT|OBS)\s*$} $line -> section]} {
                 set in_well 0
                 set shapes 0
-                set port [list $line]
+                set held [list $line]
             } else {
                 lappend kept $line
             }
             continue
         }
         if {[regexp {^\s*END\s*$} $line]} {
-            set in_port 0
             if {$shapes > 0} {
-                lappend kept {*}$port $line
-            } elseif {$pin ni {VPB VNB}} {
+                lappend kept {*}$held $line
+            } elseif {$section eq "PORT" && $pin ni {VPB VNB}} {
                 error "PIN $pin has no shape outside the wells"
             }
+            set section ""
             continue
         }
         if {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} {
@@ -79,7 +50,7 @@ proc openroad_lef {lines} {
         if {[regexp {^\s*(RECT|POLYGON)\M} $line]} {
             incr shapes
         }
-        lappend port $line
+        lappend held $line
     }
     return $kept
 }
