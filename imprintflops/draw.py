@@ -8,7 +8,8 @@ from pathlib import Path
 from imprintflops import mag, netlist, stick
 from imprintflops import template as t
 from imprintflops.route import LI, M1, POLY, Choice, Router, RouteError, Site, Terminal, rect_gap
-from imprintflops.row import DrawError, add_rail_label, add_rails, check_implants, inside
+from imprintflops.row import (DrawError, add_rail_label, add_rails, check_implants, inside, lef_properties,
+                              transistor_implants)
 
 U = t.units
 
@@ -41,8 +42,6 @@ NDIFF_BOTTOM = U(t.NDIFF_BOTTOM)
 PDIFF_TOP = U(t.PDIFF_TOP)
 NWELL_Y = t.NWELL_Y_UNITS
 NWELL_TOP = t.NWELL_TOP_UNITS
-IMPLANT_Y = t.IMPLANT_Y_UNITS
-RAIL_IMPLANT = t.RAIL_IMPLANT_UNITS
 
 # The L1M1_PR via of the sky130hs technology LEF: its mcon and its met1 pad
 MCON_HALF = U(t.MCON) // 2
@@ -675,13 +674,7 @@ class Drawing:
                 cell.labels.append(mag.Label("locali", (x - LI_HALF, k * GY - LI_HALF, x + LI_HALF, (k + 2) * GY + LI_HALF),
                                              port, index, direction=direction, use="signal"))
 
-        cell.properties += [
-            ("LEFclass", "CORE"),
-            ("LEFsite", t.SITE),
-            ("LEFsymmetry", "X Y"),
-            ("MASKHINTS_NSDM", f"0 {-RAIL_IMPLANT} {width} {IMPLANT_Y}"),
-            ("MASKHINTS_PSDM", f"0 {IMPLANT_Y} {width} {HEIGHT + RAIL_IMPLANT}"),
-        ]
+        cell.properties += lef_properties("CORE") + transistor_implants(width)
         check_implants(cell)
 
     def is_output(self, port):

@@ -1,6 +1,7 @@
 from imprintflops import mag
 from imprintflops import template as t
-from imprintflops.row import DrawError, add_rail_label, add_rails, check_implants
+from imprintflops.row import (DrawError, add_rail_label, add_rails, check_implants, lef_properties,
+                              transistor_implants)
 
 HEIGHT = t.HEIGHT_UNITS
 PORTS = ("VGND", "VPWR")
@@ -27,12 +28,6 @@ def draw(name):
 
     for index, port in enumerate(PORTS, start=1):
         add_rail_label(cell, port, index)
-    cell.properties += [
-        ("LEFclass", "CORE SPACER"),
-        ("LEFsite", t.SITE),
-        ("LEFsymmetry", "X Y"),
-        ("MASKHINTS_NSDM", f"0 {-t.RAIL_IMPLANT_UNITS} {width} {t.IMPLANT_Y_UNITS}"),
-        ("MASKHINTS_PSDM", f"0 {t.IMPLANT_Y_UNITS} {width} {HEIGHT + t.RAIL_IMPLANT_UNITS}"),
-    ]
+    cell.properties += lef_properties("CORE SPACER") + transistor_implants(width)
     check_implants(cell)
     return cell

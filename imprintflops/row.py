@@ -6,6 +6,8 @@ GX = t.GRID_X_UNITS
 RAIL_HALF = t.RAIL_HALF_UNITS
 LI_HALF = t.LI_HALF_UNITS
 LICON_HALF = t.LICON_HALF_UNITS
+IMPLANT_Y = t.IMPLANT_Y_UNITS
+RAIL_IMPLANT = t.RAIL_IMPLANT_UNITS
 
 
 class DrawError(Exception):
@@ -28,6 +30,17 @@ def add_rail_label(cell, port, index):
     use = "ground" if port == "VGND" else "power"
     cell.labels.append(mag.Label("metal1", (0, row_y - RAIL_HALF, cell.width, row_y + RAIL_HALF),
                                  port, index, direction="bidirectional", use=use))
+
+
+# CELL PROPERTIES
+def lef_properties(lef_class):
+    return [("LEFclass", lef_class), ("LEFsite", t.SITE), ("LEFsymmetry", "X Y")]
+
+
+def transistor_implants(width):
+    """NSDM below the split and PSDM above it, each reaching past its rail."""
+    return [("MASKHINTS_NSDM", f"0 {-RAIL_IMPLANT} {width} {IMPLANT_Y}"),
+            ("MASKHINTS_PSDM", f"0 {IMPLANT_Y} {width} {HEIGHT + RAIL_IMPLANT}")]
 
 
 # IMPLANT CHECK

@@ -1,6 +1,6 @@
 from imprintflops import mag
 from imprintflops import template as t
-from imprintflops.row import add_rail_label, add_rails, check_implants
+from imprintflops.row import add_rail_label, add_rails, check_implants, lef_properties
 
 U = t.units
 HEIGHT = t.HEIGHT_UNITS
@@ -57,10 +57,7 @@ def draw():
 
     for index, port in enumerate(PORTS, start=1):
         add_rail_label(cell, port, index)
-    cell.properties += [
-        ("LEFclass", "CORE WELLTAP"),
-        ("LEFsite", t.SITE),
-        ("LEFsymmetry", "X Y"),
+    cell.properties += lef_properties("CORE WELLTAP") + [
         ("MASKHINTS_NSDM", f"0 {-RAIL_IMPLANT} {width} {RAIL_IMPLANT} "
                            f"0 {U(t.TAP_NSDM_BOTTOM)} {width} {HEIGHT - RAIL_IMPLANT}"),
         ("MASKHINTS_PSDM", f"0 {RAIL_IMPLANT} {width} {U(t.TAP_PSDM_TOP)} "
