@@ -5,13 +5,15 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FILLS = ifl_fill_1 ifl_fill_2 ifl_fill_4 ifl_fill_8
 CELLS = ifl_sdfq_1 ifl_tap_1 $(FILLS)
 STICK_CELLS = ifl_sdfq_1
+CHAR_CELLS = ifl_sdfq_1
+CORNERS = tt_025C_1v80 ss_100C_1v60
 
 VENV = .venv/bin
 IMPRINTFLOPS = $(VENV)/imprintflops
 
 SOURCES = $(wildcard imprintflops/*.py imprintflops/views/*.py)
 
-.PHONY: all schematics check draw finish access block views signoff test clean
+.PHONY: all schematics check draw finish extract char access block views signoff test clean
 .DELETE_ON_ERROR:
 
 all: finish $(CELLS:%=build/cdl/%.cdl) block
@@ -59,6 +61,19 @@ finish: $(CELLS:%=build/gds/%.gds) build/lef/site.lef
 build/lef/site.lef: imprintflops/template.py .venv/.done
 	@mkdir -p $(@D)
 	$(VENV)/python -c "from imprintflops import template; print(template.site_lef(), end='')" > $@
+
+# EXTRACTION AND CHARACTERISATION
+# Characterisation reads only the netlist that signoff extract writes.
+
+build/extracted/%.spice: build/mag/%.mag build/schematic/%.spice signoff/imprintflops.toml
+	signoff extract signoff/imprintflops.toml $*
+
+extract: $(CHAR_CELLS:%=build/extracted/%.spice)
+
+$(foreach cell,$(CHAR_CELLS),$(CORNERS:%=build/char/%/$(cell).json)) &: $(CHAR_CELLS:%=build/extracted/%.spice) $(SOURCES) signoff/imprintflops.limits.toml
+	$(foreach cell,$(CHAR_CELLS),$(IMPRINTFLOPS) char $(cell) &&) true
+
+char: $(foreach cell,$(CHAR_CELLS),$(CORNERS:%=build/char/%/$(cell).json))
 
 # PIN ACCESS
 

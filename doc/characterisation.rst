@@ -69,7 +69,7 @@ Setup and hold
    A constraint is the offset between the data pin's 50 % and CLK's 50 % at
    which CLK to Q has grown by 10 % over the same run with the data edge 2 ns
    away. We search each table point by secant steps inside a bracket, seeded
-   from the point before it in the table, and stop within 0.2 % of push-out
+   from the point before it in the table, and stop within 0.05 % of push-out
    or 0.5 ps. A trial in which Q does not reach its new level counts as past
    the limit. D is searched with SCE low and SCD with SCE high, the other data pin
    at Q's old level. SCE is searched storing each level, with D and SCD

@@ -31,6 +31,11 @@ def main(argv=None):
                        help="a LEF to read after the technology LEF for a .def, repeatable "
                             "(default: the platform's cells, build/lef/site.lef and build/lef/*.lef)")
 
+    char = commands.add_parser("char", help="characterise a cell on its extracted netlist at the corners of the limits")
+    char.add_argument("cell")
+    char.add_argument("--corner", action="append", metavar="NAME", help="a corner of the limits file, repeatable")
+    char.add_argument("--workers", type=int, help="worker processes (default: the cores this process may use)")
+
     arguments = parser.parse_args(argv)
 
     if arguments.command == "check":
@@ -39,6 +44,8 @@ def main(argv=None):
         from imprintflops import draw as module
     elif arguments.command == "access":
         from imprintflops import access as module
+    elif arguments.command == "char":
+        from imprintflops import char as module
     else:
         from imprintflops import block as module
     return module.main(arguments)

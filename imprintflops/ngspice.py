@@ -1,0 +1,125 @@
+import ctypes
+import ctypes.util
+import math
+from pathlib import Path
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+ERROR_WORDS = ("error", "timestep too small", "singular matrix", "aborted", "could not find")
+
+
+def _load_library():
+    name = ctypes.util.find_library("ngspice") or "libngspice.so.0"
+    try:
+        library = ctypes.CDLL(name)
+    except OSError as error:
+        raise SimulationError(f"libngspice cannot be loaded: {error}") from error
+    library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+    library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+    return library
+
+
+class Session:
+    _library = None
+
+    def __init__(self, log_path):
+        # libngspice keeps its state in globals, so a process holds one session.
+        if Session._library is not None:
+            raise SimulationError("a process holds one ngspice session")
+        self.log_path = Path(log_path)
+        self.log_path.parent.mkdir(parents=True, exist_ok=True)
+        self.log = open(self.log_path, "w")
+        self.lines = []
+        self.exited = None
+
+        # Callbacks are kept on the object so that ctypes does not free them.
+        self._send_char = _SEND_CHAR(self._on_text)
+        self._send_stat = _SEND_STAT(lambda text, ident, user: 0)
+        self._exit = _EXIT(self._on_exit)
+        library = _load_library()
+        library.ngSpice_Init(self._send_char, self._send_stat, self._exit, None, None, None, None)
+        Session._library = library
+        self.library = library
+        self.circuit = False
+
+    def _on_text(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _on_exit(self, status, immediate, quit, ident, user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        start = len(self.lines)
+        self.log.write(f"> {text}\n")
+        status = self.library.ngSpice_Command(text.encode())
+        new = self.lines[start:]
+        if status != 0 or self.exited is not None:
+            raise SimulationError(f"ngspice failed on '{text}': {' '.join(new[-5:])}")
+        for line in new:
+            if line.startswith("stderr") and any(word in line.lower() for word in ERROR_WORDS):
+                raise SimulationError(f"ngspice on '{text}': {line[7:]}")
+        return new
+
+    def load(self, deck):
+        if self.circuit:
+            self.command("remcirc")
+        for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
+            self.command(setting)
+        start = len(self.lines)
+        lines = [line.encode() for line in deck.splitlines()] + [None]
+        array = (ctypes.c_char_p * len(lines))(*lines)
+        status = self.library.ngSpice_Circ(array)
+        new = self.lines[start:]
+        if status != 0 or self.exited is not None:
+            raise SimulationError(f"ngspice could not load the deck: {' '.join(new[-5:])}")
+        for line in new:
+            if line.startswith("stderr") and any(word in line.lower() for word in ERROR_WORDS):
+                raise SimulationError(f"ngspice could not load the deck: {line[7:]}")
+        self.circuit = True
+
+    def vector(self, name):
+        pointer = self.library.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            raise SimulationError(f"ngspice has no vector {name}")
+        info = pointer.contents
+        if info.v_length < 2 or not info.v_realdata:
+            raise SimulationError(f"ngspice vector {name} is empty")
+        values = info.v_realdata[: info.v_length]
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"ngspice vector {name} is not finite")
+        return values
+
+    def transient(self, step, stop, names, maximum_step=None):
+        limit = f" 0 {maximum_step:.6g}" if maximum_step else ""
+        self.command(f"tran {step:.6g} {stop:.12g}{limit}")
+        time = self.vector("time")
+        vectors = {name: self.vector(name) for name in names}
+        for name, values in vectors.items():
+            if len(values) != len(time):
+                raise SimulationError(f"ngspice vector {name} has {len(values)} points against {len(time)}")
+        if time[-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"the transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        self.command("destroy all")
+        return time, vectors

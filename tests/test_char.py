@@ -1,0 +1,173 @@
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import pytest
+
+from imprintflops import char
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOP = char.CELLS["ifl_sdfq_1"]
+
+
+# STIMULUS
+
+def test_pwl_places_each_ramp_about_its_50_percent_point():
+    text = char.pwl(0, [(1.0, 1), (2.0, 0)], 0.06, 1.8)
+    values = [float(word) for word in text.strip("[] ").split()]
+    assert values == pytest.approx([0, 0, 0.95e-9, 0, 1.05e-9, 1.8, 1.95e-9, 1.8, 2.05e-9, 0])
+
+
+def test_pwl_with_overlapping_edges_fails():
+    with pytest.raises(char.CharacterisationError):
+        char.pwl(0, [(1.0, 1), (1.05, 0)], 0.06, 1.8)
+
+
+# CONSTRAINT STATES
+
+@pytest.mark.parametrize("search", char.constraint_searches(), ids=lambda search: search.name)
+def test_each_search_stores_the_other_level_first(search):
+    pin, before, after, fixed, stored = char.constraint_states(search)
+    assert before != after
+    levels = dict(fixed)
+    if search.kind == "setup_rising":
+        levels[pin] = before
+        assert FLOP.next_state(levels) == 1 - stored
+        levels[pin] = after
+        assert FLOP.next_state(levels) == stored
+    else:
+        levels[pin] = after
+        assert FLOP.next_state(levels) == 1 - stored
+        levels[pin] = before
+        assert FLOP.next_state(levels) == stored
+
+
+def test_sixteen_searches():
+    searches = char.constraint_searches()
+    assert len(searches) == 16
+    assert sum(search.pin == "SCE" for search in searches) == 8
+
+
+def sce_pair(first, second):
+    searches = [search for search in char.constraint_searches()
+                if search.pin == "SCE" and search.kind == "setup_rising" and search.data_rising]
+    return {searches[0]: first, searches[1]: second}
+
+
+def complete(found):
+    for search in char.constraint_searches():
+        if search not in found:
+            found[search] = [[0.0] * 3 for _ in range(3)]
+    return found
+
+
+@pytest.mark.parametrize("order", ["stored 0 greater", "stored 1 greater"])
+def test_sce_takes_the_greater_stored_level_in_both_orders(order):
+    low = [[0.10] * 3 for _ in range(3)]
+    high = [[0.12] * 3 for _ in range(3)]
+    pair = sce_pair(high, low) if order == "stored 0 greater" else sce_pair(low, high)
+    merged = char.merge_constraints(complete(pair))
+    entry = next(entry for entry in merged if entry["pin"] == "SCE" and entry["type"] == "setup_rising")
+    assert entry["rise"] == high
+
+
+def test_a_missing_data_edge_fails():
+    found = complete({})
+    del found[next(search for search in found if search.pin == "D" and not search.data_rising)]
+    with pytest.raises(char.CharacterisationError):
+        char.merge_constraints(found)
+
+
+# DECK
+
+def test_deck_maps_supplies_and_keeps_port_order(tmp_path):
+    netlist = tmp_path / "ifl_sdfq_1.spice"
+    netlist.write_text(".subckt ifl_sdfq_1 CLK D SCD SCE VGND VNB VPB VPWR Q\n.ends\n")
+    corner = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+    text = char.deck(FLOP, corner, netlist, "/pdk")
+    assert "xcell clk d scd sce 0 0 vdd vdd q ifl_sdfq_1" in text
+    assert '.lib "/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt' in text
+
+
+def test_deck_of_a_netlist_without_body_pins_fails(tmp_path):
+    netlist = tmp_path / "ifl_sdfq_1.spice"
+    netlist.write_text(".subckt ifl_sdfq_1 CLK D SCD SCE VGND VPWR Q\n.ends\n")
+    corner = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+    with pytest.raises(char.CharacterisationError, match="VNB VPB"):
+        char.deck(FLOP, corner, netlist, "/pdk")
+
+
+def test_deck_of_another_cell_fails(tmp_path):
+    netlist = tmp_path / "ifl_sdfq_1.spice"
+    netlist.write_text(".subckt other A Y\n.ends\n")
+    with pytest.raises(char.CharacterisationError, match="no subcircuit"):
+        char.subcircuit_ports(netlist, "ifl_sdfq_1")
+
+
+def test_characterise_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(char.CharacterisationError, match="make extract"):
+        char.characterise("ifl_sdfq_1", pdk_root="/pdk", extracted=tmp_path)
+
+
+def test_characterise_refuses_an_unknown_corner(tmp_path):
+    (tmp_path / "ifl_sdfq_1.spice").write_text(".subckt ifl_sdfq_1\n.ends\n")
+    with pytest.raises(char.CharacterisationError, match="nokit_corner"):
+        char.characterise("ifl_sdfq_1", ["nokit_corner"], pdk_root="/pdk", extracted=tmp_path)
+
+
+def test_characterise_refuses_a_cell_without_logic():
+    with pytest.raises(char.CharacterisationError, match="no logic"):
+        char.characterise("ifl_tap_1", pdk_root="/pdk")
+
+
+# NGSPICE SESSION
+# libngspice holds one session a process, so each case runs in its own.
+
+SESSION = """
+import sys
+from imprintflops.ngspice import Session, SimulationError
+session = Session(sys.argv[1])
+deck = '''* divider
+vsupply vdd 0 1.8
+r1 vdd mid 1k
+r2 mid 0 1k
+c1 mid 0 1p
+.end'''
+{body}
+"""
+
+
+def run_session(tmp_path, body):
+    script = SESSION.replace("{body}", textwrap.dedent(body))
+    return subprocess.run([sys.executable, "-c", script, str(tmp_path / "ngspice.log")],
+                          capture_output=True, text=True, cwd=ROOT, timeout=60)
+
+
+def test_session_runs_a_transient(tmp_path):
+    result = run_session(tmp_path, """
+        session.load(deck)
+        time, vectors = session.transient(1e-10, 1e-8, ["mid"])
+        print(round(vectors["mid"][-1], 3))
+    """)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "0.9"
+
+
+@pytest.mark.parametrize("body, message", [
+    ("session.load(deck.replace('r2 mid 0 1k', 'r2 mid 0 garbled'))", "could not load|failed"),
+    ("session.load(deck)\nsession.transient(1e-10, 1e-8, ['nowhere'])", "no vector nowhere"),
+    ("session.load(deck)\nsession.command('tran 1e-10')", "failed|tran"),
+    ("session.load('* empty\\n.end')\nsession.transient(1e-10, 1e-8, ['mid'])", "failed|no vector|error"),
+])
+def test_session_fails_on_a_garbled_deck_or_a_missing_vector(tmp_path, body, message):
+    result = run_session(tmp_path, f"""
+        try:
+            {body.replace(chr(10), chr(10) + '            ')}
+        except SimulationError as error:
+            print('failed:', error)
+            sys.exit(3)
+        print('passed')
+    """)
+    assert result.returncode == 3, result.stdout + result.stderr
+    assert "failed:" in result.stdout
