@@ -7,8 +7,7 @@ class LefError(Exception):
     pass
 
 
-def macro_size(path, macro):
-    """Width and height in um of one MACRO of a LEF file."""
+def macro_body(path, macro):
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -19,7 +18,12 @@ def macro_size(path, macro):
     end = re.search(rf"^\s*END\s+{re.escape(macro)}\s*$", text[start.end():], re.MULTILINE)
     if end is None:
         raise LefError(f"{path}: MACRO {macro} has no END")
-    body = text[start.end():start.end() + end.start()]
+    return text[start.end():start.end() + end.start()]
+
+
+def macro_size(path, macro):
+    """Width and height in um of one MACRO of a LEF file."""
+    body = macro_body(path, macro)
     sizes = re.findall(r"^\s*SIZE\b(.*)$", body, re.MULTILINE)
     if len(sizes) != 1:
         raise LefError(f"{path}: MACRO {macro} has {len(sizes)} SIZE lines")
@@ -27,6 +31,22 @@ def macro_size(path, macro):
     if match is None:
         raise LefError(f"{path}: MACRO {macro}: unreadable SIZE{sizes[0]}")
     return float(match.group(1)), float(match.group(2))
+
+
+def macro_pins(path, macro):
+    """Name and USE of each PIN of one MACRO, in the order of the file."""
+    body = macro_body(path, macro)
+    pins = []
+    pin = re.compile(r"^[ \t]*PIN[ \t]+(\S+)[ \t]*$(.*?)^[ \t]*END[ \t]+(\S+)[ \t]*$", re.MULTILINE | re.DOTALL)
+    for match in pin.finditer(body):
+        name, inside, closing = match.groups()
+        if closing != name:
+            raise LefError(f"{path}: MACRO {macro}: PIN {name} closed by END {closing}")
+        uses = re.findall(r"^[ \t]*USE[ \t]+(\w+)[ \t]*;", inside, re.MULTILINE)
+        pins.append((name, uses[0] if len(uses) == 1 else "SIGNAL"))
+    if not pins:
+        raise LefError(f"{path}: MACRO {macro} has no PIN")
+    return pins
 
 
 def area_within(ours, theirs):

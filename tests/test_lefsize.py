@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from imprintflops.lefsize import LefError, area_within, macro_size
+from imprintflops.lefsize import LefError, area_within, macro_pins, macro_size
 
 CASES = Path(__file__).parent / "cases" / "lefsize" / "cells.lef"
 KIT_LEF = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "sky130hs" / "lef" / "sky130_fd_sc_hs_merged.lef"
@@ -35,3 +35,16 @@ def test_garbled_or_missing_size_fails(macro, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LefError, match="cannot read"):
         macro_size(tmp_path / "nokit.lef", "ifl_case_1")
+
+
+def test_pins_and_their_use_in_file_order():
+    assert macro_pins(CASES, "ifl_case_5") == [("VGND", "GROUND"), ("A", "SIGNAL"), ("VPWR", "POWER")]
+
+
+@pytest.mark.parametrize("macro, message", [
+    ("ifl_case_6", "PIN VGND closed by END VPWR"),
+    ("ifl_case_1", "MACRO ifl_case_1 has no PIN"),
+])
+def test_garbled_or_missing_pins_fail(macro, message):
+    with pytest.raises(LefError, match=message):
+        macro_pins(CASES, macro)

@@ -14,4 +14,30 @@ END ifl_case_3
 MACRO ifl_case_4
   CLASS CORE ;
 END ifl_case_4
+MACRO ifl_case_5
+  CLASS CORE ;
+  SIZE 0.480 BY 3.330 ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.480 0.240 ;
+    END
+  END VGND
+  PIN A
+    DIRECTION INPUT ;
+  END A
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPWR
+END ifl_case_5
+MACRO ifl_case_6
+  CLASS CORE ;
+  SIZE 0.480 BY 3.330 ;
+  PIN VGND
+    USE GROUND ;
+  END VPWR
+END ifl_case_6
 END LIBRARY
