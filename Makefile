@@ -5,6 +5,10 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FILLS = ifl_fill_1 ifl_fill_2 ifl_fill_4 ifl_fill_8
 CELLS = ifl_sdfq_1 ifl_tap_1 $(FILLS)
 STICK_CELLS = ifl_sdfq_1
+CHAR_CELLS = ifl_sdfq_1
+CORNERS = tt_025C_1v80 ss_100C_1v60
+LIBS = $(CORNERS:%=build/lib/imprintflops__%.lib)
+TYPICAL_LIB = build/lib/imprintflops__tt_025C_1v80.lib
 
 VENV = .venv/bin
 IMPRINTFLOPS = $(VENV)/imprintflops
@@ -93,11 +97,22 @@ build/cdl/%.cdl: build/schematic/%.spice .venv/.done
 	@mkdir -p $(@D)
 	$(VENV)/python -m imprintflops.views.cdl $< $@
 
-views: finish $(CELLS:%=build/cdl/%.cdl)
-	mkdir -p views/mag views/lef views/cdl
+# Each corner's library takes the results of that corner's folder
+.SECONDEXPANSION:
+$(LIBS): build/lib/imprintflops__%.lib: $$(addprefix build/char/$$*/,$$(addsuffix .json,$(CHAR_CELLS))) \
+		$(CELLS:%=build/lef/%.lef) signoff/imprintflops.limits.toml .venv/.done $(SOURCES)
+	$(VENV)/python -m imprintflops.views.liberty $* $@ $(CELLS)
+
+build/verilog/%.v: $(TYPICAL_LIB) .venv/.done $(SOURCES)
+	$(VENV)/python -m imprintflops.views.verilog $< $* $@
+
+views: finish $(CELLS:%=build/cdl/%.cdl) $(LIBS) $(CELLS:%=build/verilog/%.v)
+	mkdir -p views/mag views/lef views/cdl views/lib views/verilog
 	cp $(CELLS:%=build/mag/%.mag) views/mag/
 	cp $(CELLS:%=build/lef/%.lef) build/lef/site.lef views/lef/
 	cp $(CELLS:%=build/cdl/%.cdl) views/cdl/
+	cp $(LIBS) views/lib/
+	cp $(CELLS:%=build/verilog/%.v) views/verilog/
 
 # SIGN-OFF AND TESTS
 
