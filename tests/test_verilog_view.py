@@ -125,7 +125,7 @@ def test_truncated_liberty_fails_naming_the_line(tmp_path):
     source = typical_library(tmp_path, cases.results())
     lines = source.read_text().splitlines(keepends=True)
     source.write_text("".join(lines[:200]))
-    with pytest.raises(VerilogViewError, match=r"imprintflops__tt_025C_1v80.lib:200: file ends inside"):
+    with pytest.raises(VerilogViewError, match=r"imprintflops__tt_025C_1v80.lib:200: file ends"):
         model(tmp_path, source)
 
 

@@ -336,10 +336,7 @@ def write_input_pin(writer, templates, name, results, flop):
             largest += [results["constraints"][name, kind]["data_slew"][-1] for kind in CONSTRAINT_TYPES]
         writer.simple("max_transition", min(largest))
 
-        if name == flop.clock:
-            writer.simple("min_pulse_width_high", results["pulse"]["high"])
-            writer.simple("min_pulse_width_low", results["pulse"]["low"])
-        else:
+        if name != flop.clock:
             writer.simple("nextstate_type", flop.nextstate_type[name])
         write_related_supplies(writer)
 
@@ -347,6 +344,15 @@ def write_input_pin(writer, templates, name, results, flop):
         with writer.group("internal_power"):
             writer.table("rise_power", template, [pin["slew"]], [pin["rise"]])
             writer.table("fall_power", template, [pin["slew"]], [pin["fall"]])
+
+        # Pulse widths go in a timing group, which signoff's arcs check simulates; it does not simulate the
+        # min_pulse_width_high and _low attributes of the hs library.
+        if name == flop.clock:
+            with writer.group("timing"):
+                writer.simple("related_pin", flop.clock)
+                writer.simple("timing_type", "min_pulse_width")
+                writer.table("rise_constraint", "scalar", [], [[results["pulse"]["high"]]])
+                writer.table("fall_constraint", "scalar", [], [[results["pulse"]["low"]]])
 
         for kind in CONSTRAINT_TYPES if name != flop.clock else ():
             entry = results["constraints"][name, kind]
