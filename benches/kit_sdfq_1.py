@@ -1,0 +1,5 @@
+import sys
+
+from imprintflops.kitbench import main
+
+sys.exit(main())

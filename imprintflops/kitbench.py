@@ -1,0 +1,134 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+from imprintflops import clkq, ngspice, spice
+from imprintflops.extract import ExtractError, extract
+
+CELL = "ifl_sdfq_1"
+KIT_CELL = "sky130_fd_sc_hs__sdfxtp_1"
+LIBERTY = "sky130_fd_sc_hs__tt_025C_1v80.lib"
+LABELS = {"ours": CELL, "kit": KIT_CELL}
+
+GROUP = re.compile(r"(pin|pg_pin)\s*\(\s*\"?([^\")\s]+)\"?\s*\)")
+DIRECTION = re.compile(r"\bdirection\s*:\s*\"?(\w+)\"?\s*;")
+
+
+class BenchError(Exception):
+    pass
+
+
+def platform():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise BenchError("FLOW_HOME is not set, so the sky130hs platform cannot be found")
+    return Path(home) / "platforms" / "sky130hs"
+
+
+def group_end(text, start):
+    """Index just past the brace that closes the group whose opening brace is at start."""
+    depth = 0
+    for index in range(start, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+    raise BenchError("a Liberty group does not close")
+
+
+def groups(body):
+    """Header and inside of each group directly within a group's inside, with the text that is no group."""
+    found, own, position = [], [], 0
+    while (opening := body.find("{", position)) != -1:
+        closing = group_end(body, opening)
+        header_start = max(body.rfind(";", position, opening), body.rfind("}", position, opening), position - 1) + 1
+        own.append(body[position:header_start])
+        found.append((body[header_start:opening].strip(), body[opening + 1:closing - 1]))
+        position = closing
+    own.append(body[position:])
+    return found, "".join(own)
+
+
+def liberty_ports(path, cell):
+    """A cell's port order from Liberty: inputs, then pg_pins, then outputs, each in the order of the file.
+
+    This is the kit's own SPICE order (inputs, VGND VNB VPB VPWR, outputs)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
+    header = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text)
+    if header is None:
+        raise BenchError(f"{path}: no cell {cell}")
+    body = text[header.end():group_end(text, header.end() - 1) - 1]
+    kinds = {"input": [], "pg_pin": [], "output": []}
+    for group_header, inside in groups(body)[0]:
+        match = GROUP.fullmatch(group_header)
+        if match is None:
+            continue
+        kind, name = match.groups()
+        if kind == "pin":
+            direction = DIRECTION.search(groups(inside)[1])
+            if direction is None or direction.group(1) not in ("input", "output"):
+                raise BenchError(f"{path}: {cell} pin {name} has no input or output direction")
+            kind = direction.group(1)
+        kinds[kind].append(name)
+    if not kinds["input"] or not kinds["pg_pin"] or not kinds["output"]:
+        raise BenchError(f"{path}: {cell} lacks inputs, pg_pins or outputs ({kinds})")
+    return kinds["input"] + kinds["pg_pin"] + kinds["output"]
+
+
+def environment(names):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
+    return [os.environ[name] for name in names]
+
+
+def measure(folder, header, netlist, vdd):
+    """Both cells' figures and the two ratios from one ngspice run at the corner of the header."""
+    liberty = platform() / "lib" / LIBERTY
+    ports = liberty_ports(liberty, KIT_CELL)
+    if tuple(ports) != clkq.PORTS:
+        raise BenchError(f"{KIT_CELL} ports {' '.join(ports)} in the sky130hs Liberty, "
+                         f"not {' '.join(clkq.PORTS)} as the deck connects them")
+    print(f"{KIT_CELL} ports, from the cell's pins and pg_pins in the sky130hs tt Liberty: {' '.join(ports)}")
+    ours = spice.read(netlist, CELL)
+    if tuple(ours.ports) != clkq.PORTS:
+        raise BenchError(f"{netlist}: {CELL} ports {' '.join(ours.ports)}, not {' '.join(clkq.PORTS)}")
+    kit_netlist = Path(folder) / f"{KIT_CELL}.spice"
+    extract(platform() / "gds" / "sky130_fd_sc_hs.gds", KIT_CELL, ports, kit_netlist)
+
+    deck = clkq.deck(f"* {CELL} and {KIT_CELL} at the stated point",
+                     LABELS, [f".include {header}", f".include {netlist}", f".include {kit_netlist}"], "energy")
+    output = ngspice.run(deck, folder, "kit_sdfq_1")
+    names = []
+    for label in LABELS:
+        names += [f"{label}_tplh_ps", f"{label}_tphl_ps"] + [f"{label}_{name}" for name in clkq.ENERGIES]
+        names += [f"{label}_q_end_{cycle}" for cycle in (clkq.RISE, clkq.HOLD_HIGH, clkq.FALL, clkq.HOLD_LOW)]
+    found = clkq.figures(output, names)
+    problems = clkq.q_levels(found, "ours_", vdd) + clkq.q_levels(found, "kit_", vdd)
+    if problems:
+        raise BenchError("; ".join(problems))
+
+    result = {name: value for name, value in found.items() if "_q_end_" not in name}
+    result["clkq_ratio"] = clkq.clkq_ratio(found["ours_tplh_ps"], found["ours_tphl_ps"],
+                                           found["kit_tplh_ps"], found["kit_tphl_ps"])
+    result["energy_ratio"] = clkq.energy_ratio(found["ours_rise_fj"], found["ours_fall_fj"],
+                                               found["kit_rise_fj"], found["kit_fall_fj"])
+    return result
+
+
+def main():
+    try:
+        folder, header, netlist, vdd = environment(["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+        result = measure(folder, header, netlist, float(vdd))
+    except (BenchError, ExtractError, ngspice.NgspiceError, spice.SpiceError, clkq.FigureError, ValueError) as error:
+        print(f"kit_sdfq_1: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
