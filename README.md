@@ -49,6 +49,10 @@ A .mag must begin with the word `magic`, so the committed layouts cannot say in 
 - `imprintflops access CELL` places the cell's LEF alone in OpenROAD, in R0 and in MX, runs the detailed router's `pin_access` and prints the access points of each signal pin. It fails when a signal pin has fewer than two in either orientation. `doc/pin_access.rst` describes the measure and compares ifl_sdfq_1 with sky130_fd_sc_hs__sdfxtp_1.
 - `doc/template.rst` gives the row template, `doc/stick_check.rst` the stick check and its crossing model, and `doc/design_review.rst` the findings of the design review with what covers each.
 
+## Benches
+
+`signoff` runs two benches of ifl_sdfq_1 at tt and ss, on the netlist that `signoff extract` writes. `benches/clkq_ifl_sdfq_1.sp`, which `python -m imprintflops.clkq` writes, measures CLK to Q, its imbalance, the internal clock skew and the CLK capacitance. `benches/kit_sdfq_1.py` extracts sky130_fd_sc_hs__sdfxtp_1 from the platform GDS with `imprintflops/magic/extract.tcl` and runs both cells in one deck for the delay and energy ratios. `doc/characterisation_checks.rst` gives the stated point, the extraction script, a hand check of the CLK capacitance and the figures.
+
 ## Block
 
 `block/` holds an OpenROAD-flow-scripts design on the sky130hs platform that uses our cells only: a scan chain of 16 `ifl_sdfq_1`, with `ifl_tap_1` placed by the platform's tapcell script and our four fills placed by the filler step. `block/netlist.py` writes its structural netlist, which the flow takes in place of synthesis. The flow writes only under `build/block`. `signoff`'s routed check runs DRC and LVS on the block's final GDS.
