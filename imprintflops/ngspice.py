@@ -1,11 +1,30 @@
 import ctypes
 import ctypes.util
 import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 
 class SimulationError(RuntimeError):
     pass
+
+# The same settings as signoff's own runs, one thread each.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# A crash guard only: a flop deck of 20 ns takes about 10 s with the model load.
+TIMEOUT = 600
+
+# ngspice exits 0 after a failed measure or an unknown parameter, and says so
+# only in its output.
+FAILURE = re.compile(r"^\s*Error\b|failed!?\s*$|^\s*Undefined parameter|could not find a valid modelname",
+                     re.IGNORECASE | re.MULTILINE)
 
 
 class _VectorInfo(ctypes.Structure):
@@ -85,7 +104,7 @@ class Session:
     def load(self, deck):
         if self.circuit:
             self.command("remcirc")
-        for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
+        for setting in SPICEINIT.splitlines():
             self.command(setting)
         start = len(self.lines)
         lines = [line.encode() for line in deck.splitlines()] + [None]
@@ -123,3 +142,31 @@ class Session:
             raise SimulationError(f"the transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
         self.command("destroy all")
         return time, vectors
+
+
+# BATCH RUNS
+
+def run(deck, folder, name="run"):
+    """Run a deck in batch mode in its own folder; the output, or SimulationError on any sign of failure."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run([executable, "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice did not end within {TIMEOUT} s") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited {result.returncode}; see {log}")
+    failure = FAILURE.search(output)
+    if failure:
+        raise SimulationError(f"{path}: {failure.group(0).strip()!r}; see {log}")
+    return output

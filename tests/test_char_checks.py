@@ -1,12 +1,11 @@
 import json
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from imprintflops import char
+from imprintflops import char, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
@@ -31,14 +30,11 @@ def run_point(tmp_path, slew, load):
     text = (CASES / "clock_to_q_point.sp").read_text().format(
         models=Path(os.environ["PDK_ROOT"]) / char.MODELS, process=corner["process"], netlist=NETLIST,
         temp=corner["temp"], vdd=vdd, slew=slew, load=load, half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd)
-    deck = tmp_path / "clock_to_q_point.sp"
-    deck.write_text(text)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
+    output = ngspice.run(text, tmp_path, "clock_to_q_point")
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
     names = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
-    if result.returncode != 0 or any(name not in figures for name in names):
-        pytest.fail(f"the separate deck failed: {result.stdout[-800:]} {result.stderr[-800:]}")
+    if any(name not in figures for name in names):
+        pytest.fail(f"the separate deck printed no {' or '.join(name for name in names if name not in figures)}")
     return {name: float(figures[name]) * 1e9 for name in names}
 
 
