@@ -18,7 +18,7 @@ SOURCES = $(wildcard imprintflops/*.py imprintflops/views/*.py)
 .PHONY: all schematics check draw finish extract char access block views signoff test clean
 .DELETE_ON_ERROR:
 
-all: finish $(CELLS:%=build/cdl/%.cdl) block
+all: finish $(CELLS:%=build/cdl/%.cdl) $(LIBS) $(CELLS:%=build/verilog/%.v) block
 
 include cells/hdl21.mk
 
@@ -129,24 +129,30 @@ views: finish $(CELLS:%=build/cdl/%.cdl) $(LIBS) $(CELLS:%=build/verilog/%.v)
 
 # SIGN-OFF AND TESTS
 
-signoff: finish $(CELLS:%=build/cdl/%.cdl)
+signoff: finish $(CELLS:%=build/cdl/%.cdl) $(LIBS) $(CELLS:%=build/verilog/%.v)
 	signoff run signoff/imprintflops.toml
 
 # A cell that does not build yet is judged missing by signoff, whose pending
-# list names it, so the build goes on past it. A cell short of pin access or a
-# block that fails lets signoff run too, so that one run shows all, and fails
-# make test at the end.
+# list names it, so the build goes on past it. A failed characterisation, a
+# cell short of pin access or a block that fails lets signoff run too, so that
+# one run shows all, and fails make test at the end.
 test: .venv/.done .venv-hdl21/.done
-	@start=$$(date +%s); $(VENV)/python -m pytest -q; status=$$?; \
+	@start=$$(date +%s); $(VENV)/python -m pytest -q -m "not built"; status=$$?; \
 		echo "== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) -k finish $(CELLS:%=build/cdl/%.cdl) || echo "make test: not every cell built; see signoff/pending"; \
 		echo "== build took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) -k access; access=$$?; \
+	@start=$$(date +%s); $(MAKE) extract char $(LIBS) $(CELLS:%=build/verilog/%.v); char=$$?; \
+		echo "== characterisation took $$(( $$(date +%s) - start )) s"; \
+		start=$$(date +%s); $(VENV)/python -m pytest -q -m built; built=$$?; \
+		echo "== pytest of the build took $$(( $$(date +%s) - start )) s"; \
+		start=$$(date +%s); $(MAKE) -k access; access=$$?; \
 		echo "== pin access took $$(( $$(date +%s) - start )) s"; \
 		start=$$(date +%s); $(MAKE) block; block=$$?; \
 		echo "== block took $$(( $$(date +%s) - start )) s"; \
 		start=$$(date +%s); signoff run signoff/imprintflops.toml; status=$$?; \
 		echo "== signoff run took $$(( $$(date +%s) - start )) s"; \
+		if [ $$char -ne 0 ]; then echo "make test: characterisation failed (above)"; exit 1; fi; \
+		if [ $$built -ne 0 ]; then echo "make test: pytest of the build failed (above)"; exit 1; fi; \
 		if [ $$access -ne 0 ]; then echo "make test: pin access failed (above)"; exit 1; fi; \
 		if [ $$block -ne 0 ]; then echo "make test: the block failed (above)"; exit 1; fi; exit $$status
 

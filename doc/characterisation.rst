@@ -77,7 +77,8 @@ Setup and hold
 
 Pulse width
    The least CLK high and CLK low pulse, at CLK slew 50 ps, for which CLK to
-   Q has grown by no more than 10 %, found the same way.
+   Q has grown by no more than 10 %, found the same way for Q rising and for
+   Q falling. The Liberty takes the greater of the two.
 
 Pin capacitance and input energy
    Each input rises and falls once at each slew of the table with the other
@@ -110,9 +111,9 @@ converged by then.
        trials each
      - at most 1,872
      - about 720
-   * - pulse width, 2 searches
-     - at most 26
-     - about 16
+   * - pulse width, 4 searches
+     - at most 68
+     - about 32
    * - pin capacitance and input energy, 4 pins at 7 slews
      - 28
      - 28
@@ -120,8 +121,8 @@ converged by then.
      - 32
      - 32
    * - in all
-     - at most 2,154
-     - about 990
+     - at most 2,196
+     - about 1,010
 
 A run of the CLK to Q bench took 0.3 s in an open session at tt, so a corner
 should take about 5 minutes on one core, and both corners about 5 minutes on

@@ -337,7 +337,7 @@ def constraint_table(bench, search):
 
 # PULSE WIDTH
 
-def pulse_trial(bench, high, width):
+def pulse_trial(bench, high, level, width):
     flop = bench.flop
     full = ramp_time(STATED_SLEW)
     settle = settle_time(STATED_SLEW, STATED_LOAD)
@@ -345,33 +345,34 @@ def pulse_trial(bench, high, width):
     if high:
         edge_b = edge_a + 1.0 + 2 * full + 2.0
         clock_edges = [(edge_a, 1), (edge_a + 1.0 + full, 0), (edge_b, 1), (edge_b + width, 0)]
-        data_edges = [(edge_a + 1.0 + full + 0.5, 1)]
+        data_edges = [(edge_a + 1.0 + full + 0.5, level)]
         stop = edge_b + max(width, 0) + settle
     else:
         edge_b = edge_a + 3.0 + width
         clock_edges = [(edge_a, 1), (edge_b - width, 0), (edge_b, 1)]
-        data_edges = [(edge_a + 0.5, 1)]
+        data_edges = [(edge_a + 0.5, level)]
         stop = edge_b + settle
     waves = {
         flop.clock: (0, clock_edges, STATED_SLEW),
-        "D": (0, data_edges, STATED_SLEW),
+        "D": (1 - level, data_edges, STATED_SLEW),
         "SCD": (0, [], STATED_SLEW),
         "SCE": (0, [], STATED_SLEW),
     }
     result = bench.run(waves, STATED_LOAD, stop)
-    return result.delay(flop.clock, flop.output, True, True, edge_b - full, stop)
+    return result.delay(flop.clock, flop.output, True, bool(level), edge_b - full, stop)
 
 
-def pulse_width(bench, high):
-    reference = pulse_trial(bench, high, REFERENCE_OFFSET)
+def pulse_width(bench, high, level):
+    reference = pulse_trial(bench, high, level, REFERENCE_OFFSET)
     if reference is None:
         raise CharacterisationError("no CLK to Q with a 2 ns pulse")
     share = push_out(reference)
     lower = ramp_time(STATED_SLEW) + 0.001
     try:
-        offset, _ = measure.search(lambda width: share(pulse_trial(bench, high, width)), 0.2, FIRST_STEP, lower=lower)
+        offset, _ = measure.search(lambda width: share(pulse_trial(bench, high, level, width)), 0.2, FIRST_STEP,
+                                   lower=lower)
     except measure.SearchError as error:
-        raise CharacterisationError(f"pulse width {'high' if high else 'low'}: {error}") from error
+        raise CharacterisationError(f"pulse width {'high' if high else 'low'} storing {level}: {error}") from error
     return offset
 
 
@@ -458,7 +459,8 @@ def leakage(bench):
 def jobs(flop):
     found = [("clock_to_q", slew) for slew in CLOCK_SLEWS]
     found += [("constraint", search) for search in constraint_searches()]
-    found += [("pulse", True), ("pulse", False), ("leakage", None)]
+    found += [("pulse", (high, level)) for high in (True, False) for level in (0, 1)]
+    found += [("leakage", None)]
     found += [("pin", pin) for pin in flop.inputs]
     return found
 
@@ -470,7 +472,7 @@ def run_job(bench, job):
     if kind == "constraint":
         return constraint_table(bench, argument)
     if kind == "pulse":
-        return pulse_width(bench, argument)
+        return pulse_width(bench, *argument)
     if kind == "leakage":
         return leakage(bench)
     if kind == "pin":
@@ -570,6 +572,7 @@ def assemble(flop, corner, job_list, gathered, runs):
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
     table = {key: [] for key in keys}
     searches = {}
+    pulses = {}
     for index, (kind, argument) in enumerate(job_list):
         result = gathered[index]
         if kind == "clock_to_q":
@@ -578,13 +581,14 @@ def assemble(flop, corner, job_list, gathered, runs):
         elif kind == "constraint":
             searches[argument] = result
         elif kind == "pulse":
-            data["min_pulse_width"]["high" if argument else "low"] = result
+            pulses.setdefault("high" if argument[0] else "low", []).append(result)
         elif kind == "leakage":
             data["leakage"] = [{"when": entry["when"], "value": entry["value"]} for entry in result]
         elif kind == "pin":
             data["pins"][argument] = result
     data["clock_to_q"].update(table)
     data["constraints"] = merge_constraints(searches)
+    data["min_pulse_width"] = {side: measure.greatest(found, f"pulse width {side}") for side, found in pulses.items()}
     return data
 
 

@@ -32,6 +32,7 @@ def agrees(estimate, measured):
     return abs(estimate - measured) <= TOLERANCE * measured
 
 
+@pytest.mark.built
 def test_estimate_rests_on_the_extracted_cell():
     netlist = spice.read(NETLIST, "ifl_sdfq_1")
     gates = sorted((item.model, item.width, item.length) for item in netlist.devices if item.gate == "CLK")
@@ -40,6 +41,7 @@ def test_estimate_rests_on_the_extracted_cell():
     assert ESTIMATE == pytest.approx(2.169e-15, rel=1e-3)
 
 
+@pytest.mark.built
 def test_bench_clk_capacitance_agrees_with_the_estimate(tmp_path):
     header = [f".lib {LIBRARY} tt", ".temp 25", ".param vdd=1.8", f".include {NETLIST}"]
     output = ngspice.run(clkq.deck("* CLK capacitance at tt", {"dut": "ifl_sdfq_1"}, header), tmp_path)

@@ -32,6 +32,7 @@ def renamed(source, target, name):
     Path(target).write_text("\n".join(lines) + "\n")
 
 
+@pytest.mark.built
 def test_script_gives_signoffs_netlist(tmp_path):
     ours = extract(layout(), CELL, clkq.PORTS, tmp_path / f"{CELL}.spice")
     assert spice.compare(ours, spice.read(SIGNOFF_NETLIST, CELL)) == []
@@ -91,6 +92,7 @@ def test_empty_or_garbled_netlist_fails(tmp_path, monkeypatch, netlist, message)
         extract(tmp_path / "ifl_case.gds", "ifl_case", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], tmp_path / "out.spice")
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("cell, ports, message", [
     ("nokit_cell", clkq.PORTS, "has no cell nokit_cell"),
     (CELL, ("CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "QN"), "has no label QN"),
