@@ -15,7 +15,7 @@ IMPRINTFLOPS = $(VENV)/imprintflops
 
 SOURCES = $(wildcard imprintflops/*.py imprintflops/views/*.py)
 
-.PHONY: all schematics check draw finish extract char access block views signoff test clean
+.PHONY: all schematics check draw finish extract char compare access block views signoff test clean
 .DELETE_ON_ERROR:
 
 all: finish $(CELLS:%=build/cdl/%.cdl) $(LIBS) $(CELLS:%=build/verilog/%.v) block
@@ -76,6 +76,14 @@ $(foreach cell,$(CHAR_CELLS),$(CORNERS:%=build/char/%/$(cell).json)) &: $(CHAR_C
 	$(foreach cell,$(CHAR_CELLS),$(IMPRINTFLOPS) char $(cell) &&) true
 
 char: $(foreach cell,$(CHAR_CELLS),$(CORNERS:%=build/char/%/$(cell).json))
+
+# COMPARISON WITH SKY130HS
+# Run by hand after make char and the libraries. doc/comparison.rst is committed.
+# It builds nothing, because every source file is a prerequisite of the
+# characterisation and a rebuilt Liberty would characterise again.
+
+compare: .venv/.done
+	$(IMPRINTFLOPS) compare
 
 # PIN ACCESS
 

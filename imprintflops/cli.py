@@ -36,6 +36,8 @@ def main(argv=None):
     char.add_argument("--corner", action="append", metavar="NAME", help="a corner of the limits file, repeatable")
     char.add_argument("--workers", type=int, help="worker processes (default: the cores this process may use)")
 
+    commands.add_parser("compare", help="compare ifl_sdfq_1 with sky130_fd_sc_hs__sdfxtp_1 and write doc/comparison.rst")
+
     arguments = parser.parse_args(argv)
 
     if arguments.command == "check":
@@ -46,6 +48,8 @@ def main(argv=None):
         from imprintflops import access as module
     elif arguments.command == "char":
         from imprintflops import char as module
+    elif arguments.command == "compare":
+        from imprintflops import compare as module
     else:
         from imprintflops import block as module
     return module.main(arguments)

@@ -1,0 +1,429 @@
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from imprintflops import char, clkq, kitbench, lefsize, liberty, ngspice, spice
+from imprintflops.extract import ExtractError
+
+CELL = kitbench.CELL
+KIT_CELL = kitbench.KIT_CELL
+NETLIST = Path("build/extracted") / f"{CELL}.spice"
+LEF = Path("build/lef") / f"{CELL}.lef"
+LIBERTY = "build/lib/imprintflops__{corner}.lib"
+KIT_LIBERTY = "lib/sky130_fd_sc_hs__{corner}.lib"
+KIT_LEF = "lef/sky130_fd_sc_hs_merged.lef"
+RUNS = Path("build/compare")
+DOC = Path("doc/comparison.rst")
+COMMAND = "imprintflops compare"
+
+# The bench's stated point, in the Liberty units of ns and pF
+SLEW = clkq.SLEW * 1e9
+LOAD = clkq.LOAD * 1e12
+CLOCK, DATA, OUTPUT = "CLK", "D", "Q"
+
+# Places of a table point, in order of how far it lies from the grid
+PLACES = ("grid", "between", "past")
+
+TIME_UNITS = {"ps": 1.0, "ns": 1e3, "us": 1e6}
+CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1e3}
+
+BENCH_ROWS = [
+    ("CLK to Q tpLH (ps)", "tplh_ps", 1),
+    ("CLK to Q tpHL (ps)", "tphl_ps", 1),
+    ("cycle in which Q rises (fJ)", "rise_fj", 1),
+    ("cycle in which Q falls (fJ)", "fall_fj", 1),
+    ("cycle in which Q holds high (fJ)", "hold_high_fj", 1),
+    ("cycle in which Q holds low (fJ)", "hold_low_fj", 1),
+]
+RATIOS = ("clkq_ratio", "energy_ratio")
+LIBERTY_ROWS = [
+    ("CLK to Q cell_rise (ps)", "cell_rise", 1),
+    ("CLK to Q cell_fall (ps)", "cell_fall", 1),
+    ("CLK capacitance (fF)", "clk_capacitance", 3),
+    ("setup of D rising (ps)", "setup_rise", 1),
+    ("setup of D falling (ps)", "setup_fall", 1),
+    ("hold of D rising (ps)", "hold_rise", 1),
+    ("hold of D falling (ps)", "hold_fall", 1),
+]
+AREA_DIGITS = 4
+WIDTH = 79
+
+# Liberty and LEF areas that differ by less than this, in um2, are one area
+AREA_TOLERANCE = 1e-4
+
+
+class CompareError(Exception):
+    pass
+
+
+# TABLE LOOKUP
+
+def segment(index, value, where):
+    """The two grid positions whose line gives value, and whether value is on the grid, between or past it."""
+    if not index:
+        raise CompareError(f"{where}: empty index")
+    if any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise CompareError(f"{where}: index {index} does not rise")
+    for position, point in enumerate(index):
+        if math.isclose(point, value, rel_tol=1e-9, abs_tol=1e-12):
+            return position, position, "grid"
+    if len(index) == 1:
+        return 0, 0, "past"
+    if value < index[0]:
+        return 0, 1, "past"
+    if value > index[-1]:
+        return len(index) - 2, len(index) - 1, "past"
+    upper = next(position for position, point in enumerate(index) if point > value)
+    return upper - 1, upper, "between"
+
+
+def weight(index, low, high, value):
+    return 0.0 if low == high else (value - index[low]) / (index[high] - index[low])
+
+
+def interpolate(index_1, index_2, rows, first, second, where="table"):
+    """Value of a table at a point, bilinear between grid points and linear past the edge, as STA does."""
+    row_low, row_high, row_place = segment(index_1, first, f"{where} index_1")
+    column_low, column_high, column_place = segment(index_2, second, f"{where} index_2")
+    row_weight = weight(index_1, row_low, row_high, first)
+    column_weight = weight(index_2, column_low, column_high, second)
+
+    def along_row(row):
+        return (1 - column_weight) * rows[row][column_low] + column_weight * rows[row][column_high]
+
+    value = (1 - row_weight) * along_row(row_low) + row_weight * along_row(row_high)
+    return value, max(row_place, column_place, key=PLACES.index)
+
+
+# LIBERTY FIGURES
+
+@dataclass
+class LibertyFigures:
+    path: Path
+    values: dict
+    places: dict
+    area: float
+
+
+def unit_scales(library, where):
+    """Factors from the library's time and capacitance units to ps and fF."""
+    time_unit = library.get("time_unit")
+    match = re.fullmatch(r"\s*(1|10|100)\s*(ps|ns|us)\s*", time_unit or "")
+    if match is None:
+        raise CompareError(f"{where}: time_unit {time_unit!r} is not one this comparison reads")
+    time_scale = int(match.group(1)) * TIME_UNITS[match.group(2)]
+    load_unit = library.complex_values("capacitive_load_unit")
+    if len(load_unit) != 1 or len(load_unit[0]) != 2 or load_unit[0][1].lower() not in CAPACITANCE_UNITS:
+        raise CompareError(f"{where}: capacitive_load_unit {load_unit} is not one this comparison reads")
+    try:
+        capacitance_scale = float(load_unit[0][0]) * CAPACITANCE_UNITS[load_unit[0][1].lower()]
+    except ValueError:
+        raise CompareError(f"{where}: capacitive_load_unit {load_unit[0]} has no number") from None
+    return time_scale, capacitance_scale
+
+
+def pin_group(cell, name, where):
+    found = cell.subgroups("pin", name)
+    if len(found) != 1:
+        raise CompareError(f"{where}:{cell.line}: cell {cell.name} has {len(found)} pins {name}, not 1")
+    return found[0]
+
+
+def arc_group(pin, kind, related, where):
+    found = [timing for timing in pin.subgroups("timing")
+             if timing.get("timing_type") == kind and timing.get("related_pin") == related]
+    if len(found) != 1:
+        raise CompareError(f"{where}:{pin.line}: pin {pin.name} has {len(found)} {kind} arcs from {related}, not 1")
+    return found[0]
+
+
+def table_value(library, arc, kind, point, where):
+    """A table of an arc at a point given by template variable, with where the point lies on its grid."""
+    found = arc.subgroups(kind)
+    if len(found) != 1:
+        raise CompareError(f"{where}:{arc.line}: {len(found)} {kind} tables, not 1")
+    group = found[0]
+    templates = library.subgroups("lu_table_template", group.name)
+    if len(templates) != 1:
+        raise CompareError(f"{where}:{group.line}: {kind} names template {group.name!r}, "
+                           f"which the library defines {len(templates)} times")
+    template = templates[0]
+    try:
+        table = group.table()
+    except liberty.LibertyError as error:
+        raise CompareError(str(error)) from None
+    indices = [table.index_1 or template.floats("index_1"), table.index_2 or template.floats("index_2")]
+    variables = [template.get("variable_1"), template.get("variable_2")]
+    if None in indices or set(variables) != set(point):
+        raise CompareError(f"{where}:{group.line}: {kind} on template {group.name} indexes {variables}, "
+                           f"not {sorted(point)}")
+    if len(table.rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in table.rows):
+        raise CompareError(f"{where}:{group.line}: {kind} values do not fill the grid of its template")
+    return interpolate(indices[0], indices[1], table.rows, point[variables[0]], point[variables[1]],
+                       f"{where}:{group.line}: {kind}")
+
+
+def number(group, name, where):
+    value = group.get(name)
+    if value is None:
+        raise CompareError(f"{where}:{group.line}: {group.kind} {group.name} has no {name}")
+    try:
+        return float(value)
+    except ValueError:
+        raise CompareError(f"{where}:{group.line}: {group.kind} {group.name}: {name} {value!r} is no number") from None
+
+
+def liberty_figures(path, cell_name):
+    """CLK to Q, CLK capacitance, setup and hold of D at the stated point, in ps and fF, and the area."""
+    path = Path(path)
+    where = str(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: no such file")
+    try:
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise CompareError(str(error)) from None
+    time_scale, capacitance_scale = unit_scales(library, where)
+    cells = library.subgroups("cell", cell_name)
+    if len(cells) != 1:
+        raise CompareError(f"{where}: {len(cells)} cells named {cell_name}, not 1")
+    cell = cells[0]
+
+    values, places = {}, {}
+    delay_point = {"input_net_transition": SLEW, "total_output_net_capacitance": LOAD}
+    arc = arc_group(pin_group(cell, OUTPUT, where), "rising_edge", CLOCK, where)
+    for kind in ("cell_rise", "cell_fall"):
+        value, places[kind] = table_value(library, arc, kind, delay_point, where)
+        values[kind] = value * time_scale
+    values["clk_capacitance"] = number(pin_group(cell, CLOCK, where), "capacitance", where) * capacitance_scale
+    constraint_point = {"constrained_pin_transition": SLEW, "related_pin_transition": SLEW}
+    data = pin_group(cell, DATA, where)
+    for check in ("setup", "hold"):
+        arc = arc_group(data, f"{check}_rising", CLOCK, where)
+        for edge in ("rise", "fall"):
+            value, places[f"{check}_{edge}"] = table_value(library, arc, f"{edge}_constraint", constraint_point, where)
+            values[f"{check}_{edge}"] = value * time_scale
+    return LibertyFigures(path, values, places, number(cell, "area", where))
+
+
+# SAME BENCH
+
+def limit_corners(limits=char.LIMITS):
+    try:
+        return char.corners(limits)
+    except FileNotFoundError:
+        raise CompareError(f"{limits}: no such file") from None
+    except (tomllib.TOMLDecodeError, KeyError, char.CharacterisationError) as error:
+        raise CompareError(f"{limits}: {error}") from None
+
+
+def header_text(corner, pdk_root):
+    return "\n".join([
+        f"* {corner['name']}",
+        f'.lib "{Path(pdk_root) / char.MODELS}" {corner["process"]}',
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        "",
+    ])
+
+
+def bench_corner(corner, netlist, runs, pdk_root):
+    """The kit_sdfq_1 bench at one corner, in its own run folder."""
+    # ngspice runs in the folder, so every path the bench writes into its deck must be absolute
+    folder = (Path(runs) / corner["name"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_text(corner, pdk_root))
+    try:
+        return kitbench.measure(folder, header, Path(netlist).resolve(), float(corner["vdd"]))
+    except (kitbench.BenchError, ExtractError, ngspice.SimulationError, spice.SpiceError,
+            clkq.FigureError) as error:
+        raise CompareError(f"{corner['name']}: {error}") from None
+
+
+def bench(corners, netlist=NETLIST, runs=RUNS):
+    """Both cells in one deck at each corner, the corners side by side in processes of their own."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CompareError("PDK_ROOT is not set, so the models cannot be found")
+    if not Path(netlist).is_file():
+        raise CompareError(f"{netlist}: no such file; run make extract")
+    workers = max(1, min(len(corners), len(os.sched_getaffinity(0))))
+    with ProcessPoolExecutor(workers) as pool:
+        futures = {name: pool.submit(bench_corner, corner, netlist, runs, pdk_root)
+                   for name, corner in corners.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# RUN
+
+def run_state(root="."):
+    """HEAD's commit and the files that differ from it, leaving out the document this run writes."""
+    def git(*arguments):
+        try:
+            result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, timeout=60)
+        except FileNotFoundError:
+            raise CompareError("git is not on PATH") from None
+        if result.returncode != 0:
+            raise CompareError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+        return result.stdout
+
+    commit = git("rev-parse", "HEAD").strip()
+    changes = [line[3:] for line in git("status", "--porcelain", "--untracked-files=all").splitlines()]
+    return commit, [path for path in changes if path != str(DOC)]
+
+
+# DOCUMENT
+
+def simple_table(header, rows):
+    table = [header, *rows]
+    widths = [max(len(row[column]) for row in table) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(row):
+        return " ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return [rule, line(header), rule, *(line(row) for row in rows), rule, ""]
+
+
+def paragraph(*sentences):
+    return textwrap.wrap(" ".join(sentences), WIDTH, break_on_hyphens=False) + [""]
+
+
+def section(title):
+    return [title, "-" * len(title), ""]
+
+
+def labels(corners):
+    """Each corner's process as its column label, or its name where two corners share a process."""
+    processes = [corner["process"] for corner in corners.values()]
+    if len(set(processes)) < len(processes):
+        return {name: name for name in corners}
+    return {name: corner["process"] for name, corner in corners.items()}
+
+
+def place_sentence(who, places):
+    if "past" in places:
+        return (f"{who} tables end before this point, so we extrapolate linearly from the last two grid points, "
+                "as STA does.")
+    if "between" in places:
+        return (f"{who} tables do not hold this point, so we interpolate bilinearly between the four grid points "
+                "around it, as STA does.")
+    return f"{who} tables hold this point."
+
+
+def run_sentence(commit, changes):
+    state = f"with uncommitted changes to {', '.join(changes)}" if changes else "with no uncommitted changes"
+    return f"This note is the output of ``{COMMAND}``, run on commit {commit} {state}."
+
+
+def document(commit, changes, corners, benches, libraries, missing, areas, kit_lef):
+    """The comparison note. benches and libraries map corner names to the bench's figures and to our and the
+    kit's LibertyFigures, missing names the corners without a platform Liberty, and areas holds each cell's
+    LEF width and height."""
+    label = labels(corners)
+    lines = [f".. Generated by {COMMAND} (imprintflops/compare.py); do not edit", "",
+             "Comparison with sky130hs", "========================", ""]
+    lines += paragraph(f"We compare {CELL} with its nearest hs cell, {KIT_CELL}, in one bench that runs both "
+                       "cells, in the two Liberty files, and in area.", run_sentence(commit, changes))
+
+    lines += section("Same bench")
+    lines += paragraph(f"The kit_sdfq_1 bench extracts {KIT_CELL} from the platform GDS with "
+                       f"``imprintflops/magic/extract.tcl`` and runs it beside ``{NETLIST.as_posix()}`` in one deck "
+                       f"at each corner of the limits file ({', '.join(corners)}), with a CLK slew of "
+                       f"{SLEW * 1e3:g} ps and {LOAD * 1e3:g} fF on Q. Each energy is the supply energy of one "
+                       "clock cycle. The note Characterisation checks gives the bench in its section Benches.")
+    header = ["figure"] + [f"{label[corner]} {who}" for corner in benches for who in ("ours", "kit")]
+    rows = [[name] + [f"{benches[corner][f'{who}_{key}']:.{digits}f}" for corner in benches for who in ("ours", "kit")]
+            for name, key, digits in BENCH_ROWS]
+    lines += simple_table(header, rows)
+    lines += paragraph("``clkq_ratio`` is the worse of our two delays over the worse of the kit's, and "
+                       "``energy_ratio`` the mean over the rising and falling cycles of our energy over the kit's. "
+                       "Above 1, ours is the slower or draws more.")
+    lines += simple_table(["ratio"] + [label[corner] for corner in benches],
+                          [[name] + [f"{benches[corner][name]:.3f}" for corner in benches] for name in RATIOS])
+
+    lines += section("Liberty")
+    area_differs = any(abs(figures.area - width * height) > AREA_TOLERANCE
+                       for pair in libraries.values()
+                       for figures, (width, height) in zip(pair, (areas["ours"], areas["kit"])))
+    sentences = []
+    if libraries:
+        first = next(iter(libraries.values()))
+        ours = [place for pair in libraries.values() for place in pair[0].places.values()]
+        kits = [place for pair in libraries.values() for place in pair[1].places.values()]
+        sentences += [f"Ours comes from ``{first[0].path.as_posix()}`` and the kit's from the platform's "
+                      f"``{first[1].path.name}``, each read where it lies. CLK to Q is at the point above, and the "
+                      "setup and hold of D at the same slew on D and on CLK.",
+                      place_sentence("Our", ours), place_sentence("The kit's", kits)]
+        if "past" not in ours + kits:
+            sentences.append("Past a table's edge we would extrapolate linearly from the last two grid points, "
+                             "as STA does.")
+    if missing:
+        sentences.append(f"The platform ships no Liberty at {', '.join(missing)}, so this section has no column "
+                         "there.")
+    lines += paragraph(*sentences)
+    if libraries:
+        header = ["figure"] + [f"{label[corner]} {who}" for corner in libraries for who in ("ours", "kit")]
+        rows = [[name] + [f"{figures.values[key]:.{digits}f}" for pair in libraries.values() for figures in pair]
+                for name, key, digits in LIBERTY_ROWS]
+        if area_differs:
+            rows.append(["area (um2)"] + [f"{figures.area:.{AREA_DIGITS}f}"
+                                          for pair in libraries.values() for figures in pair])
+        lines += simple_table(header, rows)
+
+    lines += section("Area")
+    sentences = [f"From the SIZE of each cell's LEF macro, ours in ``{LEF.as_posix()}`` and the kit's in the "
+                 f"platform's ``{Path(kit_lef).name}``."]
+    if libraries:
+        sentences.append("The Liberty areas above differ from these." if area_differs
+                         else "Each Liberty above gives the same area.")
+    lines += paragraph(*sentences)
+    rows = [[name, f"{width:.2f}", f"{height:.2f}", f"{width * height:.{AREA_DIGITS}f}"]
+            for name, (width, height) in ((CELL, areas["ours"]), (KIT_CELL, areas["kit"]))]
+    lines += simple_table(["cell", "width (um)", "height (um)", "area (um2)"], rows)
+    return "\n".join(lines[:-1]) + "\n"
+
+
+# COMMAND
+
+def compare():
+    commit, changes = run_state()
+    corners = limit_corners()
+    platform = kitbench.platform()
+
+    libraries, missing = {}, []
+    for name in corners:
+        kit_liberty = platform / KIT_LIBERTY.format(corner=name)
+        if not kit_liberty.exists():
+            missing.append(name)
+            continue
+        libraries[name] = (liberty_figures(LIBERTY.format(corner=name), CELL), liberty_figures(kit_liberty, KIT_CELL))
+    kit_lef = platform / KIT_LEF
+    try:
+        areas = {"ours": lefsize.macro_size(LEF, CELL), "kit": lefsize.macro_size(kit_lef, KIT_CELL)}
+    except lefsize.LefError as error:
+        raise CompareError(str(error)) from None
+
+    benches = bench(corners)
+    text = document(commit, changes, corners, benches, libraries, missing, areas, kit_lef)
+    DOC.write_text(text)
+    return text
+
+
+def main(arguments):
+    try:
+        text = compare()
+    except (CompareError, kitbench.BenchError) as error:
+        print(f"imprintflops compare: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    print(f"wrote {DOC}")
+    return 0

@@ -9,6 +9,7 @@ imprintflops draws mux-scan and load-enable D flip-flops for SKY130 (sky130A) on
 | `make` | sets up both venvs, writes the schematics, checks the sticks, draws every cell, writes GDS, LEF, site LEF and CDL under `build/`, and routes the block (`make block`) |
 | `make block` | writes the scan chain's netlist, places and routes it with OpenROAD-flow-scripts under `build/block`, and checks the final database with `imprintflops block` |
 | `make test` | runs pytest, builds the library, counts each cell's pin access (`make access`), routes the block, and runs `signoff run signoff/imprintflops.toml` |
+| `make compare` | runs ifl_sdfq_1 and sky130_fd_sc_hs__sdfxtp_1 in the kit_sdfq_1 bench at every corner, reads both tt Liberty files and both LEFs, and writes `doc/comparison.rst` for committing. Run by hand after characterisation; `make test` does not call it |
 | `make views` | copies the built .mag, LEF and CDL into `views/` for committing |
 
 Both commands set themselves up on a fresh machine: `.venv` holds the project and pytest, and `.venv-hdl21` holds Hdl21 7.0.0 and sky130-hdl21 7.0.0, pinned, because nothing else in the flow imports Hdl21. `.ci/run` installs what it needs from Debian and calls `make test`.
