@@ -29,7 +29,7 @@ REFERENCE_OFFSET = 2.0
 # trapezoidal rule rings at long steps, so leakage runs 1 ms in Gear steps.
 LEAKAGE_TIME = 1e6
 LEAKAGE_STEP = 1e4
-SEARCH_STEP = 0.02
+SEARCH_STEP = 0.01
 FIRST_STEP = 0.1
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -310,12 +310,25 @@ def push_out(reference):
     return share
 
 
+def seed_from_neighbours(rows, row, column, first):
+    """A plane through the points found before this one in the table, or the first guess."""
+    if column and row:
+        return rows[row][column - 1] + rows[row - 1][column] - rows[row - 1][column - 1], SEARCH_STEP
+    if column:
+        return rows[row][column - 1], SEARCH_STEP
+    if row:
+        return rows[row - 1][0], SEARCH_STEP
+    return first, FIRST_STEP
+
+
 def constraint_table(bench, search):
     rows = []
-    seed, step = (0.2 if search.kind == "setup_rising" else 0.0), FIRST_STEP
-    for data_slew in CONSTRAINT_SLEWS:
+    first = 0.2 if search.kind == "setup_rising" else 0.0
+    for row_index, data_slew in enumerate(CONSTRAINT_SLEWS):
         row = []
-        for clock_slew in CONSTRAINT_SLEWS:
+        rows.append(row)
+        for column, clock_slew in enumerate(CONSTRAINT_SLEWS):
+            seed, step = seed_from_neighbours(rows, row_index, column, first)
             reference = constraint_trial(bench, search, data_slew, clock_slew, REFERENCE_OFFSET)
             if reference is None:
                 raise CharacterisationError(f"{search.name}: no CLK to Q with the data edge 2 ns away")
@@ -329,9 +342,6 @@ def constraint_table(bench, search):
             except measure.SearchError as error:
                 raise CharacterisationError(f"{search.name} at {data_slew}, {clock_slew} ns: {error}") from error
             row.append(offset)
-            seed, step = offset, SEARCH_STEP
-        rows.append(row)
-        seed = row[0]
     return rows
 
 
