@@ -104,7 +104,7 @@ BLOCK_RESULTS = $(BLOCK_WORK)/results/sky130hs/scan_chain/base
 build/block/ifl_scan_chain.v: block/netlist.py .venv/.done
 	$(VENV)/python block/netlist.py $(BLOCK_FLOPS) $@
 
-block: finish build/block/ifl_scan_chain.v
+block: finish build/block/ifl_scan_chain.v $(TYPICAL_LIB)
 	rm -rf $(BLOCK_WORK)/logs $(BLOCK_WORK)/objects $(BLOCK_WORK)/reports $(BLOCK_WORK)/results
 	KLAYOUT_HOME=$(BLOCK_WORK)/klayout XDG_STATE_HOME=$(BLOCK_WORK)/state $(MAKE) -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK) > $(BLOCK_WORK)/flow.log 2>&1 \

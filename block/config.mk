@@ -12,6 +12,7 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 # OUR CELLS
 export ADDITIONAL_LEFS = $(PROJECT_DIR)/build/lef/site.lef $(ROW_CELLS:%=$(PROJECT_DIR)/build/lef/%.lef)
 export ADDITIONAL_GDS = $(ROW_CELLS:%=$(PROJECT_DIR)/build/gds/%.gds)
+export ADDITIONAL_LIBS = $(PROJECT_DIR)/build/lib/imprintflops__tt_025C_1v80.lib
 export DONT_USE_CELLS = sky130_fd_sc_hs__*
 export FILL_CELLS = ifl_fill_8 ifl_fill_4 ifl_fill_2 ifl_fill_1
 
@@ -31,7 +32,6 @@ export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_REPORT_METRICS = 1
 export PRE_RESIZE_TCL = $(BLOCK_DIR)/no_repair_design.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)/no_clock_tree.tcl
 

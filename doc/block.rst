@@ -38,8 +38,8 @@ place of synthesis (``SYNTH_NETLIST_FILES``), so no synthesis chooses a cell.
 
 Q of each flop drives SCD of the next. The platform's tapcell script places
 ``ifl_tap_1`` and the filler step fills each gap with our fills, widest first.
-``block/constraint.sdc`` sets a 10 ns clock and 2 ns port budgets. No Liberty
-of ours exists yet, so nothing is timed against them.
+``block/constraint.sdc`` sets a 10 ns clock and 2 ns port budgets, which the
+flow times with the flop's tt Liberty.
 
 Flow settings
 -------------
@@ -60,6 +60,9 @@ Yosys's own folders there too, so that nothing is written outside ``build/``.
      - ``ifl_hs``, ``ifl_tap_1``, by ``override export``
      - the platform's config.mk is read after ours and sets both with a plain
        ``=`` (the design review, DR1)
+   * - ``ADDITIONAL_LIBS``
+     - ``build/lib/imprintflops__tt_025C_1v80.lib``
+     - the flop's timing, and the tap and fills by area
    * - ``DONT_USE_CELLS``
      - ``sky130_fd_sc_hs__*``
      - no kit cell in the block
@@ -100,8 +103,6 @@ that names the cell it waits for.
      - ``repair_design`` does nothing
    * - ``PRE_CTS_TCL = block/no_clock_tree.tcl``
      - ``clock_tree_synthesis`` does nothing
-   * - ``SKIP_REPORT_METRICS = 1``
-     - ``report_metrics`` failed now and then without any Liberty of ours
 
 The tie and buffer cells (``TIEHI_CELL_AND_PORT``, ``TIELO_CELL_AND_PORT``,
 ``MIN_BUF_CELL_AND_PORTS``, DR14) still name the platform's cells. The chain

@@ -127,3 +127,60 @@ converged by then.
 A run of the CLK to Q bench took 0.3 s in an open session at tt, so a corner
 should take about 5 minutes on one core, and both corners about 5 minutes on
 two. The measured figures are in the next section.
+
+Measured
+--------
+
+``taskset -c 0,1 imprintflops char ifl_sdfq_1`` on the code of commit
+8de1550, both corners with two workers, took 373 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - part
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - CLK to Q
+     - 196
+     - 196
+   * - setup and hold
+     - 1,097
+     - 1,065
+   * - pulse width
+     - 35
+     - 39
+   * - pin capacitance and input energy
+     - 28
+     - 28
+   * - leakage
+     - 32
+     - 32
+   * - in all
+     - 1,388
+     - 1,360
+
+The constraint searches took 7.6 runs a table point with the reference, not
+the 5 we counted. The first point of each table starts from a fixed guess
+and needs three or four trials to bracket the limit, and the push-out rises
+steeply near it, so the false-position steps close in slowly. A corner still
+takes about 3 minutes of a core, inside the characterisation line of the CI
+budget.
+
+Checks of the results
+---------------------
+
+- ``signoff run`` simulates the tables again at its own points and passes
+  logic, liberty and arcs at both corners. Its arcs check found each delay
+  and slew it drew within its bound of its own ngspice run, and the cell
+  working at each setup, hold and pulse width and disturbed 30 % short of it.
+- ``tests/test_char_checks.py`` holds one table point (CLK slew 0.2 ns,
+  0.04 pF) within 1 % of a separate deck with a 1 ps step, and checks the
+  energies by hand, each within 35 %: the clock's rise and fall, 42.7 fJ at
+  tt, against VDD² over the clk_n and clk_p nodes, 42.8 fJ; a Q toggle,
+  41.8 fJ beyond the clock's rise, against VDD² over slave, slave_n and Q,
+  33.9 fJ; and the internal energy against the load, which it must leave
+  out. The note
+  Characterisation checks gives the hand check of the CLK capacitance.
+- The note Comparison with sky130hs sets the figures beside
+  sky130_fd_sc_hs__sdfxtp_1's.

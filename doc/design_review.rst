@@ -75,7 +75,10 @@ order of work.
      - wrong result
      - Both cells extracted by one Magic script with the same settings, one
        bench at tt and ss. The tt Liberty column stays as a second source.
-     - Not built yet, the comparison with sky130hs.
+     - ``imprintflops/magic/extract.tcl`` extracts both cells and
+       ``tests/test_extract_script.py`` holds it to ``signoff extract``. The
+       kit_sdfq_1 bench runs both at tt and ss, and ``doc/comparison.rst``
+       keeps the tt Liberty column.
    * - DR8
      - 28 constraint arcs a corner on 7 x 7 tables with ten bisection steps
        come to 27,440 trials, about 73 minutes against a 12-minute line.
@@ -83,7 +86,10 @@ order of work.
      - 3 x 3 constraint tables, a secant search seeded from the neighbouring
        point, and run counts written before the code. Release 2 is recounted
        before drives are added.
-     - Not built yet, characterisation.
+     - ``imprintflops char`` searches 3 x 3 tables from a plane through the
+       points found before each. ``doc/characterisation.rst`` counted the
+       runs before the code and gives the measured 1,388 and 1,360 runs a
+       corner.
    * - DR9
      - One session per corner per candidate loads the models each time,
        about 19 s a candidate, up to 9 minutes for release 2.

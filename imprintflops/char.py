@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure
+from . import clkq, measure
 from .measure import MeasureError, ramp_time
 from .ngspice import Session, SimulationError
 
@@ -21,8 +21,8 @@ STEP = 10e-12
 CLOCK_SLEWS = [0.01, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5]
 LOADS = [0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16]
 CONSTRAINT_SLEWS = [0.05, 0.2, 0.8]
-STATED_SLEW = 0.05
-STATED_LOAD = 0.005
+STATED_SLEW = clkq.SLEW * 1e9
+STATED_LOAD = clkq.LOAD * 1e12
 REFERENCE_OFFSET = 2.0
 
 # Floating stack nodes settle through leakage over microseconds, and the

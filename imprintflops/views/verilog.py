@@ -4,12 +4,13 @@ import sys
 from pathlib import Path
 
 from imprintflops import liberty
+from imprintflops.char import STATED_LOAD, STATED_SLEW
 from imprintflops.liberty import LibertyError
 from imprintflops.views.liberty import FLOPS
 
 # Stated point of the specify block, in ns and pF
-DELAY_POINT = {"slew": 0.05, "load": 0.005}
-CONSTRAINT_POINT = {"data_slew": 0.05, "clock_slew": 0.05}
+DELAY_POINT = {"slew": STATED_SLEW, "load": STATED_LOAD}
+CONSTRAINT_POINT = {"data_slew": STATED_SLEW, "clock_slew": STATED_SLEW}
 
 
 class VerilogViewError(Exception):

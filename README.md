@@ -6,11 +6,13 @@ imprintflops draws mux-scan and load-enable D flip-flops for SKY130 (sky130A) on
 
 | command | what it does |
 |---|---|
-| `make` | sets up both venvs, writes the schematics, checks the sticks, draws every cell, writes GDS, LEF, site LEF and CDL under `build/`, and routes the block (`make block`) |
+| `make` | sets up both venvs, writes the schematics, checks the sticks, draws every cell, writes GDS, LEF, site LEF and CDL under `build/`, characterises the flop and writes its Liberty and Verilog, and routes the block (`make block`) |
+| `make extract` | writes `build/extracted/ifl_sdfq_1.spice` with `signoff extract`, the netlist that characterisation reads |
+| `make char` | characterises ifl_sdfq_1 at both corners of the limits file with `imprintflops char`, into `build/char/CORNER/ifl_sdfq_1.json` |
 | `make block` | writes the scan chain's netlist, places and routes it with OpenROAD-flow-scripts under `build/block`, and checks the final database with `imprintflops block` |
-| `make test` | runs pytest, builds the library, counts each cell's pin access (`make access`), routes the block, and runs `signoff run signoff/imprintflops.toml` |
+| `make test` | runs pytest, builds and characterises the library, runs the tests that read the build's figures (`pytest -m built`), counts each cell's pin access (`make access`), routes the block, and runs `signoff run signoff/imprintflops.toml` |
 | `make compare` | runs ifl_sdfq_1 and sky130_fd_sc_hs__sdfxtp_1 in the kit_sdfq_1 bench at every corner, reads both tt Liberty files and both LEFs, and writes `doc/comparison.rst` for committing. Run by hand after characterisation; `make test` does not call it |
-| `make views` | copies the built .mag, LEF and CDL into `views/` for committing |
+| `make views` | copies the built .mag, LEF, CDL, Liberty and Verilog into `views/` for committing |
 
 Both commands set themselves up on a fresh machine: `.venv` holds the project and pytest, and `.venv-hdl21` holds Hdl21 7.0.0 and sky130-hdl21 7.0.0, pinned, because nothing else in the flow imports Hdl21. `.ci/run` installs what it needs from Debian and calls `make test`.
 
@@ -19,7 +21,8 @@ Both commands set themselves up on a fresh machine: `.venv` holds the project an
 | tool | used for |
 |---|---|
 | Python 3.11 | the generator and its tests |
-| Magic with the kit's magicrc | GDS and LEF from each .mag |
+| Magic with the kit's magicrc | GDS and LEF from each .mag, and the extraction of sky130_fd_sc_hs__sdfxtp_1 for the comparison |
+| ngspice 45 and libngspice | characterisation, the benches and the tests that simulate, with the kit's combined models |
 | OpenROAD with the sky130hs platform at `$FLOW_HOME/platforms/sky130hs` | pin access of each cell, the test that reads every LEF, and the block check |
 | OpenROAD-flow-scripts at `$FLOW_HOME`, with Yosys and KLayout | the routed block |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, spec rows, rebuilt views and faults |
@@ -49,6 +52,10 @@ A .mag must begin with the word `magic`, so the committed layouts cannot say in 
 - `imprintflops draw CELL` places the stick on the row template and routes it on li1 and poly, and on met1 only on the inner tracks that the stick lists (at most two), with a negotiated-congestion maze router (`imprintflops/route.py`). The stick commits the shuffle seed that decides the order in which crossing nets are routed again. The draw routes once on that seed, the same on every machine, and fails naming the seed and the stick when it does not route. `imprintflops draw CELL --search N` tries seeds 1 to N on all cores while a stick is being written; no build calls it. Every signal pin keeps an mcon site on two met1 tracks, held in the route.
 - `imprintflops access CELL` places the cell's LEF alone in OpenROAD, in R0 and in MX, runs the detailed router's `pin_access` and prints the access points of each signal pin. It fails when a signal pin has fewer than two in either orientation. `doc/pin_access.rst` describes the measure and compares ifl_sdfq_1 with sky130_fd_sc_hs__sdfxtp_1.
 - `doc/template.rst` gives the row template, `doc/stick_check.rst` the stick check and its crossing model, and `doc/design_review.rst` the findings of the design review with what covers each.
+
+## Characterisation
+
+`imprintflops char CELL` characterises a cell on the netlist of `signoff extract` at every corner of the limits file, with one libngspice session per corner in each worker process and one worker a core. It writes CLK to Q delay, slew and energy tables over four side states, setup and hold of D, SCD and SCE by a search for 10 % push-out of CLK to Q, CLK pulse widths, pin capacitances, input energies and leakage in every input state. `python -m imprintflops.views.liberty` writes the Liberty of each corner from those results and the LEFs, with a `test_cell` for scan stitching, and `python -m imprintflops.views.verilog` writes each cell's Verilog model from the tt Liberty, with a `specify` block at the stated point. `doc/characterisation.rst` gives the definitions, the run count and the measured time.
 
 ## Benches
 
