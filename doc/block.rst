@@ -104,6 +104,30 @@ that names the cell it waits for.
    * - ``PRE_CTS_TCL = block/no_clock_tree.tcl``
      - ``clock_tree_synthesis`` does nothing
 
+Timing
+------
+
+With the flop's Liberty read, ``report_metrics`` ran in each of three runs of
+``make block`` pinned to two cores, on the cells and libraries of commit
+795599d, so the flow's own report is back. The first and the last report
+gave the same figures, and the middle one was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - figure
+     - value
+   * - worst setup slack at 10 ns
+     - 7.73 ns
+   * - worst hold slack
+     - 0.37 ns, ``flop_8`` to ``flop_9`` through SCD
+   * - least clock period
+     - 2.27 ns
+
+The clock enters at the port with no slew and no tree, so every flop sees it
+at once and the table's fastest CLK slew applies.
+
 The tie and buffer cells (``TIEHI_CELL_AND_PORT``, ``TIELO_CELL_AND_PORT``,
 ``MIN_BUF_CELL_AND_PORTS``, DR14) still name the platform's cells. The chain
 has no constant and nothing is buffered, so neither is placed.
