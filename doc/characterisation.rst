@@ -175,12 +175,24 @@ Checks of the results
   and slew it drew within its bound of its own ngspice run, and the cell
   working at each setup, hold and pulse width and disturbed 30 % short of it.
 - ``tests/test_char_checks.py`` holds one table point (CLK slew 0.2 ns,
-  0.04 pF) within 1 % of a separate deck with a 1 ps step, and checks the
-  energies by hand, each within 35 %: the clock's rise and fall, 42.7 fJ at
-  tt, against VDD² over the clk_n and clk_p nodes, 42.8 fJ; a Q toggle,
-  41.8 fJ beyond the clock's rise, against VDD² over slave, slave_n and Q,
-  33.9 fJ; and the internal energy against the load, which it must leave
-  out. The note
-  Characterisation checks gives the hand check of the CLK capacitance.
+  0.04 pF) within 1 % of a separate deck with a 1 ps step. It checks that the
+  internal energy leaves out the load, and holds two energies within 35 % of
+  hand calculations, VDD² over the capacitance of the nodes that switch. The
+  table gives them at tt. The note Characterisation checks gives the hand
+  calculation of the CLK capacitance.
 - The note Comparison with sky130hs sets the figures beside
   sky130_fd_sc_hs__sdfxtp_1's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - energy at CLK slew 10 ps and 1 fF
+     - measured
+     - hand calculation
+   * - CLK rise and fall, Q holding
+     - 42.7 fJ
+     - 42.8 fJ, over clk_n and clk_p
+   * - two Q toggles beyond two CLK rises
+     - 41.8 fJ
+     - 33.9 fJ, over slave, slave_n and Q

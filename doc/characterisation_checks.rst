@@ -61,8 +61,8 @@ nets, total capacitance within 1 %, and CLK to Q within 0.5 ps in one deck.
 On ifl_sdfq_1 both give 34 devices, 18.56 fF, and equal delays to the last
 printed digit.
 
-CLK capacitance by hand
------------------------
+CLK capacitance from the gate areas
+-----------------------------------
 
 We estimate the CLK pin capacitance from the two gates on CLK, the
 0.42 x 0.15 um nfet and the 0.64 x 0.15 um pfet of the clock inverter, with

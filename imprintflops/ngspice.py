@@ -89,17 +89,19 @@ class Session:
         self.exited = status
         return 0
 
+    def _checked(self, start, status, what):
+        new = self.lines[start:]
+        if status != 0 or self.exited is not None:
+            raise SimulationError(f"ngspice failed on {what}: {' '.join(new[-5:])}")
+        for line in new:
+            if line.startswith("stderr") and any(word in line.lower() for word in ERROR_WORDS):
+                raise SimulationError(f"ngspice on {what}: {line[7:]}")
+        return new
+
     def command(self, text):
         start = len(self.lines)
         self.log.write(f"> {text}\n")
-        status = self.library.ngSpice_Command(text.encode())
-        new = self.lines[start:]
-        if status != 0 or self.exited is not None:
-            raise SimulationError(f"ngspice failed on '{text}': {' '.join(new[-5:])}")
-        for line in new:
-            if line.startswith("stderr") and any(word in line.lower() for word in ERROR_WORDS):
-                raise SimulationError(f"ngspice on '{text}': {line[7:]}")
-        return new
+        return self._checked(start, self.library.ngSpice_Command(text.encode()), f"'{text}'")
 
     def load(self, deck):
         if self.circuit:
@@ -109,13 +111,7 @@ class Session:
         start = len(self.lines)
         lines = [line.encode() for line in deck.splitlines()] + [None]
         array = (ctypes.c_char_p * len(lines))(*lines)
-        status = self.library.ngSpice_Circ(array)
-        new = self.lines[start:]
-        if status != 0 or self.exited is not None:
-            raise SimulationError(f"ngspice could not load the deck: {' '.join(new[-5:])}")
-        for line in new:
-            if line.startswith("stderr") and any(word in line.lower() for word in ERROR_WORDS):
-                raise SimulationError(f"ngspice could not load the deck: {line[7:]}")
+        self._checked(start, self.library.ngSpice_Circ(array), "the deck")
         self.circuit = True
 
     def vector(self, name):

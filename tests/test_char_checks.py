@@ -57,7 +57,7 @@ def test_one_table_point_against_a_separate_deck(tmp_path):
     assert abs(deck["rise_slew"] - deck["fall_slew"]) > 0.02 * deck["rise_slew"]
 
 
-# ENERGY BY HAND
+# HAND CALCULATION OF ENERGY
 # Each switched node is charged once from the supply, so a pair of edges takes
 # VDD^2 times the node's capacitance. A node's capacitance is its gates (Cox
 # over the gate area and the overlap per width on both sides), its junctions
@@ -112,7 +112,7 @@ def test_clock_energy_from_the_clock_nodes():
     estimate = vdd ** 2 * (capacitance["clk_n"] + capacitance["clk_p"]) * 1e12
     energy = data["pins"]["CLK"]["energy"]
     measured = energy["rise"][0] + energy["fall"][0]
-    assert agrees(measured, estimate), f"measured {measured * 1e3:.1f} fJ, by hand {estimate * 1e3:.1f} fJ"
+    assert agrees(measured, estimate), f"measured {measured * 1e3:.1f} fJ, hand calculation {estimate * 1e3:.1f} fJ"
 
 
 def test_toggle_energy_from_the_slave_and_the_output():
@@ -123,7 +123,7 @@ def test_toggle_energy_from_the_slave_and_the_output():
     table = data["clock_to_q"]
     clock_rise = data["pins"]["CLK"]["energy"]["rise"][0]
     measured = table["rise_energy"][0][0] + table["fall_energy"][0][0] - 2 * clock_rise
-    assert agrees(measured, estimate), f"measured {measured * 1e3:.1f} fJ, by hand {estimate * 1e3:.1f} fJ"
+    assert agrees(measured, estimate), f"measured {measured * 1e3:.1f} fJ, hand calculation {estimate * 1e3:.1f} fJ"
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
