@@ -118,7 +118,6 @@ class SearchError(RuntimeError):
 def search(trial, seed, step, lower=None, trials=16, tolerance=0.0005, width=0.0005):
     """Offset where push-out reaches PUSH_OUT; trial(offset) gives the push-out or None for a failure."""
     record = {"pass": None, "fail": None}
-    kept = {"side": None, "times": 0}
     count = 0
 
     def probe(offset):
@@ -130,9 +129,9 @@ def search(trial, seed, step, lower=None, trials=16, tolerance=0.0005, width=0.0
         excess = None if share is None else share - PUSH_OUT
         side = "pass" if excess is not None and excess < 0 else "fail"
         record[side] = [offset, excess]
-        return excess
+        return side, excess
 
-    excess = probe(seed)
+    side, excess = probe(seed)
     if excess is not None and abs(excess) <= tolerance:
         return seed, count
 
@@ -147,11 +146,15 @@ def search(trial, seed, step, lower=None, trials=16, tolerance=0.0005, width=0.0
                     return lower, count
                 offset = lower
         step *= 2
-        excess = probe(offset)
+        side, excess = probe(offset)
         if excess is not None and abs(excess) <= tolerance:
             return offset, count
 
     # FALSE POSITION
+    # Illinois rule: each time a new point lands on the same side as the one
+    # before it, the excess of the end kept on the other side is halved.
+    weight = {name: record[name][1] for name in record}
+    last = None
     while True:
         (pass_offset, pass_excess), (fail_offset, fail_excess) = record["pass"], record["fail"]
         if pass_offset - fail_offset <= width:
@@ -159,20 +162,18 @@ def search(trial, seed, step, lower=None, trials=16, tolerance=0.0005, width=0.0
                 return pass_offset, count
             share = -pass_excess / (fail_excess - pass_excess)
             return pass_offset + share * (fail_offset - pass_offset), count
-        if fail_excess is None:
+        if weight["fail"] is None:
             offset = (pass_offset + fail_offset) / 2
         else:
-            # Illinois step: an end kept twice has its excess halved.
-            pass_weight = pass_excess / 2 if kept["side"] == "pass" and kept["times"] > 1 else pass_excess
-            fail_weight = fail_excess / 2 if kept["side"] == "fail" and kept["times"] > 1 else fail_excess
-            share = -pass_weight / (fail_weight - pass_weight)
-            offset = pass_offset + share * (fail_offset - pass_offset)
+            share = -weight["pass"] / (weight["fail"] - weight["pass"])
             margin = width / 10
-            offset = min(max(offset, fail_offset + margin), pass_offset - margin)
-        excess = probe(offset)
+            offset = min(max(pass_offset + share * (fail_offset - pass_offset), fail_offset + margin),
+                         pass_offset - margin)
+        side, excess = probe(offset)
         if excess is not None and abs(excess) <= tolerance:
             return offset, count
-        moved = "pass" if excess is not None and excess < 0 else "fail"
-        kept_side = "fail" if moved == "pass" else "pass"
-        kept["times"] = kept["times"] + 1 if kept["side"] == kept_side else 1
-        kept["side"] = kept_side
+        weight[side] = excess
+        other = "fail" if side == "pass" else "pass"
+        if side == last and weight[other] is not None:
+            weight[other] /= 2
+        last = side

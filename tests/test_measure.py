@@ -148,3 +148,16 @@ def test_greatest_in_both_orders():
 def test_greatest_fails_on_a_missing_figure(values):
     with pytest.raises(measure.MeasureError):
         measure.greatest(values, "delay")
+
+
+def test_search_closes_in_on_a_pole():
+    # sky130_fd_sc_hs__sdfxtp_1's SCD hold at ss rises like this, and a
+    # false-position step that halved the kept end only once took 16 trials
+    # and failed.
+    def trial(offset):
+        edge = -0.345
+        return None if offset <= edge else 0.002856 / (offset - edge)
+
+    offset, trials = measure.search(trial, -0.261, 0.08)
+    assert offset == pytest.approx(-0.345 + 0.02856, abs=0.0005)
+    assert trials <= 12
