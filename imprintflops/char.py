@@ -69,14 +69,20 @@ def subcircuit_ports(netlist, cell):
     return match.group(1).split()
 
 
-def deck(flop, corner, netlist, pdk_root):
-    ports = subcircuit_ports(netlist, flop.name)
+def checked_ports(flop, netlist, subcircuit):
+    ports = subcircuit_ports(netlist, subcircuit)
     missing = set(flop.inputs + (flop.output,) + tuple(SUPPLY_PORTS)) - set(ports)
     if missing:
-        raise CharacterisationError(f"{netlist}: {flop.name} lacks the ports {' '.join(sorted(missing))}")
+        raise CharacterisationError(f"{netlist}: {subcircuit} lacks the ports {' '.join(sorted(missing))}")
+    return ports
+
+
+def deck(flop, corner, netlist, pdk_root, subcircuit=None):
+    subcircuit = subcircuit or flop.name
+    ports = checked_ports(flop, netlist, subcircuit)
     nodes = [SUPPLY_PORTS.get(port, port.lower()) for port in ports]
     lines = [
-        f"* imprintflops char {flop.name} {corner['name']}",
+        f"* imprintflops char {subcircuit} {corner['name']}",
         f'.lib "{Path(pdk_root) / MODELS}" {corner["process"]}',
         f'.include "{netlist.resolve()}"',
         f".temp {corner['temp']}",
@@ -84,7 +90,7 @@ def deck(flop, corner, netlist, pdk_root):
     ]
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in flop.inputs]
     lines += [
-        f"xcell {' '.join(nodes)} {flop.name}",
+        f"xcell {' '.join(nodes)} {subcircuit}",
         f"cload {flop.output.lower()} 0 {STATED_LOAD}p",
         f".tran {STEP} 1n",
         ".end",
@@ -110,9 +116,10 @@ def pwl(start, edges, slew, vdd):
 
 
 class Bench:
-    def __init__(self, session, flop, corner):
+    def __init__(self, session, flop, corner, subcircuit):
         self.session = session
         self.flop = flop
+        self.subcircuit = subcircuit
         self.vdd = corner["vdd"]
         self.runs = 0
 
@@ -207,9 +214,9 @@ def clock_to_q(bench, state, slew, load):
         before = rise + half - full / 2 - 0.01
         value = result.delay(flop.clock, flop.output, True, rising, rise - full, before)
         if value is None:
-            raise CharacterisationError(f"{flop.name}: Q did not {name} at CLK slew {slew} ns, load {load} pF")
+            raise CharacterisationError(f"{bench.subcircuit}: Q did not {name} at CLK slew {slew} ns, load {load} pF")
         if not measure.settled(result.time, result[flop.output], result.vdd, int(rising), before * 1e-9):
-            raise CharacterisationError(f"{flop.name}: Q has not settled {before - rise:.2f} ns after CLK")
+            raise CharacterisationError(f"{bench.subcircuit}: Q has not settled {before - rise:.2f} ns after CLK")
         energy = result.internal_energy(rise - full / 2 - 0.01, before)
         if rising:
             energy -= load * 1e-12 * result.vdd ** 2
@@ -501,7 +508,7 @@ def _start_worker(folder, pdk_root):
 
 
 def _work(task):
-    flop_name, corner, netlist, index, job = task
+    flop_name, subcircuit, corner, netlist, index, job = task
     flop = CELLS[flop_name]
     if _worker["corner"] != corner["name"]:
         folder = _worker["folder"] / "run" / f"worker-{os.getpid()}"
@@ -509,39 +516,45 @@ def _work(task):
             session = Session(folder / "ngspice.log")
         else:
             session = _worker["bench"].session
-        text = deck(flop, corner, Path(netlist), _worker["pdk_root"])
+        text = deck(flop, corner, Path(netlist), _worker["pdk_root"], subcircuit)
         (folder / f"{corner['name']}.sp").write_text(text + "\n")
         session.load(text)
-        _worker["bench"] = Bench(session, flop, corner)
+        _worker["bench"] = Bench(session, flop, corner, subcircuit)
         _worker["corner"] = corner["name"]
     bench = _worker["bench"]
     before = bench.runs
     try:
         result = run_job(bench, job)
     except (SimulationError, MeasureError) as error:
-        raise CharacterisationError(f"{flop_name} {corner['name']} {job[0]}: {error}") from error
+        raise CharacterisationError(f"{subcircuit} {corner['name']} {job[0]}: {error}") from error
     return corner["name"], index, result, bench.runs - before
 
 
-def characterise(cell, corner_names=None, workers=None, pdk_root=None, results=RESULTS, extracted=EXTRACTED):
+def characterise(cell, corner_names=None, workers=None, pdk_root=None, results=RESULTS, extracted=EXTRACTED,
+                 netlist=None, subcircuit=None):
+    """Characterise the logic of cell on its extracted netlist, or on subcircuit of netlist (default: the cell)."""
     if cell not in CELLS:
         raise CharacterisationError(f"{cell} has no logic to characterise")
     flop = CELLS[cell]
+    subcircuit = subcircuit or cell
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CharacterisationError("PDK_ROOT is not set")
-    netlist = Path(extracted) / f"{cell}.spice"
+    extracted_netlist = netlist is None
+    netlist = Path(extracted) / f"{cell}.spice" if extracted_netlist else Path(netlist)
     if not netlist.is_file():
-        raise CharacterisationError(f"{netlist} is missing; run make extract")
+        raise CharacterisationError(f"{netlist} is missing" + ("; run make extract" if extracted_netlist else ""))
     available = corners()
     names = corner_names or list(available)
     for name in names:
         if name not in available:
             raise CharacterisationError(f"corner {name} is not in {LIMITS}")
+    checked_ports(flop, netlist, subcircuit)
     workers = workers or len(os.sched_getaffinity(0))
     tasks = []
     for name in names:
-        tasks += [(cell, available[name], str(netlist), index, job) for index, job in enumerate(jobs(flop))]
+        tasks += [(cell, subcircuit, available[name], str(netlist), index, job)
+                  for index, job in enumerate(jobs(flop))]
 
     # Each worker process keeps its session, so tasks go out in corner order.
     shutil.rmtree(Path(results) / "run", ignore_errors=True)
@@ -560,17 +573,21 @@ def characterise(cell, corner_names=None, workers=None, pdk_root=None, results=R
 
     written = []
     for name in names:
-        data = assemble(flop, available[name], jobs(flop), gathered[name], runs[name])
-        path = Path(results) / name / f"{cell}.json"
+        data = assemble(flop, subcircuit, available[name], jobs(flop), gathered[name], runs[name])
+        path = results_path(results, name, subcircuit)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1) + "\n")
         written.append((path, runs[name], parts[name]))
     return written, elapsed
 
 
-def assemble(flop, corner, job_list, gathered, runs):
+def results_path(results, corner_name, subcircuit):
+    return Path(results) / corner_name / f"{subcircuit}.json"
+
+
+def assemble(flop, subcircuit, corner, job_list, gathered, runs):
     data = {
-        "cell": flop.name,
+        "cell": subcircuit,
         "corner": {key: corner[key] for key in ("name", "process", "vdd", "temp")},
         "runs": runs,
         "pins": {},
@@ -623,12 +640,15 @@ def merge_constraints(searches):
 
 def main(arguments):
     try:
-        written, elapsed = characterise(arguments.cell, arguments.corner, arguments.workers)
+        written, elapsed = characterise(arguments.cell, arguments.corner, arguments.workers,
+                                        results=arguments.results, netlist=arguments.netlist,
+                                        subcircuit=arguments.subcircuit)
     except CharacterisationError as error:
         print(f"imprintflops char: {error}")
         return 1
     for path, runs, parts in written:
         counts = ", ".join(f"{kind} {count}" for kind, count in parts.items())
         print(f"{path}: {runs} runs ({counts})")
-    print(f"imprintflops char: {arguments.cell} in {elapsed:.0f} s")
+    subcircuit = arguments.subcircuit or arguments.cell
+    print(f"imprintflops char: {subcircuit} in {elapsed:.0f} s")
     return 0

@@ -32,9 +32,19 @@ def main(argv=None):
                             "(default: the platform's cells, build/lef/site.lef and build/lef/*.lef)")
 
     char = commands.add_parser("char", help="characterise a cell on its extracted netlist at the corners of the limits")
-    char.add_argument("cell")
+    char.add_argument("cell", help="the cell whose logic is characterised")
     char.add_argument("--corner", action="append", metavar="NAME", help="a corner of the limits file, repeatable")
     char.add_argument("--workers", type=int, help="worker processes (default: the cores this process may use)")
+    char.add_argument("--netlist", metavar="PATH",
+                      help="a netlist of the same function (default: build/extracted/CELL.spice)")
+    char.add_argument("--subcircuit", metavar="NAME",
+                      help="the subcircuit of the netlist to characterise (default: CELL)")
+    char.add_argument("--results", default="build/char", metavar="DIR",
+                      help="folder of CORNER/SUBCIRCUIT.json and the run folders (default: build/char)")
+
+    kitnetlist = commands.add_parser("kitnetlist", help="extract sky130_fd_sc_hs__sdfxtp_1 from the platform GDS "
+                                                        "with the port order of the kit's Liberty")
+    kitnetlist.add_argument("output", help="the netlist to write")
 
     commands.add_parser("compare", help="compare ifl_sdfq_1 with sky130_fd_sc_hs__sdfxtp_1 and write doc/comparison.rst")
 
@@ -50,6 +60,8 @@ def main(argv=None):
         from imprintflops import char as module
     elif arguments.command == "compare":
         from imprintflops import compare as module
+    elif arguments.command == "kitnetlist":
+        from imprintflops import kitnetlist as module
     else:
         from imprintflops import block as module
     return module.main(arguments)

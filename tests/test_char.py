@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from imprintflops import char
+from imprintflops import char, cli
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOP = char.CELLS["ifl_sdfq_1"]
@@ -119,6 +119,74 @@ def test_characterise_refuses_an_unknown_corner(tmp_path):
 def test_characterise_refuses_a_cell_without_logic():
     with pytest.raises(char.CharacterisationError, match="no logic"):
         char.characterise("ifl_tap_1", pdk_root="/pdk")
+
+
+# ANOTHER NETLIST OF THE SAME FUNCTION
+
+KIT_PORTS = "CLK D SCD SCE VGND VNB VPB VPWR Q"
+
+
+def other_netlist(tmp_path, text):
+    netlist = tmp_path / "nokit.spice"
+    netlist.write_text(text)
+    return netlist
+
+
+def test_deck_instantiates_the_named_subcircuit(tmp_path):
+    netlist = other_netlist(tmp_path, f".subckt nokit_flop {KIT_PORTS}\n.ends\n")
+    corner = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+    text = char.deck(FLOP, corner, netlist, "/pdk", "nokit_flop")
+    assert "xcell clk d scd sce 0 0 vdd vdd q nokit_flop" in text
+    assert text.startswith("* imprintflops char nokit_flop tt_025C_1v80")
+
+
+def test_characterise_refuses_a_missing_netlist_naming_it(tmp_path):
+    with pytest.raises(char.CharacterisationError, match=f"^{tmp_path}/nokit.spice is missing$"):
+        char.characterise("ifl_sdfq_1", pdk_root="/pdk", netlist=tmp_path / "nokit.spice")
+
+
+def test_characterise_refuses_a_missing_subcircuit_naming_it(tmp_path):
+    netlist = other_netlist(tmp_path, f".subckt nokit_flop {KIT_PORTS}\n.ends\n")
+    with pytest.raises(char.CharacterisationError, match="nokit.spice has no subcircuit nokit_other"):
+        char.characterise("ifl_sdfq_1", pdk_root="/pdk", netlist=netlist, subcircuit="nokit_other")
+
+
+def test_the_subcircuit_defaults_to_the_cell(tmp_path):
+    netlist = other_netlist(tmp_path, f".subckt nokit_flop {KIT_PORTS}\n.ends\n")
+    with pytest.raises(char.CharacterisationError, match="nokit.spice has no subcircuit ifl_sdfq_1"):
+        char.characterise("ifl_sdfq_1", pdk_root="/pdk", netlist=netlist)
+
+
+def test_characterise_refuses_a_subcircuit_without_the_cells_ports(tmp_path):
+    netlist = other_netlist(tmp_path, ".subckt nokit_flop CK D SCD SCE VGND VNB VPB VPWR Q\n.ends\n")
+    with pytest.raises(char.CharacterisationError, match="nokit_flop lacks the ports CLK$"):
+        char.characterise("ifl_sdfq_1", pdk_root="/pdk", netlist=netlist, subcircuit="nokit_flop")
+
+
+def test_results_are_named_by_the_subcircuit(tmp_path):
+    assert char.results_path(tmp_path, "ss_100C_1v60", "nokit_flop") == tmp_path / "ss_100C_1v60" / "nokit_flop.json"
+    job_list = [("pulse", (True, 0)), ("pulse", (False, 0))]
+    data = char.assemble(FLOP, "nokit_flop", {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100},
+                         job_list, {0: 0.15, 1: 0.22}, 2)
+    assert data["cell"] == "nokit_flop"
+
+
+@pytest.mark.parametrize("options, expected", [
+    ([], {"netlist": None, "subcircuit": None, "results": "build/char"}),
+    (["--netlist", "build/kit/nokit.spice", "--subcircuit", "nokit_flop", "--results", "build/kit/char"],
+     {"netlist": "build/kit/nokit.spice", "subcircuit": "nokit_flop", "results": "build/kit/char"}),
+])
+def test_command_passes_the_options_on(monkeypatch, capsys, options, expected):
+    given = {}
+
+    def stand_in(cell, corner_names, workers, **keywords):
+        given.update(keywords, cell=cell)
+        raise char.CharacterisationError("stopped")
+
+    monkeypatch.setattr(char, "characterise", stand_in)
+    assert cli.main(["char", "ifl_sdfq_1", *options]) == 1
+    assert given == dict(expected, cell="ifl_sdfq_1")
+    assert "imprintflops char: stopped" in capsys.readouterr().out
 
 
 # NGSPICE SESSION
