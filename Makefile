@@ -15,7 +15,7 @@ IMPRINTFLOPS = $(VENV)/imprintflops
 
 SOURCES = $(wildcard imprintflops/*.py imprintflops/views/*.py)
 
-.PHONY: all schematics check draw finish extract char compare access block views signoff test clean
+.PHONY: all schematics check draw finish extract char compare kit access block views signoff test clean
 .DELETE_ON_ERROR:
 
 all: finish $(CELLS:%=build/cdl/%.cdl) $(LIBS) $(CELLS:%=build/verilog/%.v) block
@@ -78,12 +78,21 @@ $(foreach cell,$(CHAR_CELLS),$(CORNERS:%=build/char/%/$(cell).json)) &: $(CHAR_C
 char: $(foreach cell,$(CHAR_CELLS),$(CORNERS:%=build/char/%/$(cell).json))
 
 # COMPARISON WITH SKY130HS
-# Run by hand after make char and the libraries. doc/comparison.rst is committed.
+# Run by hand after make char, make kit and the libraries. doc/comparison.rst is committed.
 # It builds nothing, because every source file is a prerequisite of the
 # characterisation and a rebuilt Liberty would characterise again.
 
 compare: .venv/.done
 	$(IMPRINTFLOPS) compare
+
+# The kit's flop, characterised by our characteriser for the comparison. Run
+# by hand before make compare. It takes minutes, so it builds nothing either.
+KIT_CELL = sky130_fd_sc_hs__sdfxtp_1
+KIT_NETLIST = build/kit/$(KIT_CELL).spice
+
+kit: .venv/.done
+	$(IMPRINTFLOPS) kitnetlist $(KIT_NETLIST)
+	$(IMPRINTFLOPS) char ifl_sdfq_1 --netlist $(KIT_NETLIST) --subcircuit $(KIT_CELL) --results build/kit/char
 
 # PIN ACCESS
 

@@ -9,6 +9,7 @@ from imprintflops.extract import ExtractError, extract
 CELL = "ifl_sdfq_1"
 KIT_CELL = "sky130_fd_sc_hs__sdfxtp_1"
 LIBERTY = "sky130_fd_sc_hs__tt_025C_1v80.lib"
+GDS = "sky130_fd_sc_hs.gds"
 LABELS = {"ours": CELL, "kit": KIT_CELL}
 
 GROUP = re.compile(r"(pin|pg_pin)\s*\(\s*\"?([^\")\s]+)\"?\s*\)")
@@ -81,6 +82,15 @@ def liberty_ports(path, cell):
     return kinds["input"] + kinds["pg_pin"] + kinds["output"]
 
 
+def kit_ports():
+    return liberty_ports(platform() / "lib" / LIBERTY, KIT_CELL)
+
+
+def extract_kit(ports, output):
+    """The kit's flop extracted from the platform GDS by extract.tcl into output, with the stated ports."""
+    return extract(platform() / "gds" / GDS, KIT_CELL, ports, output)
+
+
 def environment(names):
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -90,8 +100,7 @@ def environment(names):
 
 def measure(folder, header, netlist, vdd):
     """Both cells' figures and the two ratios from one ngspice run at the corner of the header."""
-    liberty = platform() / "lib" / LIBERTY
-    ports = liberty_ports(liberty, KIT_CELL)
+    ports = kit_ports()
     if tuple(ports) != clkq.PORTS:
         raise BenchError(f"{KIT_CELL} ports {' '.join(ports)} in the sky130hs Liberty, "
                          f"not {' '.join(clkq.PORTS)} as the deck connects them")
@@ -100,7 +109,7 @@ def measure(folder, header, netlist, vdd):
     if tuple(ours.ports) != clkq.PORTS:
         raise BenchError(f"{netlist}: {CELL} ports {' '.join(ours.ports)}, not {' '.join(clkq.PORTS)}")
     kit_netlist = Path(folder) / f"{KIT_CELL}.spice"
-    extract(platform() / "gds" / "sky130_fd_sc_hs.gds", KIT_CELL, ports, kit_netlist)
+    extract_kit(ports, kit_netlist)
 
     deck = clkq.deck(f"* {CELL} and {KIT_CELL} at the stated point",
                      LABELS, [f".include {header}", f".include {netlist}", f".include {kit_netlist}"], "energy")

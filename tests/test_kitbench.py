@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from imprintflops import kitbench
+from imprintflops import cli, kitbench
 from imprintflops.kitbench import BenchError, liberty_ports
 
 CASES = Path(__file__).parent / "cases" / "kitbench"
@@ -100,3 +100,23 @@ def test_missing_magic_exits_non_zero(bench, capsys, tmp_path):
     (tmp_path / "tools" / "magic").unlink()
     assert kitbench.main() == 1
     assert "magic is not on PATH" in printed(capsys)[1]
+
+
+# THE KIT'S NETLIST ALONE
+
+def test_kit_netlist_command_writes_the_kit_flop(bench, capsys, tmp_path):
+    output = tmp_path / "sky130_fd_sc_hs__sdfxtp_1.spice"
+    assert cli.main(["kitnetlist", str(output)]) == 0
+    assert output.read_text() == (CASES / "kit_flop.spice").read_text()
+    assert "2 devices and 0.10 fF, ports CLK D SCD SCE VGND VNB VPB VPWR Q" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("variable, value, message", [
+    ("FAKE_MAGIC_STATUS", "1", "extract.tcl failed on sky130_fd_sc_hs__sdfxtp_1"),
+    ("FAKE_KIT_NETLIST", CASES / "kit_flop_ports.spice", "ports D Q SCD SCE CLK"),
+    ("FLOW_HOME", CASES / "nokit", "nokit/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib: cannot read"),
+])
+def test_kit_netlist_command_fails_naming_the_cause(bench, capsys, tmp_path, variable, value, message):
+    bench.setenv(variable, str(value))
+    assert cli.main(["kitnetlist", str(tmp_path / "kit.spice")]) == 1
+    assert message in capsys.readouterr().err
