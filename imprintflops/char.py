@@ -525,7 +525,7 @@ def _work(task):
     before = bench.runs
     try:
         result = run_job(bench, job)
-    except (SimulationError, MeasureError) as error:
+    except (SimulationError, MeasureError, CharacterisationError) as error:
         raise CharacterisationError(f"{subcircuit} {corner['name']} {job[0]}: {error}") from error
     return corner["name"], index, result, bench.runs - before
 

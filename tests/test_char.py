@@ -171,6 +171,19 @@ def test_results_are_named_by_the_subcircuit(tmp_path):
     assert data["cell"] == "nokit_flop"
 
 
+def test_a_failed_job_names_the_subcircuit_and_the_corner(monkeypatch):
+    def failing(bench, job):
+        raise char.CharacterisationError("SCD_hold_rising_rise_ at 0.8, 0.05 ns: no offset")
+
+    monkeypatch.setattr(char, "run_job", failing)
+    monkeypatch.setitem(char._worker, "corner", "ss_100C_1v60")
+    monkeypatch.setitem(char._worker, "bench", char.Bench(None, FLOP, {"vdd": 1.6}, "nokit_flop"))
+    corner = {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100}
+    with pytest.raises(char.CharacterisationError,
+                       match="^nokit_flop ss_100C_1v60 constraint: SCD_hold_rising_rise_ at 0.8, 0.05 ns"):
+        char._work(("ifl_sdfq_1", "nokit_flop", corner, "nokit.spice", 0, ("constraint", None)))
+
+
 @pytest.mark.parametrize("options, expected", [
     ([], {"netlist": None, "subcircuit": None, "results": "build/char"}),
     (["--netlist", "build/kit/nokit.spice", "--subcircuit", "nokit_flop", "--results", "build/kit/char"],
