@@ -3,8 +3,15 @@ Characterisation
 
 ``imprintflops char`` characterises each cell with logic at every corner of
 the limits file, on ``build/extracted/CELL.spice``, the netlist that
-``signoff extract`` writes (``make extract``). It reads no other netlist. The
-models are the kit's combined library.
+``signoff extract`` writes (``make extract``). The models are the kit's
+combined library.
+
+The same measurements run on another netlist of the same function with
+``--netlist PATH`` and ``--subcircuit NAME``, and ``--results DIR`` writes
+``DIR/CORNER/NAME.json`` and the run folders in place of ``build/char``. The
+subcircuit must have the cell's ports, in any order. ``make kit`` uses this
+for the kit's sky130_fd_sc_hs__sdfxtp_1, which the note Comparison with
+sky130hs sets beside ours. No Liberty is written from those results.
 
 Sessions
 --------
