@@ -11,6 +11,7 @@ from pathlib import Path
 
 from imprintflops import char, clkq, kitbench, lefsize, liberty, ngspice, spice
 from imprintflops.extract import ExtractError
+from imprintflops.views import liberty as liberty_view
 
 CELL = kitbench.CELL
 KIT_CELL = kitbench.KIT_CELL
@@ -19,6 +20,8 @@ LEF = Path("build/lef") / f"{CELL}.lef"
 LIBERTY = "build/lib/imprintflops__{corner}.lib"
 KIT_LIBERTY = "lib/sky130_fd_sc_hs__{corner}.lib"
 KIT_LEF = "lef/sky130_fd_sc_hs_merged.lef"
+RESULTS = "build/char/{corner}/" + CELL + ".json"
+KIT_RESULTS = "build/kit/char/{corner}/" + KIT_CELL + ".json"
 RUNS = Path("build/compare")
 DOC = Path("doc/comparison.rst")
 COMMAND = "imprintflops compare"
@@ -51,6 +54,23 @@ LIBERTY_ROWS = [
     ("setup of D falling (ps)", "setup_fall", 1),
     ("hold of D rising (ps)", "hold_rise", 1),
     ("hold of D falling (ps)", "hold_fall", 1),
+]
+CONSTRAINED = ("D", "SCD", "SCE")
+EDGES = {"rise": "rising", "fall": "falling"}
+ALIKE_ROWS = [
+    ("CLK to Q rise (ps)", "cell_rise", 1),
+    ("CLK to Q fall (ps)", "cell_fall", 1),
+    ("Q rise slew (ps)", "rise_transition", 1),
+    ("Q fall slew (ps)", "fall_transition", 1),
+    *[(f"{check} of {pin} {EDGES[edge]} (ps)", f"{pin}_{check}_{edge}", 1)
+      for pin in CONSTRAINED for check in ("setup", "hold") for edge in EDGES],
+    ("minimum pulse width high (ps)", "pulse_high", 1),
+    ("minimum pulse width low (ps)", "pulse_low", 1),
+    ("CLK capacitance (fF)", "clk_capacitance", 3),
+    ("CLK to Q rise internal energy (fJ)", "rise_energy", 2),
+    ("CLK to Q fall internal energy (fJ)", "fall_energy", 2),
+    ("CLK pin energy rise plus fall (fJ)", "clk_energy", 2),
+    ("mean leakage (nW)", "leakage", 3),
 ]
 AREA_DIGITS = 4
 WIDTH = 79
@@ -213,6 +233,92 @@ def liberty_figures(path, cell_name):
     return LibertyFigures(path, values, places, number(cell, "area", where))
 
 
+# CHARACTERISED ALIKE
+
+def grid_position(index, value, where):
+    for position, point in enumerate(index):
+        if math.isclose(point, value, rel_tol=1e-9, abs_tol=1e-12):
+            return position
+    raise CompareError(f"{where} {index} does not hold the stated {value:g}")
+
+
+def characterised(path, cell, corner_name, corner, maker):
+    """One cell's characterisation at the stated point, in ps, fF, fJ and nW."""
+    path = Path(path)
+    where = str(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: no such file; run {maker}")
+    try:
+        results = liberty_view.read_results(path, cell, corner_name, corner, liberty_view.SCAN_FLOP)
+    except liberty_view.LibertyViewError as error:
+        raise CompareError(str(error)) from None
+
+    # The results are in ns, pF, pJ and nW
+    delay = results["clock_to_q"]
+    row = grid_position(delay["slew"], SLEW, f"{where}: clock_to_q.slew")
+    column = grid_position(delay["load"], LOAD, f"{where}: clock_to_q.load")
+    values = {key: delay[key][row][column] * 1e3 for key in liberty_view.DELAY_TABLES + liberty_view.ENERGY_TABLES}
+    for (pin, kind), entry in results["constraints"].items():
+        name = f"{where}: {kind} of {pin}"
+        data_row = grid_position(entry["data_slew"], SLEW, f"{name}: data_slew")
+        clock_column = grid_position(entry["clock_slew"], SLEW, f"{name}: clock_slew")
+        for edge in EDGES:
+            values[f"{pin}_{kind.removesuffix('_rising')}_{edge}"] = entry[edge][data_row][clock_column] * 1e3
+    for side in ("high", "low"):
+        values[f"pulse_{side}"] = results["pulse"][side] * 1e3
+    clock = results["pins"][CLOCK]
+    values["clk_capacitance"] = (clock["rise_capacitance"] + clock["fall_capacitance"]) / 2 * 1e3
+    position = grid_position(clock["slew"], SLEW, f"{where}: pins.{CLOCK}.energy.slew")
+    values["clk_energy"] = (clock["rise"][position] + clock["fall"][position]) * 1e3
+    leakage = [value for _, value in results["leakage"]]
+    values["leakage"] = sum(leakage) / len(leakage)
+    return values
+
+
+def span(values, digits):
+    low, high = f"{min(values):.{digits}f}", f"{max(values):.{digits}f}"
+    return low if low == high else f"{low} to {high}"
+
+
+def ratios(alike, keys):
+    found = []
+    for corner, (ours, kit) in alike.items():
+        for key in keys:
+            if kit[key] <= 0:
+                raise CompareError(f"{corner}: the kit's {key} is {kit[key]:g}, so ours has no ratio to it")
+            found.append(ours[key] / kit[key])
+    return found
+
+
+def differences(alike, keys):
+    return [ours[key] - kit[key] for ours, kit in alike.values() for key in keys]
+
+
+def findings(alike, corner_labels):
+    """What the table shows, over every corner: ratios of ours to the kit's, and differences of constraints."""
+    constraints = {check: [f"{pin}_{check}_{edge}" for pin in CONSTRAINED for edge in EDGES]
+                   for check in ("setup", "hold")}
+    where = " and ".join(corner_labels[corner] for corner in alike)
+    return [
+        f"At {where}, our CLK to Q delays are {span(ratios(alike, ('cell_rise', 'cell_fall')), 2)} times the kit's "
+        f"and our Q slews {span(ratios(alike, ('rise_transition', 'fall_transition')), 2)} times.",
+        f"Our setup times less the kit's are {span(differences(alike, constraints['setup']), 1)} ps, our hold times "
+        f"less the kit's {span(differences(alike, constraints['hold']), 1)} ps, and our minimum pulse widths less "
+        f"the kit's {span(differences(alike, ('pulse_high', 'pulse_low')), 1)} ps.",
+        f"Our CLK capacitance is {span(ratios(alike, ('clk_capacitance',)), 2)} times the kit's, our CLK pin energy "
+        f"{span(ratios(alike, ('clk_energy',)), 2)} times, our CLK to Q internal energy "
+        f"{span(ratios(alike, ('rise_energy', 'fall_energy')), 2)} times and our mean leakage "
+        f"{span(ratios(alike, ('leakage',)), 2)} times.",
+    ]
+
+
+def characterised_alike(corners, results=RESULTS, kit_results=KIT_RESULTS):
+    """Ours and the kit's characterisation at each corner."""
+    return {name: (characterised(results.format(corner=name), CELL, name, corner, "make char"),
+                   characterised(kit_results.format(corner=name), KIT_CELL, name, corner, "make kit"))
+            for name, corner in corners.items()}
+
+
 # SAME BENCH
 
 def limit_corners(limits=char.LIMITS):
@@ -324,15 +430,16 @@ def run_sentence(commit, changes):
     return f"This note is the output of ``{COMMAND}``, run on commit {commit} {state}."
 
 
-def document(commit, changes, corners, benches, libraries, missing, areas, kit_lef):
-    """The comparison note. benches and libraries map corner names to the bench's figures and to our and the
-    kit's LibertyFigures, missing names the corners without a platform Liberty, and areas holds each cell's
-    LEF width and height."""
+def document(commit, changes, corners, benches, libraries, missing, alike, areas, kit_lef):
+    """The comparison note. benches, libraries and alike map corner names to the bench's figures, to our and the
+    kit's LibertyFigures and to our and the kit's characterised figures, missing names the corners without a
+    platform Liberty, and areas holds each cell's LEF width and height."""
     label = labels(corners)
     lines = [f".. Generated by {COMMAND} (imprintflops/compare.py); do not edit", "",
              "Comparison with sky130hs", "========================", ""]
     lines += paragraph(f"We compare {CELL} with its nearest hs cell, {KIT_CELL}, in one bench that runs both "
-                       "cells, in the two Liberty files, and in area.", run_sentence(commit, changes))
+                       "cells, in the two Liberty files, in the results of one characteriser, and in area.",
+                       run_sentence(commit, changes))
 
     lines += section("Same bench")
     lines += paragraph(f"The kit_sdfq_1 bench extracts {KIT_CELL} from the platform GDS with "
@@ -379,6 +486,26 @@ def document(commit, changes, corners, benches, libraries, missing, areas, kit_l
                                           for pair in libraries.values() for figures in pair])
         lines += simple_table(header, rows)
 
+    lines += section("Characterised alike")
+    lines += paragraph(f"``make kit`` extracts {KIT_CELL} from the platform GDS with "
+                       "``imprintflops/magic/extract.tcl``, as the bench does, and characterises it with "
+                       "``imprintflops char``, which measures it as it measures ours, at each corner of the limits "
+                       f"file. Ours comes from ``{RESULTS.format(corner='CORNER')}`` and the kit's from "
+                       f"``{KIT_RESULTS.format(corner='CORNER')}``. ``{COMMAND}`` fails, naming the file, where "
+                       "either is missing.")
+    lines += paragraph(f"Every figure is at a CLK slew of {SLEW * 1e3:g} ps and {LOAD * 1e3:g} fF on Q, and each "
+                       f"constraint at {SLEW * 1e3:g} ps on the data pin and on CLK, a point of both tables. The "
+                       "note Characterisation gives the definitions. Setup and hold are to CLK rising, for a rising "
+                       "and a falling data edge, and SCE's are the greater of the two stored levels. Internal "
+                       "energy is the supply energy less leakage and, where Q rises, the load's C VDD². The CLK pin "
+                       "energy is that of one rise and one fall of CLK with Q held, and leakage the mean over the 16 "
+                       "input states.")
+    header = ["figure"] + [f"{label[corner]} {who}" for corner in alike for who in ("ours", "kit")]
+    rows = [[name] + [f"{figures[key]:.{digits}f}" for pair in alike.values() for figures in pair]
+            for name, key, digits in ALIKE_ROWS]
+    lines += simple_table(header, rows)
+    lines += paragraph(*findings(alike, label))
+
     lines += section("Area")
     sentences = [f"From the SIZE of each cell's LEF macro, ours in ``{LEF.as_posix()}`` and the kit's in the "
                  f"platform's ``{Path(kit_lef).name}``."]
@@ -412,8 +539,9 @@ def compare():
     except lefsize.LefError as error:
         raise CompareError(str(error)) from None
 
+    alike = characterised_alike(corners)
     benches = bench(corners)
-    text = document(commit, changes, corners, benches, libraries, missing, areas, kit_lef)
+    text = document(commit, changes, corners, benches, libraries, missing, alike, areas, kit_lef)
     DOC.write_text(text)
     return text
 

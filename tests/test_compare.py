@@ -1,4 +1,6 @@
+import json
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -165,6 +167,114 @@ def test_our_typical_liberty_holds_the_stated_point_on_its_grid():
     assert figures.area == pytest.approx(38.3616)
 
 
+# CHARACTERISED ALIKE
+
+RESULTS = str(CASES / "results" / "{corner}" / "ifl_sdfq_1.json")
+KIT_RESULTS = str(CASES / "kit_results" / "{corner}" / "sky130_fd_sc_hs__sdfxtp_1.json")
+OUR_FIGURES = {
+    "cell_rise": 280.0, "cell_fall": 290.0, "rise_transition": 60.0, "fall_transition": 45.0,
+    "rise_energy": 22.0, "fall_energy": 18.5,
+    "D_setup_rise": 130.0, "D_setup_fall": 190.0, "D_hold_rise": -85.0, "D_hold_fall": -84.0,
+    "SCD_setup_rise": 160.0, "SCD_setup_fall": 240.0, "SCD_hold_rise": -104.0, "SCD_hold_fall": -119.0,
+    "SCE_setup_rise": 250.0, "SCE_setup_fall": 200.0, "SCE_hold_rise": -91.0, "SCE_hold_fall": -93.0,
+    "pulse_high": 150.0, "pulse_low": 230.0, "clk_capacitance": 2.1, "clk_energy": 42.0, "leakage": 0.85,
+}
+
+
+def test_characterised_figures_at_the_stated_point():
+    figures = compare.characterised(RESULTS.format(corner="tt_025C_1v80"), "ifl_sdfq_1", "tt_025C_1v80", TT,
+                                    "make char")
+    assert figures == pytest.approx(OUR_FIGURES)
+
+
+def test_ours_and_the_kits_side_by_side_at_each_corner():
+    found = compare.characterised_alike({"tt_025C_1v80": TT}, RESULTS, KIT_RESULTS)
+    ours, kit = found["tt_025C_1v80"]
+    assert ours == pytest.approx(OUR_FIGURES)
+    assert kit == pytest.approx({
+        "cell_rise": 200.0, "cell_fall": 210.0, "rise_transition": 55.0, "fall_transition": 48.0,
+        "rise_energy": 26.0, "fall_energy": 22.5,
+        "D_setup_rise": 125.0, "D_setup_fall": 185.0, "D_hold_rise": -30.0, "D_hold_fall": -138.0,
+        "SCD_setup_rise": 150.0, "SCD_setup_fall": 230.0, "SCD_hold_rise": -50.0, "SCD_hold_fall": -140.0,
+        "SCE_setup_rise": 280.0, "SCE_setup_fall": 190.0, "SCE_hold_rise": -70.0, "SCE_hold_fall": -100.0,
+        "pulse_high": 120.0, "pulse_low": 210.0, "clk_capacitance": 3.05, "clk_energy": 48.0, "leakage": 0.8,
+    })
+
+
+def test_every_row_of_the_table_has_its_figure():
+    assert sorted(key for _, key, _ in compare.ALIKE_ROWS) == sorted(OUR_FIGURES)
+
+
+@pytest.mark.parametrize("missing, target", [("ours", "make char"), ("kit", "make kit")])
+def test_missing_results_fail_naming_the_file_and_the_make_target(tmp_path, missing, target):
+    nowhere = str(tmp_path / "{corner}" / "nokit.json")
+    results, kit_results = (nowhere, KIT_RESULTS) if missing == "ours" else (RESULTS, nowhere)
+    with pytest.raises(CompareError, match=f"^{tmp_path}/tt_025C_1v80/nokit.json: no such file; run {target}$"):
+        compare.characterised_alike({"tt_025C_1v80": TT}, results, kit_results)
+
+
+def changed_results(tmp_path, change):
+    data = json.loads(Path(RESULTS.format(corner="tt_025C_1v80")).read_text())
+    change(data)
+    path = tmp_path / "changed.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["min_pulse_width"].pop("low"), "no min_pulse_width.low"),
+    (lambda data: data["clock_to_q"].pop("cell_fall"), "no clock_to_q.cell_fall"),
+    (lambda data: data["pins"].pop("CLK"), "pins are D SCD SCE, not CLK D SCD SCE"),
+    (lambda data: data["pins"]["CLK"].pop("fall_capacitance"), "no pins.CLK.fall_capacitance"),
+    (lambda data: data["constraints"].pop(5), "no hold_rising constraint on SCE"),
+    (lambda data: data["constraints"][0].pop("fall"), "constraints.0.: no fall"),
+    (lambda data: data.pop("leakage"), "no leakage"),
+    (lambda data: data["leakage"].pop(3), "leakage has 15 states, not 16"),
+    (lambda data: data["clock_to_q"].update(cell_rise=[[0.25, 0.30]]), "clock_to_q.cell_rise has 1 rows, not 2"),
+    (lambda data: data["clock_to_q"].update(slew=[0.01, 0.06]),
+     r"clock_to_q.slew \[0.01, 0.06\] does not hold the stated 0.05"),
+    (lambda data: data["clock_to_q"].update(load=[0.001, 0.01]),
+     r"clock_to_q.load \[0.001, 0.01\] does not hold the stated 0.005"),
+    (lambda data: data["constraints"][3].update(clock_slew=[0.1, 0.2]),
+     r"hold_rising of SCD: clock_slew \[0.1, 0.2\] does not hold"),
+    (lambda data: data["constraints"][4].update(data_slew=[0.01, 0.04]),
+     r"setup_rising of SCE: data_slew \[0.01, 0.04\] does not hold"),
+    (lambda data: data["pins"]["CLK"]["energy"].update(slew=[0.01, 0.04, 0.1]), "pins.CLK.energy.slew .* does not hold"),
+    (lambda data: data.update(cell="sky130_fd_sc_hs__sdfxtp_1"), "cell is 'sky130_fd_sc_hs__sdfxtp_1', not ifl_sdfq_1"),
+    (lambda data: data["corner"].update(name="ss_100C_1v60"), "corner is 'ss_100C_1v60', not tt_025C_1v80"),
+    (lambda data: data["corner"].update(vdd=1.6), "corner.vdd is 1.6, the limits give 1.8"),
+])
+def test_a_missing_or_wrong_part_of_the_results_fails_naming_it(tmp_path, change, message):
+    path = changed_results(tmp_path, change)
+    with pytest.raises(CompareError, match=f"{path}: .*{message}"):
+        compare.characterised(path, "ifl_sdfq_1", "tt_025C_1v80", TT, "make char")
+
+
+@pytest.mark.parametrize("text, message", [("", "empty"), ('{"cell": "ifl_sdfq_1",', "not JSON"), ("[]", "not a JSON object")])
+def test_garbled_results_fail(tmp_path, text, message):
+    path = tmp_path / "garbled.json"
+    path.write_text(text)
+    with pytest.raises(CompareError, match=message):
+        compare.characterised(path, "ifl_sdfq_1", "tt_025C_1v80", TT, "make char")
+
+
+def test_command_fails_on_missing_kit_results_before_the_bench(tmp_path, monkeypatch, capsys):
+    ours = tmp_path / "build" / "char" / "tt_025C_1v80"
+    ours.mkdir(parents=True)
+    shutil.copy(RESULTS.format(corner="tt_025C_1v80"), ours)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "imprintflops.limits.toml").write_text(
+        '[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    monkeypatch.setattr(compare, "run_state", lambda: ("0" * 40, []))
+    monkeypatch.setattr(compare.lefsize, "macro_size", lambda path, cell: (1.0, 1.0))
+    monkeypatch.setattr(compare, "bench", lambda corners: pytest.fail("the bench ran"))
+    assert compare.main(None) == 1
+    assert ("build/kit/char/tt_025C_1v80/sky130_fd_sc_hs__sdfxtp_1.json: no such file; run make kit"
+            in capsys.readouterr().err)
+
+
 # SAME BENCH WITH STAND-IN TOOLS
 
 def script(folder, name, body):
@@ -286,12 +396,18 @@ def liberty(path, scale, places, area):
     return LibertyFigures(Path(path), values, dict.fromkeys(("cell_rise", "setup_rise"), places), area)
 
 
+def scaled(figures, scale):
+    return {key: value * scale for key, value in figures.items()}
+
+
 def made_up(ours_area=38.3616, kit_area=36.7632, kit_place="between", changes=()):
     libraries = {"tt_025C_1v80": (liberty("build/lib/imprintflops__tt_025C_1v80.lib", 1.0, "grid", ours_area),
                                   liberty("/nokit/lib/sky130_fd_sc_hs__tt_025C_1v80.lib", 0.75, kit_place, kit_area))}
+    alike = {"tt_025C_1v80": (OUR_FIGURES, scaled(OUR_FIGURES, 0.8)),
+             "ss_100C_1v60": (scaled(OUR_FIGURES, 1.5), scaled(OUR_FIGURES, 1.1))}
     return compare.document("0123456789abcdef0123456789abcdef01234567", list(changes), CORNERS,
                             {"tt_025C_1v80": bench_figures(0), "ss_100C_1v60": bench_figures(50)}, libraries,
-                            ["ss_100C_1v60"], {"ours": (11.52, 3.33), "kit": (11.04, 3.33)},
+                            ["ss_100C_1v60"], alike, {"ours": (11.52, 3.33), "kit": (11.04, 3.33)},
                             "/nokit/lef/sky130_fd_sc_hs_merged.lef")
 
 
@@ -300,8 +416,8 @@ def test_document_of_made_up_figures():
 
 
 def test_uncommitted_changes_are_named():
-    assert "with uncommitted changes to\nimprintflops/compare.py, Makefile." in made_up(
-        changes=["imprintflops/compare.py", "Makefile"])
+    text = made_up(changes=["imprintflops/compare.py", "Makefile"])
+    assert "with uncommitted changes to imprintflops/compare.py, Makefile." in " ".join(text.split())
 
 
 @pytest.mark.parametrize("ours_area, kit_area", [(38.5, 36.7632), (38.3616, 36.5)])
@@ -331,3 +447,30 @@ def test_a_point_past_the_edge_is_said_once():
 def test_corners_of_one_process_are_labelled_by_name():
     assert compare.labels({"tt_025C_1v80": TT, "tt_100C_1v80": dict(TT, name="tt_100C_1v80")}) == {
         "tt_025C_1v80": "tt_025C_1v80", "tt_100C_1v80": "tt_100C_1v80"}
+
+
+# FINDINGS
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 1.5], [2.0, 1.0, 1.5], [1.5, 2.0, 1.0]])
+def test_span_runs_from_the_least_to_the_greatest_in_any_order(values):
+    assert compare.span(values, 2) == "1.00 to 2.00"
+
+
+def test_span_of_values_equal_when_printed_is_one_value():
+    assert compare.span([1.004, 0.996], 2) == "1.00"
+
+
+def findings_of(tt_ours, tt_kit, ss_ours, ss_kit):
+    alike = {"tt_025C_1v80": (dict(OUR_FIGURES, cell_rise=tt_ours), dict(OUR_FIGURES, cell_rise=tt_kit)),
+             "ss_100C_1v60": (dict(OUR_FIGURES, cell_rise=ss_ours), dict(OUR_FIGURES, cell_rise=ss_kit))}
+    return compare.findings(alike, compare.labels(CORNERS))
+
+
+@pytest.mark.parametrize("figures", [(250.0, 200.0, 400.0, 500.0), (400.0, 500.0, 250.0, 200.0)])
+def test_findings_span_the_corners_whichever_cell_is_faster(figures):
+    assert findings_of(*figures)[0].startswith("At tt and ss, our CLK to Q delays are 0.80 to 1.25 times the kit's")
+
+
+def test_a_kit_figure_of_zero_fails_naming_it():
+    with pytest.raises(CompareError, match="ss_100C_1v60: the kit's cell_rise is 0"):
+        findings_of(250.0, 200.0, 400.0, 0.0)

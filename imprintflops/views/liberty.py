@@ -149,11 +149,12 @@ def leakage_states(entries, pins, where):
     return states
 
 
-def read_results(path, cell, corner_name, corner):
-    """Characterisation results of one flop at one corner, checked against the schema."""
+def read_results(path, cell, corner_name, corner, flop=None):
+    """Characterisation results of one flop at one corner, checked against the schema. flop gives the logic of a
+    cell that is not one of ours."""
     where = str(path)
     data = load(path)
-    flop = FLOPS[cell]
+    flop = flop or FLOPS[cell]
     inputs = (flop.clock, *flop.inputs)
 
     if item(data, ["cell"], where) != cell:
