@@ -6,18 +6,11 @@ the limits file, on ``build/extracted/CELL.spice``, the netlist that
 ``signoff extract`` writes (``make extract``). The models are the kit's
 combined library.
 
-The same measurements run on another netlist of the same function with
-``--netlist PATH`` and ``--subcircuit NAME``, and ``--results DIR`` writes
-``DIR/CORNER/NAME.json`` and the run folders in place of ``build/char``. The
-subcircuit must have the cell's ports, in any order. ``make kit`` uses this
-for the kit's sky130_fd_sc_hs__sdfxtp_1, which the note Comparison with
-sky130hs sets beside ours. No Liberty is written from those results.
-
 Sessions
 --------
 
 Each worker is a process with one ngspice session per corner, loaded through
-libngspice, and one run folder, ``build/char/CORNER/worker-N``. Loading the
+libngspice, and one run folder, ``build/char/run/worker-PID``. Loading the
 models takes about 7 s, so the session stays open and each run changes only
 the sources and the load with ``alter``. ngspice runs one thread. There are as
 many workers as the cores the process may use.
@@ -138,8 +131,8 @@ two. The measured figures are in the next section.
 Measured
 --------
 
-``taskset -c 0,1 imprintflops char ifl_sdfq_1`` on the code of commit
-8de1550, both corners with two workers, took 373 s.
+``taskset -c 0,1 make char`` on the code of commit 7e35856, both corners
+with two workers, took 375 s. The CI run times the same step again.
 
 .. list-table::
    :header-rows: 1
@@ -152,11 +145,11 @@ Measured
      - 196
      - 196
    * - setup and hold
-     - 1,097
-     - 1,065
+     - 1,088
+     - 1,053
    * - pulse width
      - 35
-     - 39
+     - 38
    * - pin capacitance and input energy
      - 28
      - 28
@@ -164,13 +157,15 @@ Measured
      - 32
      - 32
    * - in all
-     - 1,388
-     - 1,360
+     - 1,379
+     - 1,347
 
-The constraint searches took 7.6 runs a table point with the reference, not
+The constraint searches took 7.5 runs a table point with the reference, not
 the 5 we counted. The first point of each table starts from a fixed guess
 and needs three or four trials to bracket the limit, and the push-out rises
-steeply near it, so the false-position steps close in slowly. A corner still
+steeply near the limit, so the false-position steps close in slowly. The
+first tt run needed 12 trials at one first point, so the code caps a search
+at 16 trials, not 12, and a corner can take at most 2,772 runs. A corner
 takes about 3 minutes of a core, inside the characterisation line of the CI
 budget.
 
@@ -204,3 +199,13 @@ Checks of the results
    * - two Q toggles beyond two CLK rises
      - 41.8 fJ
      - 33.9 fJ, over slave, slave_n and Q
+
+Other netlists
+--------------
+
+The same measurements run on another netlist of the same function with
+``--netlist PATH`` and ``--subcircuit NAME``, and ``--results DIR`` writes
+``DIR/CORNER/NAME.json`` and the run folders in place of ``build/char``. The
+subcircuit must have the cell's ports, in any order. ``make kit`` uses this
+for the kit's sky130_fd_sc_hs__sdfxtp_1, which the note Comparison with
+sky130hs sets beside ours. No Liberty is written from those results.

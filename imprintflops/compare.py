@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from imprintflops import char, clkq, kitbench, lefsize, liberty, ngspice, spice
+from imprintflops import access, char, clkq, kitbench, lefsize, liberty, ngspice, spice
 from imprintflops.extract import ExtractError
 from imprintflops.views import liberty as liberty_view
 
@@ -524,7 +524,10 @@ def document(commit, changes, corners, benches, libraries, missing, alike, areas
 def compare():
     commit, changes = run_state()
     corners = limit_corners()
-    platform = kitbench.platform()
+    try:
+        platform = access.platform()
+    except access.AccessError as error:
+        raise CompareError(str(error)) from None
 
     libraries, missing = {}, []
     for name in corners:

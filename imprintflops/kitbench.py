@@ -1,10 +1,11 @@
 import os
-import re
 import sys
 from pathlib import Path
 
-from imprintflops import clkq, ngspice, spice
+from imprintflops import clkq, liberty, ngspice, spice
+from imprintflops.access import AccessError, platform
 from imprintflops.extract import ExtractError, extract
+from imprintflops.liberty import LibertyError
 
 CELL = "ifl_sdfq_1"
 KIT_CELL = "sky130_fd_sc_hs__sdfxtp_1"
@@ -12,45 +13,10 @@ LIBERTY = "sky130_fd_sc_hs__tt_025C_1v80.lib"
 GDS = "sky130_fd_sc_hs.gds"
 LABELS = {"ours": CELL, "kit": KIT_CELL}
 
-GROUP = re.compile(r"(pin|pg_pin)\s*\(\s*\"?([^\")\s]+)\"?\s*\)")
-DIRECTION = re.compile(r"\bdirection\s*:\s*\"?(\w+)\"?\s*;")
 
 
 class BenchError(Exception):
     pass
-
-
-def platform():
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise BenchError("FLOW_HOME is not set, so the sky130hs platform cannot be found")
-    return Path(home) / "platforms" / "sky130hs"
-
-
-def group_end(text, start):
-    """Index just past the brace that closes the group whose opening brace is at start."""
-    depth = 0
-    for index in range(start, len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return index + 1
-    raise BenchError("a Liberty group does not close")
-
-
-def groups(body):
-    """Header and inside of each group directly within a group's inside, with the text that is no group."""
-    found, own, position = [], [], 0
-    while (opening := body.find("{", position)) != -1:
-        closing = group_end(body, opening)
-        header_start = max(body.rfind(";", position, opening), body.rfind("}", position, opening), position - 1) + 1
-        own.append(body[position:header_start])
-        found.append((body[header_start:opening].strip(), body[opening + 1:closing - 1]))
-        position = closing
-    own.append(body[position:])
-    return found, "".join(own)
 
 
 def liberty_ports(path, cell):
@@ -58,25 +24,21 @@ def liberty_ports(path, cell):
 
     This is the kit's own SPICE order (inputs, VGND VNB VPB VPWR, outputs)."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
-    header = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text)
-    if header is None:
+        library = liberty.read(path)
+    except LibertyError as error:
+        raise BenchError(str(error)) from None
+    found = library.subgroup("cell", cell)
+    if found is None:
         raise BenchError(f"{path}: no cell {cell}")
-    body = text[header.end():group_end(text, header.end() - 1) - 1]
     kinds = {"input": [], "pg_pin": [], "output": []}
-    for group_header, inside in groups(body)[0]:
-        match = GROUP.fullmatch(group_header)
-        if match is None:
-            continue
-        kind, name = match.groups()
-        if kind == "pin":
-            direction = DIRECTION.search(groups(inside)[1])
-            if direction is None or direction.group(1) not in ("input", "output"):
-                raise BenchError(f"{path}: {cell} pin {name} has no input or output direction")
-            kind = direction.group(1)
-        kinds[kind].append(name)
+    for group in found.groups:
+        if group.kind == "pg_pin":
+            kinds["pg_pin"].append(group.name)
+        elif group.kind == "pin":
+            direction = group.get("direction")
+            if direction not in ("input", "output"):
+                raise BenchError(f"{path}: {cell} pin {group.name} has no input or output direction")
+            kinds[direction].append(group.name)
     if not kinds["input"] or not kinds["pg_pin"] or not kinds["output"]:
         raise BenchError(f"{path}: {cell} lacks inputs, pg_pins or outputs ({kinds})")
     return kinds["input"] + kinds["pg_pin"] + kinds["output"]
@@ -135,7 +97,8 @@ def main():
     try:
         folder, header, netlist, vdd = environment(["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
         result = measure(folder, header, netlist, float(vdd))
-    except (BenchError, ExtractError, ngspice.SimulationError, spice.SpiceError, clkq.FigureError, ValueError) as error:
+    except (BenchError, AccessError, ExtractError, ngspice.SimulationError, spice.SpiceError, clkq.FigureError,
+            ValueError) as error:
         print(f"kit_sdfq_1: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -24,8 +24,8 @@ def test_pins_of_a_test_cell_and_of_timing_groups_are_not_ports():
     ("cells.lib", "ifl_case_no_direction", "pin A has no input or output direction"),
     ("cells.lib", "ifl_case_no_output", "lacks inputs, pg_pins or outputs"),
     ("cells.lib", "nokit_cell", "no cell nokit_cell"),
-    ("unclosed.lib", "ifl_case_flop", "does not close"),
-    ("missing.lib", "ifl_case_flop", "cannot read"),
+    ("unclosed.lib", "ifl_case_flop", "unclosed.lib:5: file ends inside"),
+    ("missing.lib", "ifl_case_flop", "missing.lib: no such file"),
 ])
 def test_garbled_or_missing_liberty_fails(path, cell, message):
     with pytest.raises(BenchError, match=message):
@@ -114,7 +114,7 @@ def test_kit_netlist_command_writes_the_kit_flop(bench, capsys, tmp_path):
 @pytest.mark.parametrize("variable, value, message", [
     ("FAKE_MAGIC_STATUS", "1", "extract.tcl failed on sky130_fd_sc_hs__sdfxtp_1"),
     ("FAKE_KIT_NETLIST", CASES / "kit_flop_ports.spice", "ports D Q SCD SCE CLK"),
-    ("FLOW_HOME", CASES / "nokit", "nokit/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib: cannot read"),
+    ("FLOW_HOME", CASES / "nokit", "nokit/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib: no such file"),
 ])
 def test_kit_netlist_command_fails_naming_the_cause(bench, capsys, tmp_path, variable, value, message):
     bench.setenv(variable, str(value))

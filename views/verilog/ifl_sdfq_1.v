@@ -32,10 +32,10 @@ module ifl_sdfq_1 (
 
     specify
         (posedge CLK => (Q : CLK)) = (0.296978, 0.307727);
-        $setuphold(posedge CLK, posedge D &&& ~SCE, 0.131679, -0.0847348);
-        $setuphold(posedge CLK, negedge D &&& ~SCE, 0.188489, -0.0844499);
-        $setuphold(posedge CLK, posedge SCD &&& SCE, 0.159638, -0.104464);
-        $setuphold(posedge CLK, negedge SCD &&& SCE, 0.24185, -0.118936);
+        $setuphold(posedge CLK, posedge D &&& ~SCE, 0.13163, -0.0847348);
+        $setuphold(posedge CLK, negedge D &&& ~SCE, 0.188498, -0.0844499);
+        $setuphold(posedge CLK, posedge SCD &&& SCE, 0.159638, -0.104452);
+        $setuphold(posedge CLK, negedge SCD &&& SCE, 0.24183, -0.118963);
         $setuphold(posedge CLK, posedge SCE &&& select_matters, 0.248282, -0.0914119);
         $setuphold(posedge CLK, negedge SCE &&& select_matters, 0.198256, -0.0926143);
     endspecify
