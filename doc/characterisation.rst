@@ -164,7 +164,7 @@ The constraint searches took 7.5 runs a table point with the reference, not
 the 5 we counted. The first point of each table starts from a fixed guess
 and needs three or four trials to bracket the limit, and the push-out rises
 steeply near the limit, so the false-position steps close in slowly. The
-first tt run needed 12 trials at one first point, so the code caps a search
+first trial of the searches took 12 at one first point, so the code caps a search
 at 16 trials, not 12, and a corner can take at most 2,772 runs. A corner
 takes about 3 minutes of a core, inside the characterisation line of the CI
 budget.
