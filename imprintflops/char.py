@@ -24,13 +24,13 @@ CONSTRAINT_SLEWS = [0.05, 0.2, 0.8]
 STATED_SLEW = clkq.SLEW * 1e9
 STATED_LOAD = clkq.LOAD * 1e12
 REFERENCE_OFFSET = 2.0
+SEARCH_STEP = 0.01
+FIRST_STEP = 0.1
 
 # Floating stack nodes settle through leakage over microseconds, and the
 # trapezoidal rule rings at long steps, so leakage runs 1 ms in Gear steps.
 LEAKAGE_TIME = 1e6
 LEAKAGE_STEP = 1e4
-SEARCH_STEP = 0.01
-FIRST_STEP = 0.1
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
@@ -53,12 +53,24 @@ CELLS = {"ifl_sdfq_1": Flop("ifl_sdfq_1", "CLK", "Q", ("CLK", "D", "SCD", "SCE")
 
 
 def corners(limits=LIMITS):
-    with open(limits, "rb") as file:
-        data = tomllib.load(file)
-    found = data.get("corner", [])
+    try:
+        with open(limits, "rb") as file:
+            data = tomllib.load(file)
+    except FileNotFoundError:
+        raise CharacterisationError(f"{limits}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{limits}: not TOML ({error})") from None
+    found = {}
+    for corner in data.get("corner", []):
+        try:
+            found[corner["name"]] = {"name": corner["name"], "process": corner["process"],
+                                     "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
+        except (KeyError, TypeError, ValueError):
+            raise CharacterisationError(f"{limits}: corner {corner.get('name', '?')} lacks name, process, "
+                                        "vdd or temp") from None
     if not found:
-        raise CharacterisationError(f"{limits} names no corner")
-    return {corner["name"]: corner for corner in found}
+        raise CharacterisationError(f"{limits}: no [[corner]]")
+    return found
 
 
 def subcircuit_ports(netlist, cell):

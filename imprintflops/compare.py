@@ -4,7 +4,6 @@ import re
 import subprocess
 import sys
 import textwrap
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -324,10 +323,8 @@ def characterised_alike(corners, results=RESULTS, kit_results=KIT_RESULTS):
 def limit_corners(limits=char.LIMITS):
     try:
         return char.corners(limits)
-    except FileNotFoundError:
-        raise CompareError(f"{limits}: no such file") from None
-    except (tomllib.TOMLDecodeError, KeyError, char.CharacterisationError) as error:
-        raise CompareError(f"{limits}: {error}") from None
+    except char.CharacterisationError as error:
+        raise CompareError(str(error)) from None
 
 
 def header_text(corner, pdk_root):

@@ -2,15 +2,15 @@ import argparse
 import json
 import math
 import sys
-import tomllib
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
+from imprintflops import char
 from imprintflops.lefsize import LefError, macro_pins, macro_size
 
 LIBRARY = "imprintflops"
-LIMITS = "signoff/imprintflops.limits.toml"
+LIMITS = char.LIMITS
 SUPPLY_TYPES = {"POWER": "primary_power", "GROUND": "primary_ground"}
 GROUNDS = ("VGND", "VNB")
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
@@ -53,23 +53,9 @@ FLOPS = {"ifl_sdfq_1": SCAN_FLOP}
 
 def corners(limits=LIMITS):
     try:
-        with open(limits, "rb") as file:
-            data = tomllib.load(file)
-    except FileNotFoundError:
-        raise LibertyViewError(f"{limits}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LibertyViewError(f"{limits}: not TOML ({error})") from None
-    found = {}
-    for corner in data.get("corner", []):
-        try:
-            found[corner["name"]] = {"process": corner["process"], "vdd": float(corner["vdd"]),
-                                     "temp": float(corner["temp"])}
-        except (KeyError, TypeError, ValueError):
-            raise LibertyViewError(f"{limits}: corner {corner.get('name', '?')} lacks name, process, "
-                                   "vdd or temp") from None
-    if not found:
-        raise LibertyViewError(f"{limits}: no [[corner]]")
-    return found
+        return char.corners(limits)
+    except char.CharacterisationError as error:
+        raise LibertyViewError(str(error)) from None
 
 
 # RESULTS READER
@@ -487,11 +473,11 @@ def library_text(corner_name, corner, cells, char, lef):
     return "\n".join(head.lines) + "\n"
 
 
-def write_library(corner_name, output, cells, char="build/char", lef="build/lef", limits=LIMITS):
+def write_library(corner_name, output, cells, results="build/char", lef="build/lef", limits=LIMITS):
     found = corners(limits)
     if corner_name not in found:
         raise LibertyViewError(f"{limits}: no corner {corner_name} (corners: {' '.join(found)})")
-    text = library_text(corner_name, found[corner_name], cells, char, lef)
+    text = library_text(corner_name, found[corner_name], cells, results, lef)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
 
