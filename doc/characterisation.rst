@@ -132,7 +132,8 @@ Measured
 --------
 
 ``taskset -c 0,1 make char`` on the code of commit 7e35856, both corners
-with two workers, took 375 s. The CI run times the same step again.
+with two workers, took 375 s. In the CI run of commit 5ca0185, on a clean
+clone pinned to two cores, the same runs took 415 s.
 
 .. list-table::
    :header-rows: 1
