@@ -117,8 +117,11 @@ def test_units_of_the_library_are_read(tmp_path, old, new, key, value):
     ('time_unit : "1ns";', 'time_unit : "1fs";', "time_unit '1fs' is not one this comparison reads"),
     ('time_unit : "1ns";', "", "time_unit None"),
     ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, "nf");', "capacitive_load_unit"),
+    ('"0.30, 0.35"', '"0.30, 0.3x5"', "changed.lib:82: values: '0.3x5' is not a number"),
+    ("area : 12.5;", "area : 12.5", "changed.lib:34: .*';' should follow area : 12.5"),
+    ("        }\n    }\n}\n", "        }\n", "changed.lib:.*file ends inside"),
 ])
-def test_missing_or_unreadable_part_fails_naming_it(tmp_path, old, new, message):
+def test_missing_garbled_or_unreadable_part_fails_naming_it(tmp_path, old, new, message):
     text = FLOP.read_text()
     assert old in text
     path = tmp_path / "changed.lib"
@@ -135,20 +138,6 @@ def test_missing_cell_fails_naming_it():
 def test_missing_file_fails_naming_it(tmp_path):
     with pytest.raises(CompareError, match=f"{tmp_path}/nokit.lib: no such file"):
         liberty_figures(tmp_path / "nokit.lib", "ifl_case_flop")
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ('"0.30, 0.35"', '"0.30, 0.3x5"', "changed.lib:82: values: '0.3x5' is not a number"),
-    ("area : 12.5;", "area : 12.5", "changed.lib:34: .*';' should follow area : 12.5"),
-    ("        }\n    }\n}\n", "        }\n", "changed.lib:.*file ends inside"),
-])
-def test_garbled_liberty_fails_at_its_line(tmp_path, old, new, message):
-    text = FLOP.read_text()
-    assert old in text
-    path = tmp_path / "changed.lib"
-    path.write_text(text.replace(old, new, 1))
-    with pytest.raises(CompareError, match=message):
-        liberty_figures(path, "ifl_case_flop")
 
 
 def test_kit_flop_from_the_platform_liberty_between_its_grid_points():
@@ -277,19 +266,10 @@ def test_command_fails_on_missing_kit_results_before_the_bench(tmp_path, monkeyp
 
 # SAME BENCH WITH STAND-IN TOOLS
 
-def script(folder, name, body):
-    path = folder / name
-    path.write_text(f"#!/bin/sh\n{body}\n")
-    path.chmod(0o755)
-
-
 @pytest.fixture
-def tools(tmp_path, monkeypatch):
-    folder = tmp_path / "tools"
-    folder.mkdir()
-    script(folder, "magic", 'cp "$FAKE_KIT_NETLIST" "$OUT"')
-    script(folder, "ngspice", 'case "$PWD" in *"$FAKE_FAILING_CORNER") exit 1;; esac; cat "$FAKE_NGSPICE_OUTPUT"')
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+def tools(stand_in, monkeypatch):
+    stand_in("magic", 'cp "$FAKE_KIT_NETLIST" "$OUT"')
+    stand_in("ngspice", 'case "$PWD" in *"$FAKE_FAILING_CORNER") exit 1;; esac; cat "$FAKE_NGSPICE_OUTPUT"')
     monkeypatch.setenv("FLOW_HOME", str(KIT_BENCH / "flow"))
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     monkeypatch.setenv("FAKE_KIT_NETLIST", str(KIT_BENCH / "kit_flop.spice"))

@@ -34,21 +34,12 @@ def test_garbled_or_missing_liberty_fails(path, cell, message):
 
 # THE BENCH WITH STAND-IN TOOLS
 
-def script(folder, name, body):
-    path = folder / name
-    path.write_text(f"#!/bin/sh\n{body}\n")
-    path.chmod(0o755)
-
-
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script(tools, "magic", 'cp "$FAKE_KIT_NETLIST" "$OUT"; exit "$FAKE_MAGIC_STATUS"')
-    script(tools, "ngspice", 'cat "$FAKE_NGSPICE_OUTPUT"')
+def bench(stand_in, tmp_path, monkeypatch):
+    stand_in("magic", 'cp "$FAKE_KIT_NETLIST" "$OUT"; exit "$FAKE_MAGIC_STATUS"')
+    stand_in("ngspice", 'cat "$FAKE_NGSPICE_OUTPUT"')
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     monkeypatch.setenv("FLOW_HOME", str(CASES / "flow"))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
