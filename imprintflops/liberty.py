@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -50,6 +51,13 @@ class Group:
         attribute = self.attributes.get(name)
         return default if attribute is None else attribute.value
 
+    def number(self, name):
+        """A simple attribute read as a finite number, or None where the group does not give it."""
+        attribute = self.attributes.get(name)
+        if attribute is None:
+            return None
+        return finite(attribute.value, f"{self.kind} {self.name}: {name}", self.source, attribute.line)
+
     def subgroups(self, kind, name=None):
         return [group for group in self.groups
                 if group.kind == kind and (name is None or group.name == name)]
@@ -72,9 +80,7 @@ class Group:
         if rows is None:
             raise LibertyError(f"{where} has no values")
         if index_1 is not None:
-            shape = (len(index_1), len(index_2)) if index_2 is not None else (1, len(index_1))
-            if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-                raise LibertyError(f"{where}: values do not fill the {shape[0]} x {shape[1]} grid of its indices")
+            check_shape(rows, index_1, index_2, where)
         return Table(index_1, index_2, rows, self.line)
 
 
@@ -112,24 +118,62 @@ def tokens(text, where):
             raise LibertyError(f"{where}:{line}: cannot read {value!r}")
 
 
-# PARSER
+# NUMBERS
+
+def finite(text, name, where, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LibertyError(f"{where}:{line}: {name}: {text.strip()!r} is not a number") from None
+    if not math.isfinite(value):
+        raise LibertyError(f"{where}:{line}: {name}: {text.strip()!r} is not a finite number")
+    return value
+
 
 def numbers(arguments, name, where, line):
-    items = [item for argument in arguments for item in argument.split(",")]
-    try:
-        return [float(item) for item in items]
-    except ValueError:
-        bad = next(item for item in items if not is_number(item))
-        raise LibertyError(f"{where}:{line}: {name}: {bad.strip()!r} is not a number") from None
+    return [finite(item, name, where, line) for argument in arguments for item in argument.split(",")]
 
 
-def is_number(item):
-    try:
-        float(item)
-    except ValueError:
-        return False
-    return True
+def refuse_infinite(text, name, where, line):
+    """Refuses any comma-separated word that Python reads as nan, inf or a number past the float range, in any
+    attribute, so that no reader's float() takes one."""
+    for item in text.split(","):
+        try:
+            value = float(item)
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise LibertyError(f"{where}:{line}: {name}: {item.strip()!r} is not a finite number")
 
+
+def check_shape(rows, index_1, index_2, where):
+    shape = (len(index_1), len(index_2)) if index_2 is not None else (1, len(index_1))
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        raise LibertyError(f"{where}: values do not fill the {shape[0]} x {shape[1]} grid of its indices")
+
+
+def check_table(group, templates):
+    """A table group's values against its own indices, or those of its template where it gives none."""
+    for name in TABLE_ATTRIBUTES:
+        found = [attribute for attribute in group.complex if attribute.name == name]
+        if len(found) > 1:
+            raise LibertyError(f"{group.source}:{found[1].line}: {name} is given twice in {group.kind} "
+                               f"({', '.join(group.names)}), first on line {found[0].line}")
+    if group.floats("values") is None:
+        return
+    template = templates.get(group.name)
+    indices = {}
+    for name in ("index_1", "index_2", "index_3"):
+        own = group.floats(name)
+        indices[name] = own if own is not None or template is None else template.floats(name)
+    # A scalar table has no indices, and three-dimensional tables are not read
+    if indices["index_1"] is None or indices["index_3"] is not None:
+        return
+    check_shape(group.floats("values"), indices["index_1"], indices["index_2"],
+                f"{group.source}:{group.line}: {group.kind}")
+
+
+# PARSER
 
 def table_rows(arguments, name, where, line):
     rows = [numbers([argument], name, where, line) for argument in arguments]
@@ -140,7 +184,7 @@ def table_rows(arguments, name, where, line):
 
 def parse(text, where="<text>"):
     stream = tokens(text, where)
-    stack, top = [], []
+    stack, top, templates = [], [], {}
     last_line = 1
 
     def expect(kinds, after):
@@ -158,7 +202,11 @@ def parse(text, where="<text>"):
         if kind == "}":
             if not stack:
                 raise LibertyError(f"{where}:{line}: '}}' closes no group")
-            stack.pop()
+            group = stack.pop()
+            if any(attribute.name in TABLE_ATTRIBUTES for attribute in group.complex):
+                check_table(group, templates)
+            if len(stack) == 1 and group.kind.endswith("_template"):
+                templates[group.name] = group
             continue
         if kind != "value":
             raise LibertyError(f"{where}:{line}: {value!r} where a statement should start")
@@ -170,7 +218,12 @@ def parse(text, where="<text>"):
             expect((";",), f"{name} : {attribute}")
             if not stack:
                 raise LibertyError(f"{where}:{line}: attribute {name} outside the library group")
-            stack[-1].attributes[name] = Attribute(name, attribute, line)
+            group = stack[-1]
+            if name in group.attributes:
+                raise LibertyError(f"{where}:{line}: {name} is given twice in {group.kind} ({', '.join(group.names)}), "
+                                   f"first on line {group.attributes[name].line}")
+            refuse_infinite(attribute, name, where, line)
+            group.attributes[name] = Attribute(name, attribute, line)
             continue
 
         arguments = []
@@ -196,6 +249,8 @@ def parse(text, where="<text>"):
         elif name in TABLE_ATTRIBUTES:
             stack[-1].complex.append(Attribute(name, numbers(arguments, name, where, line), line))
         else:
+            for argument in arguments:
+                refuse_infinite(argument, name, where, line)
             stack[-1].complex.append(Attribute(name, arguments, line))
 
     if stack:

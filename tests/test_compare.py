@@ -110,7 +110,7 @@ def test_units_of_the_library_are_read(tmp_path, old, new, key, value):
                                                                            "library defines 0 times"),
     ('variable_1 : "related_pin_transition";', 'variable_1 : "related_pin_transition_noise";', "indexes"),
     ('index_1 ("0.05, 0.2");\n        index_2', 'index_1 ("0.05, 0.2, 0.8");\n        index_2',
-     "values do not fill the grid of its template"),
+     "changed.lib:61: rise_constraint: values do not fill the 3 x 2 grid of its indices"),
     ("capacitance : 0.0021;", "", "pin CLK has no capacitance"),
     ("area : 12.5;", "", "cell ifl_case_flop has no area"),
     ("area : 12.5;", "area : twelve;", "area 'twelve' is no number"),
