@@ -1,6 +1,8 @@
 import importlib.util
 import json
+import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -182,3 +184,208 @@ def test_cell_with_signal_pins_and_no_function_fails(tmp_path):
 def test_corner_not_in_the_limits_fails(tmp_path):
     with pytest.raises(LibertyViewError, match="no corner ff_n40C_1v95"):
         write_library("ff_n40C_1v95", tmp_path / "out.lib", CELLS, tmp_path / "char", LEF, LIMITS)
+
+
+# VALUES AT THEIR LIMITS
+
+def set_first(data, keys, value):
+    """Sets the first entry of a table or list, or the value itself, at keys."""
+    parent = data
+    for key in keys[:-1]:
+        parent = parent[key]
+    target = parent[keys[-1]]
+    if isinstance(target, list) and isinstance(target[0], list):
+        target[0][0] = value
+    elif isinstance(target, list):
+        target[0] = value
+    else:
+        parent[keys[-1]] = value
+
+
+POSITIVE = [
+    (["clock_to_q", "cell_rise"], r"clock_to_q.cell_rise\[0\]\[0\]"),
+    (["clock_to_q", "cell_fall"], r"clock_to_q.cell_fall\[0\]\[0\]"),
+    (["clock_to_q", "rise_transition"], r"clock_to_q.rise_transition\[0\]\[0\]"),
+    (["clock_to_q", "fall_transition"], r"clock_to_q.fall_transition\[0\]\[0\]"),
+    (["clock_to_q", "slew"], r"clock_to_q.slew\[0\]"),
+    (["clock_to_q", "load"], r"clock_to_q.load\[0\]"),
+    (["pins", "CLK", "rise_capacitance"], "pins.CLK.rise_capacitance"),
+    (["pins", "SCE", "fall_capacitance"], "pins.SCE.fall_capacitance"),
+    (["pins", "D", "energy", "slew"], r"pins.D.energy.slew\[0\]"),
+    (["constraints", 0, "data_slew"], r"constraints\[0\].data_slew\[0\]"),
+    (["constraints", 3, "clock_slew"], r"constraints\[3\].clock_slew\[0\]"),
+    (["min_pulse_width", "high"], "min_pulse_width.high"),
+    (["min_pulse_width", "low"], "min_pulse_width.low"),
+    (["leakage", 5, "value"], r"leakage\[5\].value"),
+]
+
+
+@pytest.mark.parametrize("value", [0, 0.0, -1e-9, -0.31])
+@pytest.mark.parametrize("keys, name", POSITIVE)
+def test_value_that_must_be_positive_fails_at_zero_and_below(tmp_path, keys, name, value):
+    data = cases.results()
+    set_first(data, keys, value)
+    fails(tmp_path, data, f"ifl_sdfq_1.json: {name} is {value!r}, not above zero$")
+
+
+@pytest.mark.parametrize("keys, name", POSITIVE)
+def test_value_that_must_be_positive_reads_just_above_zero(tmp_path, keys, name):
+    data = cases.results()
+    set_first(data, keys, 1e-9)
+    text = build(tmp_path, data).read_text()
+    assert "1e-09" in text
+
+
+@pytest.mark.parametrize("keys", [["constraints", 0, "rise"], ["constraints", 1, "fall"], ["clock_to_q", "rise_energy"],
+                                  ["pins", "CLK", "energy", "fall"]])
+@pytest.mark.parametrize("value", [-0.05, 0.0])
+def test_setup_hold_and_energy_may_be_negative_or_zero(tmp_path, keys, value):
+    data = cases.results()
+    set_first(data, keys, value)
+    library = liberty.read(build(tmp_path, data))
+    assert library.subgroup("cell", "ifl_sdfq_1") is not None
+
+
+def test_negative_setup_reads_into_the_library(tmp_path):
+    flop = liberty.read(build(tmp_path, cases.results(setup=-0.05))).subgroup("cell", "ifl_sdfq_1")
+    arc = [timing for timing in flop.subgroup("pin", "D").subgroups("timing")
+           if timing.get("timing_type") == "setup_rising"][0]
+    assert arc.subgroup("rise_constraint").table().rows[0][0] == -0.05
+
+
+@pytest.mark.parametrize("text", ["NaN", "Infinity", "-Infinity", "1e999", "-1e999", "1" + "0" * 400])
+@pytest.mark.parametrize("keys, name", [
+    (["clock_to_q", "cell_rise"], r"clock_to_q.cell_rise\[0\]\[0\]"),
+    (["pins", "CLK", "rise_capacitance"], "pins.CLK.rise_capacitance"),
+    (["min_pulse_width", "high"], "min_pulse_width.high"),
+    (["min_pulse_width", "low"], "min_pulse_width.low"),
+    (["leakage", 5, "value"], r"leakage\[5\].value"),
+    (["constraints", 0, "rise"], r"constraints\[0\].rise\[0\]\[0\]"),
+    (["clock_to_q", "fall_energy"], r"clock_to_q.fall_energy\[0\]\[0\]"),
+    (["corner", "vdd"], "corner.vdd"),
+])
+def test_number_that_is_not_finite_fails(tmp_path, keys, name, text):
+    data = cases.results()
+    set_first(data, keys, "MARK")
+    path = cases.write(tmp_path / "char", data, "tt_025C_1v80")
+    path.write_text(path.read_text().replace('"MARK"', text))
+    with pytest.raises(LibertyViewError, match=f"ifl_sdfq_1.json: {name} is .*, not a number$"):
+        write_library("tt_025C_1v80", tmp_path / "out.lib", CELLS, tmp_path / "char", LEF, LIMITS)
+    assert not (tmp_path / "out.lib").exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.__setitem__("pins", 5), "pins is 5, not an object of pins"),
+    (lambda data: data.__setitem__("pins", ["CLK", "D", "SCD", "SCE"]), "pins is .*, not an object of pins"),
+    (lambda data: data.__setitem__("pins", [1, "D"]), "pins is .*, not an object of pins"),
+    (lambda data: data["pins"].__setitem__("CLK", 5), "no pins.CLK.energy"),
+    (lambda data: data.__setitem__("clock_to_q", [1]), "no clock_to_q.slew"),
+    (lambda data: data.__setitem__("constraints", {"pin": "D"}), "constraints is not a list"),
+    (lambda data: data["constraints"].__setitem__(0, 5), r"constraints\[0\]: no pin"),
+    (lambda data: data.__setitem__("leakage", 5), "leakage is not a list"),
+    (lambda data: data["leakage"].__setitem__(0, [1]), r"leakage\[0\]: no when"),
+    (lambda data: data.pop("min_pulse_width"), "no min_pulse_width$"),
+    (lambda data: data["min_pulse_width"].pop("high"), "no min_pulse_width.high"),
+    (lambda data: data.pop("corner"), "no corner$"),
+    (lambda data: data["pins"]["D"].__setitem__("rise_capacitance", "0.002"), "pins.D.rise_capacitance is '0.002', "
+                                                                              "not a number"),
+    (lambda data: data["pins"]["D"].__setitem__("rise_capacitance", True), "pins.D.rise_capacitance is True, "
+                                                                           "not a number"),
+    (lambda data: data["clock_to_q"]["cell_rise"].__setitem__(0, 0.3), r"clock_to_q.cell_rise\[0\] is not a list"),
+    (lambda data: data["min_pulse_width"].__setitem__("low", None), "min_pulse_width.low is None, not a number"),
+])
+def test_garbled_results_fail_naming_the_part(tmp_path, change, message):
+    data = cases.results()
+    change(data)
+    fails(tmp_path, data, message)
+
+
+def test_results_that_are_a_folder_fail(tmp_path):
+    (tmp_path / "char" / "tt_025C_1v80" / "ifl_sdfq_1.json").mkdir(parents=True)
+    with pytest.raises(LibertyViewError, match="ifl_sdfq_1.json: Is a directory"):
+        write_library("tt_025C_1v80", tmp_path / "out.lib", CELLS, tmp_path / "char", LEF, LIMITS)
+
+
+@pytest.mark.parametrize("cells, named", [
+    (CELLS + ["ifl_sdfq_1"], "ifl_sdfq_1"),
+    (["ifl_fill_1", "ifl_tap_1", "ifl_fill_1"], "ifl_fill_1"),
+    (["ifl_tap_1", "ifl_fill_2", "ifl_tap_1", "ifl_fill_2"], "ifl_fill_2 ifl_tap_1"),
+])
+def test_cell_named_twice_fails(tmp_path, cells, named):
+    cases.write(tmp_path / "char", cases.results(), "tt_025C_1v80")
+    with pytest.raises(LibertyViewError, match=f"^{named} named twice"):
+        write_library("tt_025C_1v80", tmp_path / "out.lib", cells, tmp_path / "char", LEF, LIMITS)
+    assert not (tmp_path / "out.lib").exists()
+
+
+# COMMAND AND OUTPUT
+
+def command(tmp_path, output, cells=CELLS, blocks=None):
+    """The Liberty writer on the made-up results, under a file size limit of blocks KiB when given."""
+    if not (tmp_path / "char").exists():
+        cases.write(tmp_path / "char", cases.results(), "tt_025C_1v80")
+    arguments = [sys.executable, "-m", "imprintflops.views.liberty", "tt_025C_1v80", str(output), *cells,
+                 "--char", str(tmp_path / "char"), "--lef", str(LEF), "--limits", str(LIMITS)]
+    if blocks is not None:
+        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def one_error(result, message):
+    assert result.returncode == 1, result.stderr
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert re.match(f"imprintflops liberty: .*{message}", result.stderr), result.stderr
+
+
+def test_command_writes_the_library(tmp_path):
+    result = command(tmp_path, tmp_path / "lib" / "out.lib")
+    assert result.returncode == 0, result.stderr
+    assert liberty.read(tmp_path / "lib" / "out.lib").name == "imprintflops__tt_025C_1v80"
+    assert [path.name for path in (tmp_path / "lib").iterdir()] == ["out.lib"]
+
+
+def test_output_that_is_a_folder_fails(tmp_path):
+    (tmp_path / "out.lib").mkdir()
+    one_error(command(tmp_path, tmp_path / "out.lib"), "out.lib: is a folder$")
+
+
+def test_output_under_a_file_fails(tmp_path):
+    (tmp_path / "file").write_text("")
+    one_error(command(tmp_path, tmp_path / "file" / "out.lib"), "file is not a folder$")
+
+
+def test_cut_write_leaves_no_file(tmp_path):
+    output = tmp_path / "lib" / "out.lib"
+    output.parent.mkdir()
+    result = command(tmp_path, output, blocks=8)
+    one_error(result, "out.lib: File too large$")
+    assert list(output.parent.iterdir()) == []
+
+
+def test_cut_write_keeps_the_old_library(tmp_path):
+    output = tmp_path / "out.lib"
+    output.write_text("old\n")
+    one_error(command(tmp_path, output, blocks=8), "File too large")
+    assert output.read_text() == "old\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["char", "out.lib"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.__setitem__("pins", 5), "pins is 5, not an object of pins$"),
+    (lambda data: data["pins"]["CLK"].__setitem__("rise_capacitance", -0.002), "not above zero$"),
+    (lambda data: data["leakage"][0].__setitem__("value", -0.6), "not above zero$"),
+    (lambda data: data["min_pulse_width"].__setitem__("high", -0.27), "not above zero$"),
+    (lambda data: data["clock_to_q"]["cell_rise"][1].__setitem__(1, -0.31), "not above zero$"),
+])
+def test_command_ends_bad_results_in_one_line(tmp_path, change, message):
+    data = cases.results()
+    change(data)
+    cases.write(tmp_path / "char", data, "tt_025C_1v80")
+    output = tmp_path / "out.lib"
+    one_error(command(tmp_path, output), message)
+    assert not output.exists()
+
+
+def test_command_ends_a_cell_named_twice_in_one_line(tmp_path):
+    one_error(command(tmp_path, tmp_path / "out.lib", CELLS + ["ifl_tap_1"]), "ifl_tap_1 named twice")

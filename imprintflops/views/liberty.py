@@ -8,6 +8,7 @@ from pathlib import Path
 
 from imprintflops import char
 from imprintflops.lefsize import LefError, macro_pins, macro_size
+from imprintflops.output import OutputError, write_text
 
 LIBRARY = "imprintflops"
 LIMITS = char.LIMITS
@@ -66,6 +67,10 @@ def load(path):
         text = path.read_text()
     except FileNotFoundError:
         raise LibertyViewError(f"{path}: no such file (imprintflops char writes it)") from None
+    except UnicodeDecodeError as error:
+        raise LibertyViewError(f"{path}: not text ({error.reason} at byte {error.start})") from None
+    except OSError as error:
+        raise LibertyViewError(f"{path}: {error.strerror}") from None
     if not text.strip():
         raise LibertyViewError(f"{path}: empty")
     try:
@@ -86,32 +91,42 @@ def item(data, keys, where):
     return value
 
 
-def number(value, name, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise LibertyViewError(f"{where}: {name} is {value!r}, not a number")
+def number(value, name, where, positive=False):
+    """A finite number; a delay, slew, capacitance, pulse width or leakage must also be above zero."""
+    # An integer past the float range has no float, and JSON reads NaN and Infinity as floats
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or abs(value) > sys.float_info.max \
+            or not math.isfinite(value):
+        raise LibertyViewError(f"{where}: {name} is {shown(value)}, not a number")
+    if positive and value <= 0:
+        raise LibertyViewError(f"{where}: {name} is {value!r}, not above zero")
     return float(value)
 
 
-def vector(value, name, where, length=None):
+def shown(value):
+    text = repr(value)
+    return text if len(text) <= 40 else f"{text[:37]}..."
+
+
+def vector(value, name, where, length=None, positive=False):
     if not isinstance(value, list) or not value:
         raise LibertyViewError(f"{where}: {name} is not a list of numbers")
     if length is not None and len(value) != length:
         raise LibertyViewError(f"{where}: {name} has {len(value)} values, not {length}")
-    return [number(entry, f"{name}[{position}]", where) for position, entry in enumerate(value)]
+    return [number(entry, f"{name}[{position}]", where, positive) for position, entry in enumerate(value)]
 
 
 def grid(value, name, where):
-    values = vector(value, name, where)
+    values = vector(value, name, where, positive=True)
     if any(later <= earlier for earlier, later in zip(values, values[1:])):
         raise LibertyViewError(f"{where}: {name} does not increase")
     return values
 
 
-def table(value, name, where, rows, columns):
+def table(value, name, where, rows, columns, positive=False):
     if not isinstance(value, list) or len(value) != rows:
         size = len(value) if isinstance(value, list) else "no"
         raise LibertyViewError(f"{where}: {name} has {size} rows, not {rows}")
-    return [vector(row, f"{name}[{position}]", where, columns) for position, row in enumerate(value)]
+    return [vector(row, f"{name}[{position}]", where, columns, positive) for position, row in enumerate(value)]
 
 
 def leakage_states(entries, pins, where):
@@ -129,7 +144,8 @@ def leakage_states(entries, pins, where):
         if state in seen:
             raise LibertyViewError(f"{where}: leakage[{position}] repeats the state {when}")
         seen.add(state)
-        states.append((when, number(item(entry, ["value"], where), f"leakage[{position}].value", where)))
+        states.append((when, number(item(entry, ["value"], where), f"leakage[{position}].value", where,
+                                    positive=True)))
     if len(states) != 2 ** len(pins):
         raise LibertyViewError(f"{where}: leakage has {len(states)} states, not {2 ** len(pins)}")
     return states
@@ -156,15 +172,17 @@ def read_results(path, cell, corner_name, corner, flop=None):
                                f"the limits give {corner['process']}")
 
     pins = {}
-    if sorted(item(data, ["pins"], where)) != sorted(inputs):
+    if not isinstance(item(data, ["pins"], where), dict):
+        raise LibertyViewError(f"{where}: pins is {shown(data['pins'])}, not an object of pins")
+    if sorted(data["pins"]) != sorted(inputs):
         raise LibertyViewError(f"{where}: pins are {' '.join(sorted(data['pins']))}, not {' '.join(inputs)}")
     for pin in inputs:
         slew = grid(item(data, ["pins", pin, "energy", "slew"], where), f"pins.{pin}.energy.slew", where)
         pins[pin] = {
             "rise_capacitance": number(item(data, ["pins", pin, "rise_capacitance"], where),
-                                       f"pins.{pin}.rise_capacitance", where),
+                                       f"pins.{pin}.rise_capacitance", where, positive=True),
             "fall_capacitance": number(item(data, ["pins", pin, "fall_capacitance"], where),
-                                       f"pins.{pin}.fall_capacitance", where),
+                                       f"pins.{pin}.fall_capacitance", where, positive=True),
             "slew": slew,
             **{edge: vector(item(data, ["pins", pin, "energy", edge], where), f"pins.{pin}.energy.{edge}",
                             where, len(slew))
@@ -176,7 +194,7 @@ def read_results(path, cell, corner_name, corner, flop=None):
     clock_to_q = {"slew": slew, "load": load_grid}
     for name in DELAY_TABLES + ENERGY_TABLES:
         clock_to_q[name] = table(item(data, ["clock_to_q", name], where), f"clock_to_q.{name}", where,
-                                 len(slew), len(load_grid))
+                                 len(slew), len(load_grid), positive=name in DELAY_TABLES)
 
     constraints = {}
     entries = item(data, ["constraints"], where)
@@ -203,7 +221,8 @@ def read_results(path, cell, corner_name, corner, flop=None):
             if (pin, kind) not in constraints:
                 raise LibertyViewError(f"{where}: no {kind} constraint on {pin}")
 
-    pulse = {edge: number(item(data, ["min_pulse_width", edge], where), f"min_pulse_width.{edge}", where)
+    pulse = {edge: number(item(data, ["min_pulse_width", edge], where), f"min_pulse_width.{edge}", where,
+                          positive=True)
              for edge in ("high", "low")}
     leakage = leakage_states(item(data, ["leakage"], where), inputs, where)
     return {"pins": pins, "clock_to_q": clock_to_q, "constraints": constraints, "pulse": pulse,
@@ -427,6 +446,8 @@ def library_text(corner_name, corner, cells, char, lef):
             supplies, signals = cell_supplies(lef_file, cell)
         except LefError as error:
             raise LibertyViewError(str(error)) from None
+        except UnicodeDecodeError as error:
+            raise LibertyViewError(f"{lef_file}: not text ({error.reason} at byte {error.start})") from None
         area = round(width * height, 6)
         for name, _ in supplies:
             voltages[name] = 0.0 if name in GROUNDS else corner["vdd"]
@@ -474,12 +495,14 @@ def library_text(corner_name, corner, cells, char, lef):
 
 
 def write_library(corner_name, output, cells, results="build/char", lef="build/lef", limits=LIMITS):
+    twice = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if twice:
+        raise LibertyViewError(f"{' '.join(twice)} named twice; a library holds each cell once")
     found = corners(limits)
     if corner_name not in found:
         raise LibertyViewError(f"{limits}: no corner {corner_name} (corners: {' '.join(found)})")
     text = library_text(corner_name, found[corner_name], cells, results, lef)
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text(text)
+    write_text(output, text)
 
 
 def main(argv=None):
@@ -495,8 +518,8 @@ def main(argv=None):
     try:
         write_library(arguments.corner, arguments.output, arguments.cells, arguments.char, arguments.lef,
                       arguments.limits)
-    except LibertyViewError as error:
-        print(f"liberty: {error}", file=sys.stderr)
+    except (LibertyViewError, OutputError) as error:
+        print(f"imprintflops liberty: {error}", file=sys.stderr)
         return 1
     return 0
 
