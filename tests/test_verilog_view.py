@@ -1,6 +1,7 @@
 import importlib.util
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -19,6 +20,7 @@ cases = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(cases)
 
 DELAY = re.compile(r"^\s*\(posedge CLK => \(Q : CLK\)\) = \(([-0-9.e]+), ([-0-9.e]+)\);$", re.MULTILINE)
+WIDTH = re.compile(r"^\s*\$width\((posedge|negedge) CLK, ([-0-9.e]+)\);$", re.MULTILINE)
 CHECK = re.compile(r"^\s*\$setuphold\(posedge CLK, (posedge|negedge) (\w+) &&& [~\w]+, ([-0-9.e]+), ([-0-9.e]+)\);$",
                    re.MULTILINE)
 
@@ -133,3 +135,140 @@ def test_cell_missing_from_the_liberty_fails(tmp_path):
     source = typical_library(tmp_path, cases.results())
     with pytest.raises(VerilogViewError, match="0 cells named ifl_sdfq_2, not 1"):
         model(tmp_path, source, "ifl_sdfq_2")
+
+
+# PULSE WIDTHS
+
+@pytest.mark.parametrize("high, low", [(0.27, 0.3), (0.31, 0.22)])
+def test_width_checks_are_the_liberty_pulse_widths(tmp_path, high, low):
+    data = cases.results()
+    data["min_pulse_width"] = {"high": high, "low": low}
+    text = model(tmp_path, typical_library(tmp_path, data))
+    assert WIDTH.findall(text) == [("posedge", repr(high)), ("negedge", repr(low))]
+    lines = text.splitlines()
+    first = lines.index("        $width(posedge CLK, %r);" % high)
+    assert lines[first - 1] == "`ifndef YOSYS" and lines[first + 2] == "`endif"
+    assert lines[first + 3] == "    endspecify"
+
+
+def test_width_check_of_an_indexed_table_is_at_the_stated_clk_slew(tmp_path):
+    source = typical_library(tmp_path, cases.results())
+    text = source.read_text()
+    old = 'rise_constraint ("scalar") {\n                    values ("0.27");'
+    assert old in text
+    source.write_text(text.replace(old, 'rise_constraint ("scalar") {\n                    index_1 ("0.01, 0.05, 0.1");'
+                                        '\n                    values ("0.4, 0.5, 0.6");'))
+    assert WIDTH.findall(model(tmp_path, source))[0] == ("posedge", "0.5")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"min_pulse_width"', '"minimum_period"', "pin CLK has 0 min_pulse_width arcs from CLK, not 1"),
+    ('values ("0.27");', 'values ("0.27, 0.28");', "rise_constraint has no index and more than one value"),
+    ('values ("0.3");', 'index_1 ("0.01, 0.1");\n values ("0.3, 0.4");', "fall_constraint: CLK slew 0.05 is no point"),
+    ('values ("0.3");', 'values ("0");', "CLK low pulse width is 0, not above zero"),
+    ('values ("0.27");', 'values ("-0.27");', "CLK high pulse width is -0.27, not above zero"),
+])
+def test_wrong_pulse_width_fails(tmp_path, old, new, message):
+    source = typical_library(tmp_path, cases.results())
+    text = source.read_text()
+    assert old in text
+    source.write_text(text.replace(old, new, 1))
+    with pytest.raises(VerilogViewError, match=message):
+        model(tmp_path, source)
+
+
+def test_iverilog_compiles_the_model_with_its_width_checks(tmp_path):
+    source = typical_library(tmp_path, cases.results())
+    model(tmp_path, source)
+    result = subprocess.run(["iverilog", "-o", str(tmp_path / "model.vvp"), str(tmp_path / "ifl_sdfq_1.v")],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout + result.stderr == ""
+
+
+# DELAYS AND NUMBERS AT THEIR LIMITS
+
+def stated_delay(tmp_path, word, table="cell_rise"):
+    """The typical library with the entry of a CLK to Q table at the stated point replaced by word."""
+    source = typical_library(tmp_path, cases.results())
+    flop = liberty.read(source).subgroup("cell", "ifl_sdfq_1")
+    group = flop.subgroup("pin", "Q").subgroup("timing").subgroup(table)
+    lines = source.read_text().splitlines(keepends=True)
+    # Row 1 is the stated CLK slew, and its second entry the stated load
+    row = group.table().rows[1]
+    position = group.line + 3
+    assert f'"{", ".join(f"{value:g}" for value in row)}"' in lines[position]
+    lines[position] = lines[position].replace(f"{row[0]:g}, {row[1]:g}", f"{row[0]:g}, {word}", 1)
+    source.write_text("".join(lines))
+    return source
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf", "1e999"])
+def test_stated_delay_that_is_not_finite_fails(tmp_path, word):
+    with pytest.raises(VerilogViewError, match=f"'{word}' is not a finite number"):
+        model(tmp_path, stated_delay(tmp_path, word))
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("word", ["0", "-1e-09", "-0.31"])
+def test_stated_delay_at_or_below_zero_fails(tmp_path, word, table):
+    with pytest.raises(VerilogViewError, match=f"CLK to Q {table} is {float(word):g}, not above zero"):
+        model(tmp_path, stated_delay(tmp_path, word, table))
+
+
+def test_stated_delay_just_above_zero_reads(tmp_path):
+    assert DELAY.findall(model(tmp_path, stated_delay(tmp_path, "1e-09")))[0][0] == "1e-09"
+
+
+def test_setup_below_zero_reads(tmp_path):
+    text = model(tmp_path, typical_library(tmp_path, cases.results(setup=-0.05)))
+    assert [float(setup) for _, pin, setup, _ in CHECK.findall(text) if pin == "D"][0] < 0
+
+
+# COMMAND AND OUTPUT
+
+def command(source, output, cell="ifl_sdfq_1", blocks=None):
+    arguments = [sys.executable, "-m", "imprintflops.views.verilog", str(source), cell, str(output)]
+    if blocks is not None:
+        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def one_error(result, message):
+    assert result.returncode == 1, result.stderr
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert re.match(f"imprintflops verilog: .*{message}", result.stderr), result.stderr
+
+
+@pytest.mark.parametrize("word, message", [
+    ("nan", "'nan' is not a finite number$"),
+    ("inf", "'inf' is not a finite number$"),
+    ("1e999", "'1e999' is not a finite number$"),
+    ("-0.31", "cell_rise is -0.31, not above zero$"),
+])
+def test_command_ends_a_bad_liberty_in_one_line(tmp_path, word, message):
+    output = tmp_path / "out.v"
+    one_error(command(stated_delay(tmp_path, word), output), message)
+    assert not output.exists()
+
+
+def test_output_that_is_a_folder_fails(tmp_path):
+    (tmp_path / "out.v").mkdir()
+    one_error(command(typical_library(tmp_path, cases.results()), tmp_path / "out.v"), "out.v: is a folder$")
+
+
+def test_output_under_a_file_fails(tmp_path):
+    (tmp_path / "file").write_text("")
+    one_error(command(typical_library(tmp_path, cases.results()), tmp_path / "file" / "out.v"),
+              "file is not a folder$")
+
+
+def test_cut_write_keeps_the_old_model(tmp_path):
+    source = typical_library(tmp_path, cases.results())
+    output = tmp_path / "verilog" / "out.v"
+    output.parent.mkdir()
+    output.write_text("old\n")
+    one_error(command(source, output, blocks=1), "out.v: File too large$")
+    assert output.read_text() == "old\n"
+    assert [path.name for path in output.parent.iterdir()] == ["out.v"]

@@ -6,6 +6,7 @@ from pathlib import Path
 from imprintflops import liberty
 from imprintflops.char import STATED_LOAD, STATED_SLEW
 from imprintflops.liberty import LibertyError
+from imprintflops.output import OutputError, write_text
 from imprintflops.views.liberty import FLOPS
 
 # Stated point of the specify block, in ns and pF
@@ -41,6 +42,31 @@ def table_point(group, kind, first, second, where):
     return table.rows[row][column]
 
 
+def pulse_point(group, kind, where):
+    """A pulse width table at the stated CLK slew; a scalar table holds one value for every slew."""
+    found = group.subgroups(kind)
+    if len(found) != 1:
+        raise VerilogViewError(f"{where}:{group.line}: {len(found)} {kind} tables, not 1")
+    try:
+        table = found[0].table()
+    except LibertyError as error:
+        raise VerilogViewError(str(error)) from None
+    if table.index_2 is not None:
+        raise VerilogViewError(f"{where}:{table.line}: {kind} has an index_2, which a pulse width does not take")
+    if table.index_1 is None:
+        if len(table.rows) != 1 or len(table.rows[0]) != 1:
+            raise VerilogViewError(f"{where}:{table.line}: {kind} has no index and more than one value")
+        return table.rows[0][0]
+    return table.rows[0][grid_position(table.index_1, CONSTRAINT_POINT["clock_slew"], "CLK slew",
+                                       f"{where}:{table.line}: {kind}")]
+
+
+def positive(value, what, where):
+    if value <= 0:
+        raise VerilogViewError(f"{where}: {what} is {value:g}, not above zero")
+    return value
+
+
 def timing_group(cell, pin, kind, related, where):
     group = cell.subgroup("pin", pin)
     if group is None:
@@ -53,11 +79,16 @@ def timing_group(cell, pin, kind, related, where):
 
 
 def specify_values(cell, flop, where):
-    """CLK to Q delays and each pin's setup and hold at the stated point, in ns."""
+    """CLK to Q delays, CLK pulse widths and each pin's setup and hold at the stated point, in ns."""
     arc = timing_group(cell, flop.output, "rising_edge", flop.clock, where)
     delay_point = (("CLK slew", DELAY_POINT["slew"]), ("Q load", DELAY_POINT["load"]))
-    values = {"rise": table_point(arc, "cell_rise", *delay_point, where),
-              "fall": table_point(arc, "cell_fall", *delay_point, where)}
+    values = {edge: positive(table_point(arc, f"cell_{edge}", *delay_point, where),
+                             f"{flop.clock} to {flop.output} cell_{edge}", f"{where}:{arc.line}")
+              for edge in ("rise", "fall")}
+    pulse = timing_group(cell, flop.clock, "min_pulse_width", flop.clock, where)
+    for edge, side in (("rise", "high"), ("fall", "low")):
+        values[side] = positive(pulse_point(pulse, f"{edge}_constraint", where),
+                                f"{flop.clock} {side} pulse width", f"{where}:{pulse.line}")
     constraint_point = (("data slew", CONSTRAINT_POINT["data_slew"]), ("CLK slew", CONSTRAINT_POINT["clock_slew"]))
     for pin in flop.inputs:
         for kind in ("setup_rising", "hold_rising"):
@@ -125,6 +156,9 @@ def flop_text(cell, flop, source, where):
             hold = values[pin, "hold_rising", edge]
             lines.append(f"        $setuphold(posedge {flop.clock}, {verilog_edge} {pin} &&& {conditions[pin]}, "
                          f"{delay_text(setup)}, {delay_text(hold)});")
+    # Yosys cannot read $width, so the pulse widths are hidden from it
+    lines += ["`ifndef YOSYS", *(f"        $width({verilog_edge} {flop.clock}, {delay_text(values[side])});"
+                                 for side, verilog_edge in (("high", "posedge"), ("low", "negedge"))), "`endif"]
     lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
@@ -161,8 +195,7 @@ def write_verilog(source, cell, output):
     except LibertyError as error:
         raise VerilogViewError(str(error)) from None
     text = verilog_text(library, cell, source)
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text(text)
+    write_text(output, text)
 
 
 def main(argv=None):
@@ -174,8 +207,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         write_verilog(arguments.liberty, arguments.cell, arguments.output)
-    except VerilogViewError as error:
-        print(f"verilog: {error}", file=sys.stderr)
+    except (VerilogViewError, OutputError) as error:
+        print(f"imprintflops verilog: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -38,6 +38,10 @@ module ifl_sdfq_1 (
         $setuphold(posedge CLK, negedge SCD &&& SCE, 0.24183, -0.118963);
         $setuphold(posedge CLK, posedge SCE &&& select_matters, 0.248282, -0.0914119);
         $setuphold(posedge CLK, negedge SCE &&& select_matters, 0.198256, -0.0926143);
+`ifndef YOSYS
+        $width(posedge CLK, 0.150716);
+        $width(negedge CLK, 0.227522);
+`endif
     endspecify
 endmodule
 `endcelldefine
