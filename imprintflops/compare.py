@@ -10,6 +10,7 @@ from pathlib import Path
 
 from imprintflops import access, char, clkq, kitbench, lefsize, liberty, ngspice, spice
 from imprintflops.extract import ExtractError
+from imprintflops.output import OutputError, write_text
 from imprintflops.views import liberty as liberty_view
 
 CELL = kitbench.CELL
@@ -341,13 +342,12 @@ def bench_corner(corner, netlist, runs, pdk_root):
     """The kit_sdfq_1 bench at one corner, in its own run folder."""
     # ngspice runs in the folder, so every path the bench writes into its deck must be absolute
     folder = (Path(runs) / corner["name"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(header_text(corner, pdk_root))
     try:
+        write_text(header, header_text(corner, pdk_root))
         return kitbench.measure(folder, header, Path(netlist).resolve(), float(corner["vdd"]))
     except (kitbench.BenchError, ExtractError, ngspice.SimulationError, spice.SpiceError,
-            clkq.FigureError) as error:
+            clkq.FigureError, OutputError) as error:
         raise CompareError(f"{corner['name']}: {error}") from None
 
 
@@ -542,14 +542,14 @@ def compare():
     alike = characterised_alike(corners)
     benches = bench(corners)
     text = document(commit, changes, corners, benches, libraries, missing, alike, areas, kit_lef)
-    DOC.write_text(text)
+    write_text(DOC, text)
     return text
 
 
 def main(arguments):
     try:
         text = compare()
-    except (CompareError, kitbench.BenchError) as error:
+    except (CompareError, kitbench.BenchError, OutputError) as error:
         print(f"imprintflops compare: {error}", file=sys.stderr)
         return 1
     print(text, end="")

@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -454,3 +455,83 @@ def test_findings_span_the_corners_whichever_cell_is_faster(figures):
 def test_a_kit_figure_of_zero_fails_naming_it():
     with pytest.raises(CompareError, match="ss_100C_1v60: the kit's cell_rise is 0"):
         findings_of(250.0, 200.0, 400.0, 0.0)
+
+
+# NUMBERS THAT ARE NOT FINITE
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf", "1e999"])
+@pytest.mark.parametrize("old, new", [
+    ('"0.30, 0.35"', '"0.30, {word}"'),
+    ("capacitance : 0.0021;", "capacitance : {word};"),
+    ("area : 12.5;", "area : {word};"),
+    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit ({word}, "pf");'),
+])
+def test_liberty_number_that_is_not_finite_fails(tmp_path, old, new, word):
+    text = FLOP.read_text()
+    assert old in text
+    path = tmp_path / "changed.lib"
+    path.write_text(text.replace(old, new.format(word=word), 1))
+    with pytest.raises(CompareError, match=f"changed.lib:[0-9]+: .*'{word}' is not a finite number"):
+        liberty_figures(path, "ifl_case_flop")
+
+
+# WRITING THE NOTE
+
+# The comparison with every input stood in for, so that only the note is written
+STAND_IN = """\
+import sys
+from pathlib import Path
+from imprintflops import compare
+compare.DOC = Path(sys.argv[1])
+compare.run_state = lambda: ("0" * 40, [])
+compare.limit_corners = lambda: {}
+compare.access.platform = lambda: Path("/nokit")
+compare.lefsize.macro_size = lambda path, cell: (1.0, 1.0)
+compare.characterised_alike = lambda corners: {}
+compare.bench = lambda corners: {}
+compare.document = lambda *arguments: "note\\n" * 1000
+sys.exit(compare.main(None))
+"""
+
+
+def write_note(output, blocks=None):
+    arguments = [sys.executable, "-c", STAND_IN, str(output)]
+    if blocks is not None:
+        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def one_error(result, message):
+    assert result.returncode == 1, result.stderr
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert result.stderr.startswith("imprintflops compare: ") and message in result.stderr, result.stderr
+
+
+def test_note_is_written_whole(tmp_path):
+    result = write_note(tmp_path / "doc" / "comparison.rst")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "doc" / "comparison.rst").read_text() == "note\n" * 1000
+
+
+def test_note_that_is_a_folder_fails(tmp_path):
+    (tmp_path / "comparison.rst").mkdir()
+    one_error(write_note(tmp_path / "comparison.rst"), "comparison.rst: is a folder")
+
+
+def test_note_under_a_file_fails(tmp_path):
+    (tmp_path / "doc").write_text("")
+    one_error(write_note(tmp_path / "doc" / "comparison.rst"), "doc is not a folder")
+
+
+def test_cut_write_keeps_the_old_note(tmp_path):
+    output = tmp_path / "comparison.rst"
+    output.write_text("old\n")
+    one_error(write_note(output, blocks=1), "comparison.rst: File too large")
+    assert output.read_text() == "old\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["comparison.rst"]
+
+
+def test_bench_header_under_a_file_fails_naming_the_corner(tools, tmp_path):
+    (tmp_path / "runs").write_text("")
+    with pytest.raises(CompareError, match="^tt_025C_1v80: .*header.spice: .*runs/tt_025C_1v80 is not a folder"):
+        compare.bench_corner(TT, KIT_BENCH / "ours.spice", tmp_path / "runs", "/nokit")
