@@ -145,3 +145,47 @@ def test_command_fails_on_missing_file(tmp_path):
     assert result.returncode == 1
     assert "absent.spice: no such file" in result.stderr
     assert not (tmp_path / "absent.cdl").exists()
+
+
+# OUTPUT
+
+def command(output, spice=FIXTURE, blocks=None):
+    arguments = [sys.executable, "-m", "imprintflops.views.cdl", str(spice), str(output)]
+    if blocks is not None:
+        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def one_error(result, message):
+    assert result.returncode == 1, result.stderr
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert result.stderr.startswith("imprintflops cdl: ") and message in result.stderr, result.stderr
+
+
+def test_output_that_is_a_folder_fails(tmp_path):
+    (tmp_path / "out.cdl").mkdir()
+    one_error(command(tmp_path / "out.cdl"), "out.cdl: is a folder")
+
+
+def test_output_under_a_file_fails(tmp_path):
+    (tmp_path / "file").write_text("")
+    one_error(command(tmp_path / "file" / "out.cdl"), "file is not a folder")
+
+
+def test_cut_write_keeps_the_old_view(tmp_path):
+    output = tmp_path / "out.cdl"
+    output.write_text("old\n")
+    one_error(command(output, blocks=1), "out.cdl: File too large")
+    assert output.read_text() == "old\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["out.cdl"]
+
+
+def test_schematic_that_is_a_folder_fails(tmp_path):
+    (tmp_path / "in.spice").mkdir()
+    one_error(command(tmp_path / "out.cdl", tmp_path / "in.spice"), "in.spice: Is a directory")
+    assert not (tmp_path / "out.cdl").exists()
+
+
+def test_schematic_that_is_not_text_fails(tmp_path):
+    (tmp_path / "in.spice").write_bytes(b"* \xff\xfe\n")
+    one_error(command(tmp_path / "out.cdl", tmp_path / "in.spice"), "in.spice: not text")

@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from imprintflops.output import OutputError, write_text
+
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 DEVICE_PREFIX = "sky130_fd_pr__"
 NUMBER_PARAMETERS = ("w", "l", "nf", "m", "mult")
@@ -113,6 +115,10 @@ def read_spice(path):
         text = path.read_text()
     except FileNotFoundError:
         raise CdlError(f"{where}: no such file") from None
+    except UnicodeDecodeError as error:
+        raise CdlError(f"{where}: not text ({error.reason} at byte {error.start})") from None
+    except OSError as error:
+        raise CdlError(f"{where}: {error.strerror}") from None
 
     subcircuits, current = [], None
     for statement in statements(text, where):
@@ -189,9 +195,7 @@ def cdl_text(subcircuits, source):
 
 
 def convert(spice, cdl):
-    text = cdl_text(read_spice(spice), spice)
-    Path(cdl).parent.mkdir(parents=True, exist_ok=True)
-    Path(cdl).write_text(text)
+    write_text(cdl, cdl_text(read_spice(spice), spice))
 
 
 def main(argv=None):
@@ -202,8 +206,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         convert(arguments.spice, arguments.cdl)
-    except CdlError as error:
-        print(f"cdl: {error}", file=sys.stderr)
+    except (CdlError, OutputError) as error:
+        print(f"imprintflops cdl: {error}", file=sys.stderr)
         return 1
     return 0
 
