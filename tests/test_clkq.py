@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -127,3 +129,42 @@ def test_q_levels_just_inside_pass():
 def test_q_level_just_past_ten_percent_fails(cycle_levels, cycle):
     problems = clkq.q_levels(levels(*cycle_levels), "ours_", 1.8)
     assert len(problems) == 1 and f"end of cycle {cycle}" in problems[0]
+
+
+# WRITING THE DECK
+
+def write_deck(output, blocks=None):
+    arguments = [sys.executable, "-m", "imprintflops.clkq", str(output)]
+    if blocks is not None:
+        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
+    return subprocess.run(arguments, capture_output=True, text=True, timeout=60)
+
+
+def one_error(result, message):
+    assert result.returncode == 1, result.stderr
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert result.stderr.startswith("imprintflops clkq: ") and message in result.stderr, result.stderr
+
+
+def test_command_writes_the_deck(tmp_path):
+    result = write_deck(tmp_path / "benches" / "deck.sp")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "benches" / "deck.sp").read_text() == clkq.bench_deck()
+
+
+def test_deck_that_is_a_folder_fails(tmp_path):
+    (tmp_path / "deck.sp").mkdir()
+    one_error(write_deck(tmp_path / "deck.sp"), "deck.sp: is a folder")
+
+
+def test_deck_under_a_file_fails(tmp_path):
+    (tmp_path / "file").write_text("")
+    one_error(write_deck(tmp_path / "file" / "deck.sp"), "file is not a folder")
+
+
+def test_cut_write_keeps_the_old_deck(tmp_path):
+    output = tmp_path / "deck.sp"
+    output.write_text("old\n")
+    one_error(write_deck(output, blocks=1), "deck.sp: File too large")
+    assert output.read_text() == "old\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["deck.sp"]
