@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from imprintflops.output import OutputError, write_text
+
 MODULE = "ifl_scan_chain"
 FLOP = "ifl_sdfq_1"
 
@@ -41,8 +43,11 @@ def main(argv=None):
     except ValueError as error:
         print(f"netlist.py: {error}", file=sys.stderr)
         return 2
-    arguments.output.parent.mkdir(parents=True, exist_ok=True)
-    arguments.output.write_text(text)
+    try:
+        write_text(arguments.output, text)
+    except OutputError as error:
+        print(f"netlist.py: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -62,3 +62,41 @@ def test_count_that_is_not_a_number_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 2
     assert "invalid int value: 'sixteen'" in result.stderr
+
+
+def run(count, output, blocks=None):
+    arguments = [sys.executable, str(GENERATOR), str(count), str(output)]
+    if blocks is not None:
+        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
+    return subprocess.run(arguments, capture_output=True, text=True, timeout=60)
+
+
+def one_error(result, message):
+    assert result.returncode == 1, result.stderr
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert result.stderr.startswith("netlist.py: ") and message in result.stderr, result.stderr
+
+
+def test_command_writes_the_netlist(tmp_path):
+    output = tmp_path / "block" / "chain.v"
+    result = run(16, output)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == generator().netlist(16)
+
+
+def test_output_that_is_a_folder_fails(tmp_path):
+    (tmp_path / "chain.v").mkdir()
+    one_error(run(16, tmp_path / "chain.v"), "chain.v: is a folder")
+
+
+def test_output_under_a_file_fails(tmp_path):
+    (tmp_path / "file").write_text("")
+    one_error(run(16, tmp_path / "file" / "chain.v"), "file is not a folder")
+
+
+def test_cut_write_keeps_the_old_netlist(tmp_path):
+    output = tmp_path / "chain.v"
+    output.write_text("old\n")
+    one_error(run(16, output, blocks=1), "chain.v: File too large")
+    assert output.read_text() == "old\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["chain.v"]
