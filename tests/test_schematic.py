@@ -116,3 +116,32 @@ def test_unknown_cell_fails_naming_it(tmp_path, cell):
     assert result.returncode != 0
     assert cell in result.stderr
     assert not output.exists()
+
+
+# OUTPUT
+
+def one_error(result, message):
+    assert result.returncode == 1, result.stderr
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert result.stderr.startswith("write_schematic.py: ") and message in result.stderr, result.stderr
+
+
+def test_output_that_is_a_folder_fails(tmp_path):
+    (tmp_path / "out.spice").mkdir()
+    one_error(run_writer("ifl_tap_1", tmp_path / "out.spice"), "out.spice: is a folder")
+
+
+def test_output_under_a_file_fails(tmp_path):
+    (tmp_path / "file").write_text("")
+    one_error(run_writer("ifl_tap_1", tmp_path / "file" / "out.spice"), "file is not a folder")
+
+
+def test_cut_write_keeps_the_old_schematic(tmp_path):
+    output = tmp_path / "out.spice"
+    output.write_text("old\n")
+    python = VENV / "bin" / "python"
+    result = subprocess.run(["bash", "-c", 'ulimit -f 1; exec "$@"', "bash", str(python), "cells/write_schematic.py",
+                             "ifl_sdfq_1", str(output)], cwd=ROOT, capture_output=True, text=True)
+    one_error(result, "out.spice: File too large")
+    assert output.read_text() == "old\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["out.spice"]
