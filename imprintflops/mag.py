@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+from imprintflops.output import write_text
+
 # PLANES
 # Types that share a Magic plane, highest priority first. A type keeps only
 # the area that no earlier type of its plane covers, so the written file has
@@ -149,6 +151,5 @@ def write(cell, path=None):
     lines.append("<< end >>")
     text = "\n".join(lines) + "\n"
     if path is not None:
-        with open(path, "w") as handle:
-            handle.write(text)
+        write_text(path, text)
     return text
