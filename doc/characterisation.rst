@@ -57,7 +57,9 @@ Tables
 The stated point of the limits file, CLK slew 50 ps and 5 fF on Q, is a point
 of the delay table, and data and CLK slews of 50 ps are a point of the
 constraint tables. The Verilog model's ``specify`` block takes its numbers
-there.
+there, and its ``$width`` checks on CLK take the two pulse widths. Yosys cannot
+read ``$width``, so the model hides those two lines from it with
+```ifndef YOSYS``. Icarus Verilog reads them.
 
 CLK to Q
    One run stores 0, then clocks in a 1 and a 0, and gives both delays, both
