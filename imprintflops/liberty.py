@@ -272,6 +272,8 @@ def read(path):
         raise LibertyError(f"{path}: no such file") from None
     except UnicodeDecodeError as error:
         raise LibertyError(f"{path}: not text ({error.reason} at byte {error.start})") from None
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror}") from None
     if not text.strip():
         raise LibertyError(f"{path}: empty")
     return parse(text, str(path))

@@ -207,3 +207,9 @@ def test_empty_file_fails(tmp_path, text, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LibertyError, match="nokit.lib: no such file"):
         liberty.read(tmp_path / "nokit.lib")
+
+
+def test_folder_fails(tmp_path):
+    (tmp_path / "nokit.lib").mkdir()
+    with pytest.raises(LibertyError, match="nokit.lib: Is a directory"):
+        liberty.read(tmp_path / "nokit.lib")

@@ -272,3 +272,9 @@ def test_cut_write_keeps_the_old_model(tmp_path):
     one_error(command(source, output, blocks=1), "out.v: File too large$")
     assert output.read_text() == "old\n"
     assert [path.name for path in output.parent.iterdir()] == ["out.v"]
+
+
+def test_liberty_that_is_a_folder_fails(tmp_path):
+    (tmp_path / "in.lib").mkdir()
+    one_error(command(tmp_path / "in.lib", tmp_path / "out.v"), "in.lib: Is a directory$")
+    assert not (tmp_path / "out.v").exists()
