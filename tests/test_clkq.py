@@ -8,6 +8,7 @@ from imprintflops import clkq, ngspice
 from imprintflops.clkq import FigureError
 
 CASES = Path(__file__).parent / "cases" / "clkq"
+ROOT = Path(__file__).parent.parent
 HEADER = [".param vdd=1.8", f".include {CASES / 'fake_flops.spice'}"]
 
 
@@ -137,7 +138,7 @@ def write_deck(output, blocks=None):
     arguments = [sys.executable, "-m", "imprintflops.clkq", str(output)]
     if blocks is not None:
         arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
-    return subprocess.run(arguments, capture_output=True, text=True, timeout=60)
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 def one_error(result, message):
