@@ -222,3 +222,56 @@ so we adopt a rule for that part and list the case as pending.
        equal nets and matching ports and device classes. A case with one
        transistor removed runs in both orders.
      - not built yet, listed in ``signoff/pending``
+
+Third review of the plan
+------------------------
+
+The third review read the changed plan of the row template, the writers,
+sizing, the reader and the block against the requirements and brought four
+faults. We take its fixes. DR21 is built with the dense block; the others name
+the step of the order of work that builds their part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 11 28 24
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR19
+     - One layout nfet drawn as two fingers with one deleted. netgen prints
+       a unique match with property errors, and a reader that keys on the
+       final result calls it a match.
+     - wrong result
+     - A match needs a final match and no property error. The cases hold one
+       parallel finger removed and one device lost, each in both orders.
+     - not built yet, the netgen report reader (step 6), listed in
+       ``signoff/pending``
+   * - DR20
+     - No candidate reaches the kit, and ranking by the worse ratio and then
+       skew keeps 1.135 at 60 ps over 1.140 at 20 ps.
+     - wrong result
+     - Candidates within 0.02 of the least worse ratio count as equal, and
+       the least worst-corner skew decides among them. The neighbour test
+       uses the same band.
+     - not built yet, sizing (step 5), listed in ``signoff/pending``
+   * - DR21
+     - Left to the placer, a flop ended 1 of 24 row ends at 32 flops and
+       none of 26 at 36, so a test that demands one fails a clean block.
+     - fails a correct block
+     - A ``POST_TAPCELL_TCL`` hook places one flop, FIXED, against the core
+       edge of a row with room after its tap, and the block test checks
+       that instance.
+     - ``block/`` and ``imprintflops block`` in ``make block``, with
+       ``tests/test_block.py``
+   * - DR22
+     - Ten drawn sizing neighbours a family and 7.5 constraint trials a
+       point overrun CI on two cores.
+     - blocks CI
+     - CI draws only the chosen point and builds the neighbours as
+       width-scaled copies of its extraction. Characterisation is counted at
+       7.5 trials a point.
+     - the count in ``doc/characterisation.rst``; the neighbours are not
+       built yet, sizing (step 5), listed in ``signoff/pending``

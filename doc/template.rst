@@ -122,8 +122,17 @@ Well and implants
 The n-well edge must lie at least diff/tap.9 (0.34 um) above the widest nfet,
 y = 1.15 um, and diff/tap.8 (0.18 um) below the widest pfet, y = 2.05 um. We
 put it halfway, at y = 1.6 um, and the implant split on the same line. The
-n-well runs from there to the top edge of the VPWR rail (3.57 um) over the
-full cell width, so that abutted and flipped rows merge.
+n-well runs from there to the top edge of the VPWR rail (3.57 um), so that
+flipped rows merge.
+
+Across the row the n-well reaches 0.19 um past the left and right edges of
+every cell, as in the kit's hs cells, and abutted cells' wells overlap. The
+p-diffusion of a transistor cell starts 0.145 um inside its edge, so a cell
+that ends a row with no neighbour still encloses it by 0.335 um, over
+diff/tap.8 (0.18 um). A well flush with the edge left 0.145 um there, and
+Magic found 80 diff/tap.8 errors where flops ended rows in a 64-flop block,
+though every cell passed between taps and in abutment. ``template.check()``
+fails an overhang under diff/tap.8 less the edge margin (0.035 um).
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +246,16 @@ Pins
 
 A signal pin is li1 on an li1 track, three grid nodes tall (0.54 um of li1),
 so that it covers two met1 track crossings. Its crossings lie between the
-first and the last signal track. The router holds, and the draw checks again
+first and the last signal track. After routing, the draw widens each pin's
+bar to each side, up to 0.41 um in all, as far as li.3 to other nets' li1 and
+half of li.3 to the cell's edges allow, and fails a pin narrower than
+0.33 um. The pin's label covers the widened rectangle, and the LEF's port is
+that one rectangle, written by Magic's ``lef write -pinonly``, with the rest
+of the net's li1 among the obstructions, as in the kit's hs LEF. With the
+whole net in the port, OpenROAD's ``check_drc`` flagged li1 spacing in dense
+blocks where the router's 0.17 um via pad filled a bar of an L-shaped pin
+0.07 um from the joint of two of its rectangles. Magic and KLayout flagged
+nothing there. CLK carries USE CLOCK. The router holds, and the draw checks again
 before it accepts a route, that at least two of them keep an mcon with the
 sky130hs L1M1_PR pad clear of the rails and of every other net's met1 by
 met1.2 (DR11). ``imprintflops access`` then counts OpenROAD's access points

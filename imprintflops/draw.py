@@ -1,15 +1,15 @@
 import concurrent.futures
 import os
 import sys
-import tempfile
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from imprintflops import mag, netlist, stick
 from imprintflops import template as t
+from imprintflops.output import OutputError, write_text
 from imprintflops.route import LI, M1, POLY, Choice, Router, RouteError, Site, Terminal, rect_gap
-from imprintflops.row import (DrawError, add_rail_label, add_rails, check_implants, inside, lef_properties,
-                              transistor_implants)
+from imprintflops.row import (DrawError, add_nwell, add_rail_label, add_rails, check_implants, inside,
+                              lef_properties, transistor_implants)
 
 U = t.units
 
@@ -41,7 +41,6 @@ NPC_EDGE = NPC_GROW + U(t.NPC_SPACING) // 2
 NDIFF_BOTTOM = U(t.NDIFF_BOTTOM)
 PDIFF_TOP = U(t.PDIFF_TOP)
 NWELL_Y = t.NWELL_Y_UNITS
-NWELL_TOP = t.NWELL_TOP_UNITS
 
 # The L1M1_PR via of the sky130hs technology LEF: its mcon and its met1 pad
 MCON_HALF = U(t.MCON) // 2
@@ -54,10 +53,17 @@ MET1_HALF = MET1_PAD[1]
 ACCESS_SPACING = U(t.MET1_SPACING)
 FIRST_TRACK_ROW = 3
 PIN_ROWS = 3
+# Each pin's li1 bar is drawn wider, up to 0.41 um, as far as other nets'
+# li1 leaves room. OpenROAD's check_drc flagged li1 spacing where its 0.17 um
+# via pad filled a bar of an L-shaped pin next to a joint, and the kit's pins
+# are single wide rectangles.
+PIN_HALF = U(0.205)
+PIN_WIDTH = U(0.33)
 ACCESS_TRACKS = 2
 
 SUPPLIES = {"nfet": "VGND", "pfet": "VPWR"}
 BODIES = {"VPB", "VNB"}
+CLOCKS = {"CLK"}
 SEARCH_SEEDS = 16
 
 
@@ -627,6 +633,12 @@ class Drawing:
             cell.add("polycont", *site.cut)
             if via.landing == "horizontal":
                 put("locali", via.net, landing(site))
+        # wide pins
+        self.pin_rects = {}
+        for port in sorted(self.pins):
+            self.pin_rects[port] = self.pin_rect(port, drawn)
+            put("locali", port, self.pin_rects[port])
+
         # Shapes of one net closer than their layer's spacing leave a notch
         spacing = {"locali": U(t.LI_SPACING), "poly": POLY_SPACE, "metal1": U(t.MET1_SPACING)}
         for (name, net), rects in sorted(drawn.items()):
@@ -654,7 +666,7 @@ class Drawing:
             cell.properties.append(("MASKHINTS_NPC", " ".join(f"{x1} {y1} {x2} {y2}" for x1, y1, x2, y2 in mag.decompose(fills))))
 
         # wells, implants
-        cell.add("nwell", 0, NWELL_Y, width, NWELL_TOP)
+        add_nwell(cell)
         cell.add("pwell", 0, 0, width, NWELL_Y - U(t.NWELL_NDIFF_SPACING))
 
         # labels
@@ -668,14 +680,39 @@ class Drawing:
                 cell.labels.append(mag.Label("pwell", (GX - LICON_HALF, 0, GX + LICON_HALF, LICON_HALF),
                                              port, index, direction="bidirectional", use="ground"))
             else:
-                i, k = self.pins[port]
-                x = i * GX
                 direction = "output" if self.is_output(port) else "input"
-                cell.labels.append(mag.Label("locali", (x - LI_HALF, k * GY - LI_HALF, x + LI_HALF, (k + 2) * GY + LI_HALF),
-                                             port, index, direction=direction, use="signal"))
+                use = "clock" if port in CLOCKS else "signal"
+                cell.labels.append(mag.Label("locali", self.pin_rects[port], port, index, direction=direction, use=use))
 
         cell.properties += lef_properties("CORE") + transistor_implants(width)
         check_implants(cell)
+
+    def pin_rect(self, port, drawn):
+        """The pin's bar, widened to each side up to PIN_HALF from its track
+        while it keeps li.3 from every other net's li1 and half of it from
+        the cell's edges."""
+        i, k = self.pins[port]
+        x = i * GX
+        y1, y2 = k * GY - LI_HALF, (k + PIN_ROWS - 1) * GY + LI_HALF
+        left = right = PIN_HALF
+        spacing = U(t.LI_SPACING)
+        for (name, net), rects in drawn.items():
+            if name != "locali" or net == port:
+                continue
+            for rect in rects:
+                if rect[1] >= y2 + spacing or rect[3] <= y1 - spacing:
+                    continue
+                if rect[2] <= x - LI_HALF:
+                    left = min(left, x - rect[2] - spacing)
+                elif rect[0] >= x + LI_HALF:
+                    right = min(right, rect[0] - x - spacing)
+        edge = U(t.LI_SPACING) // 2
+        left, right = min(left, x - edge), min(right, self.width - edge - x)
+        rect = (x - max(left, LI_HALF), y1, x + max(right, LI_HALF), y2)
+        if rect[2] - rect[0] < PIN_WIDTH:
+            raise DrawError(f"{self.cell.name}: pin {port} has room for {(rect[2] - rect[0]) * t.UNIT:.3f} um "
+                            f"of li1, under {PIN_WIDTH * t.UNIT:.2f} um")
+        return rect
 
     def is_output(self, port):
         return any(port in diffusion.nets for diffusion in self.placement.diffusions)
@@ -736,15 +773,6 @@ def draw(root, cell):
     return result
 
 
-def write_atomically(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    with os.fdopen(handle, "w") as out:
-        out.write(text)
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, path)
-
-
 def main(arguments):
     root = Path(arguments.root)
     try:
@@ -765,7 +793,11 @@ def main(arguments):
         print(f"imprintflops draw: {error}", file=sys.stderr)
         return 1
     output = root / "build" / "mag" / f"{arguments.cell}.mag"
-    write_atomically(output, mag.write(cell))
+    try:
+        write_text(output, mag.write(cell))
+    except OutputError as error:
+        print(f"imprintflops draw: {error}", file=sys.stderr)
+        return 1
     seed = f", routing seed {cell.seed}" if cell.seed is not None else ""
     print(f"{output}: {cell.width * t.UNIT:.2f} x {cell.height * t.UNIT:.2f} um{seed}")
     return 0

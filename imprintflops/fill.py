@@ -1,6 +1,6 @@
 from imprintflops import mag
 from imprintflops import template as t
-from imprintflops.row import (DrawError, add_rail_label, add_rails, check_implants, lef_properties,
+from imprintflops.row import (DrawError, add_nwell, add_rail_label, add_rails, check_implants, lef_properties,
                               transistor_implants)
 
 HEIGHT = t.HEIGHT_UNITS
@@ -24,7 +24,7 @@ def draw(name):
     # well and implants
     # Both implants run the full width, as in a transistor cell, so that the
     # row's NSDM and PSDM stay whole across a fill.
-    cell.add("nwell", 0, t.NWELL_Y_UNITS, width, t.NWELL_TOP_UNITS)
+    add_nwell(cell)
 
     for index, port in enumerate(PORTS, start=1):
         add_rail_label(cell, port, index)

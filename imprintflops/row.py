@@ -25,6 +25,10 @@ def add_rails(cell):
             cell.add("viali", x - LICON_HALF, row_y - LICON_HALF, x + LICON_HALF, row_y + LICON_HALF)
 
 
+def add_nwell(cell):
+    cell.add("nwell", -t.NWELL_SIDE_UNITS, t.NWELL_Y_UNITS, cell.width + t.NWELL_SIDE_UNITS, t.NWELL_TOP_UNITS)
+
+
 def add_rail_label(cell, port, index):
     row_y = 0 if port == "VGND" else HEIGHT
     use = "ground" if port == "VGND" else "power"

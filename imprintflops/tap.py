@@ -1,6 +1,6 @@
 from imprintflops import mag
 from imprintflops import template as t
-from imprintflops.row import add_rail_label, add_rails, check_implants, lef_properties
+from imprintflops.row import add_nwell, add_rail_label, add_rails, check_implants, lef_properties
 
 U = t.units
 HEIGHT = t.HEIGHT_UNITS
@@ -50,10 +50,7 @@ def draw():
     cell.add("locali", x - LI_HALF, centre - LICON_HALF - LI_ENCLOSURE, x + LI_HALF, HEIGHT)
 
     # well
-    # The n-well reaches past both sides far enough to enclose the n-tap by
-    # diff/tap.10 in a lone cell too.
-    reach = max(0, U(t.NWELL_TAP_ENCLOSURE) - (x - half_tap))
-    cell.add("nwell", -reach, t.NWELL_Y_UNITS, width + reach, t.NWELL_TOP_UNITS)
+    add_nwell(cell)
 
     for index, port in enumerate(PORTS, start=1):
         add_rail_label(cell, port, index)

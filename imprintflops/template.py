@@ -23,7 +23,6 @@ POLY_ENDCAP = 0.13                   # poly.8
 DIFF_SPACING = 0.27                  # diff/tap.3
 NWELL_PDIFF_ENCLOSURE = 0.18         # diff/tap.8
 NWELL_NDIFF_SPACING = 0.34           # diff/tap.9
-NWELL_TAP_ENCLOSURE = 0.18           # diff/tap.10
 PTAP_NWELL_SPACING = 0.13            # diff/tap.11
 IMPLANT_DIFF_ENCLOSURE = 0.125       # nsd.5a, psd.5a
 LICON = 0.17                         # licon.1
@@ -105,6 +104,9 @@ NWELL_LOW = NDIFF_BOTTOM + STRIP_MAX_WIDTH["nfet"] + NWELL_NDIFF_SPACING
 NWELL_HIGH = PDIFF_TOP - STRIP_MAX_WIDTH["pfet"] - NWELL_PDIFF_ENCLOSURE
 NWELL_Y = round((NWELL_LOW + NWELL_HIGH) / 2 / UNIT) * UNIT
 NWELL_TOP = ROW_HEIGHT + RAIL_WIDTH / 2
+# The n-well reaches past both side edges as far as in the kit's hs cells, so
+# that a cell ending a row still encloses its p-diffusion by diff/tap.8.
+NWELL_SIDE = 0.19
 IMPLANT_Y = NWELL_Y
 IMPLANT_SPACING = 0.38               # nsdm.1, psdm.1
 IMPLANT_WIDTH = 0.38                 # nsdm.2, psdm.2
@@ -143,6 +145,7 @@ LICON_HALF_UNITS = LICON_UNITS // 2
 LI_ENCLOSURE_UNITS = units(LI_LICON_ENCLOSURE_ONE_WAY)
 NWELL_Y_UNITS = units(NWELL_Y)
 NWELL_TOP_UNITS = units(NWELL_TOP)
+NWELL_SIDE_UNITS = units(NWELL_SIDE)
 IMPLANT_Y_UNITS = units(IMPLANT_Y)
 RAIL_IMPLANT_UNITS = units(RAIL_IMPLANT)
 
@@ -162,6 +165,8 @@ def check():
         problems.append("a one-column diffusion break is narrower than diff/tap.3")
     if NWELL_LOW > NWELL_HIGH + 1e-9:
         problems.append("the strips leave no room for the n-well edge")
+    if EDGE_DIFF_MARGIN + NWELL_SIDE + 1e-9 < NWELL_PDIFF_ENCLOSURE:
+        problems.append("a cell ending a row leaves its p-diffusion short of diff/tap.8")
     if (ROW_HEIGHT / 2 - RAIL_WIDTH / 2) < MET1_SPACING:
         problems.append("rails too wide for the row")
     for length in (SITE_WIDTH, ROW_HEIGHT, GRID_X, GRID_Y, NWELL_Y, round(NDIFF_BOTTOM, 6), round(PDIFF_TOP, 6)):

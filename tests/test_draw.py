@@ -92,8 +92,19 @@ def test_inverter_stays_inside_its_width(tmp_path):
     cell = draw.draw(tmp_path, "ifl_inv_1")
 
     outside = [(layer, rect) for layer, rects in cell.shapes.items() for rect in rects
-               if rect[0] < 0 or rect[2] > cell.width]
+               if layer != "nwell" and (rect[0] < 0 or rect[2] > cell.width)]
     assert outside == []
+
+
+@pytest.mark.parametrize("cell", ["inverter", "ifl_tap_1", "ifl_fill_1"])
+def test_nwell_reaches_past_both_side_edges(tmp_path, cell):
+    if cell == "inverter":
+        lay_out(tmp_path, "ifl_inv_1", "inv.stick.toml", "inv.spice")
+        drawn = draw.draw(tmp_path, "ifl_inv_1")
+    else:
+        drawn = tap.draw() if cell == "ifl_tap_1" else fill.draw(cell)
+    side = template.NWELL_SIDE_UNITS
+    assert drawn.shapes["nwell"] == [(-side, template.NWELL_Y_UNITS, drawn.width + side, template.NWELL_TOP_UNITS)]
 
 
 # IMPLANT CHECK
@@ -183,7 +194,8 @@ def test_fill_has_rails_well_and_implants_only(sites):
 
     assert (cell.width, cell.height) == (width, HEIGHT)
     assert sorted(cell.shapes) == ["locali", "metal1", "nwell", "viali"]
-    assert cell.shapes["nwell"] == [(0, template.NWELL_Y_UNITS, width, template.NWELL_TOP_UNITS)]
+    side = template.NWELL_SIDE_UNITS
+    assert cell.shapes["nwell"] == [(-side, template.NWELL_Y_UNITS, width + side, template.NWELL_TOP_UNITS)]
     assert hints(cell, "NSDM") == [(0, -RAIL_IMPLANT, width, IMPLANT_Y)]
     assert hints(cell, "PSDM") == [(0, IMPLANT_Y, width, HEIGHT + RAIL_IMPLANT)]
     assert [label.text for label in cell.labels] == ["VGND", "VPWR"]
@@ -241,6 +253,15 @@ def test_gate_without_room_is_named(tmp_path, capsys):
 
 def test_template_has_no_problems():
     assert template.check() == []
+
+
+@pytest.mark.parametrize("side, problem", [
+    (0.035, None),
+    (0.03, "a cell ending a row leaves its p-diffusion short of diff/tap.8"),
+])
+def test_nwell_side_against_diff_tap_8(monkeypatch, side, problem):
+    monkeypatch.setattr(template, "NWELL_SIDE", side)
+    assert template.check() == ([problem] if problem else [])
 
 
 def test_site_lef():
@@ -343,3 +364,54 @@ def test_router_names_the_nets_of_the_fewest_faults(tmp_path, monkeypatch, scrip
     cell, error = draw.drawn_with(placement, circuit, 1)
     assert cell is None
     assert error == "no routing after 2 iterations; nets still crossing: A"
+
+
+# WIDE PINS
+
+def pin_drawing(column=11, width=96):
+    drawing = draw.Drawing.__new__(draw.Drawing)
+    drawing.cell = mag.Cell("ifl_case_pin", width * draw.GX, HEIGHT)
+    drawing.width = width * draw.GX
+    drawing.pins = {"A": (column, draw.FIRST_TRACK_ROW)}
+    return drawing
+
+
+def other_bar(x_from_track, column=11):
+    x = column * draw.GX + x_from_track
+    k = draw.FIRST_TRACK_ROW
+    return {("locali", "B"): [(x, k * draw.GY, x + draw.LI_HALF * 2, (k + 2) * draw.GY)]}
+
+
+def test_pin_widens_to_its_full_width_with_room():
+    rect = pin_drawing().pin_rect("A", {})
+    assert rect[2] - rect[0] == 2 * draw.PIN_HALF
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_pin_stops_short_of_another_net_on_either_side(side):
+    spacing = template.units(template.LI_SPACING)
+    reach = draw.LI_HALF + 20
+    near = side * (reach + spacing) if side > 0 else -(reach + spacing) - 2 * draw.LI_HALF
+    rect = pin_drawing().pin_rect("A", other_bar(near))
+    x = 11 * draw.GX
+    widths = (x - rect[0], rect[2] - x)
+    assert widths == ((draw.PIN_HALF, reach) if side > 0 else (reach, draw.PIN_HALF))
+
+
+def test_pin_keeps_half_the_spacing_from_the_cell_edge():
+    rect = pin_drawing(column=1).pin_rect("A", {})
+    assert rect[0] == template.units(template.LI_SPACING) // 2
+
+
+@pytest.mark.parametrize("room, fails", [(0, False), (-1, True)])
+def test_pin_narrower_than_its_minimum_fails(room, fails):
+    spacing = template.units(template.LI_SPACING)
+    half = draw.PIN_WIDTH // 2
+    drawn = {("locali", "B"): [(11 * draw.GX + half + spacing + room, 0, 11 * draw.GX + half + spacing + room + 34, HEIGHT)],
+             ("locali", "C"): [(11 * draw.GX - half - spacing - room - 34, 0, 11 * draw.GX - half - spacing - room, HEIGHT)]}
+    if fails:
+        with pytest.raises(DrawError, match="pin A has room for 0.32"):
+            pin_drawing().pin_rect("A", drawn)
+    else:
+        rect = pin_drawing().pin_rect("A", drawn)
+        assert rect[2] - rect[0] == 2 * half

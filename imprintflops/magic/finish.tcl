@@ -64,8 +64,12 @@ select top cell
 gds write $root/build/gds/$cell.gds
 
 # LEF
-# Magic writes the LEF beside the cell, whatever path it is given.
-lef write $cell
+# Magic writes the LEF beside the cell, whatever path it is given. Each port
+# is its label's rectangle, and the rest of the net goes to the obstructions
+# (-pinonly), as in the kit's LEF. With the whole net in the port, OpenROAD's
+# check_drc flagged li1 spacing between a via pad on a pin's bar and the
+# joint of two of the pin's rectangles.
+lef write $cell -pinonly
 set in [open $root/build/mag/$cell.lef]
 set lines [split [read $in] \n]
 close $in

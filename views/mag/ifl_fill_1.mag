@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect 0 320 96 714
+rect -38 320 134 714
 << locali >>
 rect 0 -17 31 17
 rect 65 -17 96 17

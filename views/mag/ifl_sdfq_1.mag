@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect 0 320 2304 714
+rect -38 320 2342 714
 << pwell >>
 rect 0 0 2304 252
 << scnfet >>
@@ -514,7 +514,9 @@ rect 703 91 709 101
 rect 1183 91 1217 168
 rect 1403 91 1457 101
 rect 1567 91 1573 101
-rect 223 94 257 168
+rect 199 94 281 168
+rect 2121 94 2143 101
+rect 2177 94 2199 101
 rect 31 101 71 128
 rect 319 101 353 128
 rect 703 101 743 128
@@ -525,7 +527,7 @@ rect 1369 101 1457 128
 rect 1567 101 1607 128
 rect 1663 101 1697 279
 rect 1945 101 1985 128
-rect 2143 101 2177 168
+rect 2121 101 2199 168
 rect 127 111 161 128
 rect 505 111 545 128
 rect 799 111 833 128
@@ -538,14 +540,14 @@ rect 895 128 929 242
 rect 991 128 1025 168
 rect 1423 128 1457 316
 rect 1951 128 1985 168
-rect 223 168 305 186
+rect 199 168 305 186
 rect 415 168 607 202
 rect 751 168 785 186
 rect 1183 168 1361 186
 rect 1519 168 1567 186
 rect 1985 168 2081 202
-rect 2143 168 2273 202
-rect 223 186 271 202
+rect 2121 168 2273 202
+rect 199 186 271 202
 rect 1183 186 1327 202
 rect 1553 186 1567 202
 rect 607 202 641 390
@@ -563,8 +565,8 @@ rect 31 242 175 276
 rect 209 242 225 276
 rect 367 242 401 279
 rect 447 242 463 276
-rect 497 242 545 276
-rect 703 242 785 276
+rect 497 242 569 276
+rect 679 242 785 276
 rect 895 242 1135 260
 rect 1169 242 1185 276
 rect 2047 242 2095 276
@@ -572,8 +574,8 @@ rect 2129 242 2145 276
 rect 895 260 943 294
 rect 977 260 1135 276
 rect 31 276 65 464
-rect 511 276 545 350
-rect 703 276 737 316
+rect 487 276 569 350
+rect 679 276 761 316
 rect 2047 276 2081 427
 rect 1663 279 1903 313
 rect 1937 279 1953 313
@@ -581,19 +583,19 @@ rect 895 294 977 313
 rect 367 313 401 316
 rect 895 313 929 538
 rect 1807 313 1841 464
-rect 127 316 401 350
-rect 703 316 785 350
+rect 103 316 401 350
+rect 679 316 785 350
 rect 1215 316 1231 350
 rect 1265 316 1457 350
 rect 1519 316 1601 350
-rect 127 350 161 390
+rect 103 350 185 390
 rect 751 350 785 390
 rect 1423 350 1457 538
 rect 1567 350 1601 353
 rect 1135 353 1169 371
 rect 1567 353 1745 387
 rect 1695 387 1745 390
-rect 127 390 175 424
+rect 103 390 175 424
 rect 209 390 225 424
 rect 271 390 367 424
 rect 401 390 417 424
@@ -849,13 +851,13 @@ rect 2177 649 2239 683
 rect 2273 649 2304 683
 rect 0 683 2304 714
 << labels >>
-flabel locali s 703 242 737 350 0 FreeSans 200 0 0 0 CLK
-port 1 nsew signal input
-flabel locali s 223 94 257 202 0 FreeSans 200 0 0 0 D
+flabel locali s 679 242 761 350 0 FreeSans 200 0 0 0 CLK
+port 1 nsew clock input
+flabel locali s 199 94 281 202 0 FreeSans 200 0 0 0 D
 port 2 nsew signal input
-flabel locali s 511 242 545 350 0 FreeSans 200 0 0 0 SCD
+flabel locali s 487 242 569 350 0 FreeSans 200 0 0 0 SCD
 port 3 nsew signal input
-flabel locali s 127 316 161 424 0 FreeSans 200 0 0 0 SCE
+flabel locali s 103 316 185 424 0 FreeSans 200 0 0 0 SCE
 port 4 nsew signal input
 flabel metal1 s 0 -48 2304 48 0 FreeSans 200 0 0 0 VGND
 port 5 nsew ground bidirectional
@@ -865,7 +867,7 @@ flabel nwell s 31 649 65 683 0 FreeSans 200 0 0 0 VPB
 port 7 nsew power bidirectional
 flabel metal1 s 0 618 2304 714 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional
-flabel locali s 2143 94 2177 202 0 FreeSans 200 0 0 0 Q
+flabel locali s 2121 94 2199 202 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 2304 666

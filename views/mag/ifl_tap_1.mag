@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -5 320 101 714
+rect -38 320 134 714
 << psubdiff >>
 rect 31 63 65 88
 rect 31 122 65 147

@@ -31,16 +31,16 @@ module ifl_sdfq_1 (
     xor (select_matters, D, SCD);
 
     specify
-        (posedge CLK => (Q : CLK)) = (0.296978, 0.307727);
-        $setuphold(posedge CLK, posedge D &&& ~SCE, 0.13163, -0.0847348);
-        $setuphold(posedge CLK, negedge D &&& ~SCE, 0.188498, -0.0844499);
-        $setuphold(posedge CLK, posedge SCD &&& SCE, 0.159638, -0.104452);
-        $setuphold(posedge CLK, negedge SCD &&& SCE, 0.24183, -0.118963);
-        $setuphold(posedge CLK, posedge SCE &&& select_matters, 0.248282, -0.0914119);
-        $setuphold(posedge CLK, negedge SCE &&& select_matters, 0.198256, -0.0926143);
+        (posedge CLK => (Q : CLK)) = (0.297558, 0.308216);
+        $setuphold(posedge CLK, posedge D &&& ~SCE, 0.132503, -0.0855603);
+        $setuphold(posedge CLK, negedge D &&& ~SCE, 0.188825, -0.0846267);
+        $setuphold(posedge CLK, posedge SCD &&& SCE, 0.160959, -0.105677);
+        $setuphold(posedge CLK, negedge SCD &&& SCE, 0.242858, -0.119964);
+        $setuphold(posedge CLK, posedge SCE &&& select_matters, 0.249085, -0.0922336);
+        $setuphold(posedge CLK, negedge SCE &&& select_matters, 0.198459, -0.0927864);
 `ifndef YOSYS
-        $width(posedge CLK, 0.150716);
-        $width(negedge CLK, 0.227522);
+        $width(posedge CLK, 0.150789);
+        $width(negedge CLK, 0.226713);
 `endif
     endspecify
 endmodule
