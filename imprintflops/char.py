@@ -1,7 +1,6 @@
 import json
 import multiprocessing
 import os
-import re
 import shutil
 import time as clock
 import tomllib
@@ -74,11 +73,41 @@ def corners(limits=LIMITS):
 
 
 def subcircuit_ports(netlist, cell):
-    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-    match = pattern.search(netlist.read_text())
-    if not match:
+    """The ports of a subcircuit, over the + lines that continue its .subckt line."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacterisationError(f"{netlist}: cannot be read ({error})") from None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            break
+    else:
         raise CharacterisationError(f"{netlist} has no subcircuit {cell}")
-    return match.group(1).split()
+    rest = lines[number + 1:]
+
+    # Comment and blank lines may stand between continuation lines, as in ngspice.
+    index = 0
+    while index < len(rest) and rest[index].strip()[:1] in ("+", "*", ""):
+        if rest[index].strip()[:1] == "+":
+            words += rest[index].strip()[1:].split()
+        index += 1
+
+    depth = 1
+    for line in rest[index:]:
+        keyword = line.split()[0].lower() if line.split() else ""
+        depth += (keyword == ".subckt") - (keyword == ".ends")
+        if depth == 0:
+            break
+    else:
+        raise CharacterisationError(f"{netlist}: {cell} has no .ends, so the netlist is cut short")
+
+    ports = []
+    for word in words[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word)
+    return ports
 
 
 def checked_ports(flop, netlist, subcircuit):

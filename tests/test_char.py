@@ -8,7 +8,10 @@ import pytest
 from imprintflops import char, cli
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
 FLOP = char.CELLS["ifl_sdfq_1"]
+PORTS = ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+TT = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
 
 
 # STIMULUS
@@ -119,6 +122,33 @@ def test_characterise_refuses_an_unknown_corner(tmp_path):
 def test_characterise_refuses_a_cell_without_logic():
     with pytest.raises(char.CharacterisationError, match="no logic"):
         char.characterise("ifl_tap_1", pdk_root="/pdk")
+
+
+# PORT CHECK
+
+def test_ports_continue_on_plus_lines_past_a_comment():
+    assert char.checked_ports(FLOP, CASES / "continued.spice", "ifl_sdfq_1") == PORTS
+
+
+def test_parameters_after_the_ports_are_no_ports():
+    assert char.subcircuit_ports(CASES / "continued_parameters.spice", "ifl_sdfq_1") == PORTS
+    text = char.deck(FLOP, TT, CASES / "continued_parameters.spice", "/pdk")
+    assert "xcell clk d scd sce 0 0 vdd vdd q ifl_sdfq_1" in text
+
+
+def test_a_port_missing_from_the_last_plus_line_fails():
+    with pytest.raises(char.CharacterisationError, match="ifl_sdfq_1 lacks the ports Q$"):
+        char.checked_ports(FLOP, CASES / "continued_without_q.spice", "ifl_sdfq_1")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cut.spice", "cut.spice: ifl_sdfq_1 has no .ends, so the netlist is cut short"),
+    ("garbled.spice", "garbled.spice: cannot be read"),
+    ("missing.spice", "missing.spice: cannot be read"),
+])
+def test_a_cut_garbled_or_missing_netlist_fails(name, message):
+    with pytest.raises(char.CharacterisationError, match=message):
+        char.checked_ports(FLOP, CASES / name, "ifl_sdfq_1")
 
 
 # ANOTHER NETLIST OF THE SAME FUNCTION

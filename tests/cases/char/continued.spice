@@ -1,0 +1,7 @@
+* ifl_sdfq_1 ports on continuation lines, with a comment between them
+.subckt ifl_sdfq_1 CLK D SCD SCE
++ VGND VNB
+* body and supply pins
++ VPB VPWR Q
+X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends ifl_sdfq_1
