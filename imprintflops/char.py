@@ -1,7 +1,13 @@
+import contextlib
+import ctypes
+import errno
 import json
 import multiprocessing
+import multiprocessing.connection
 import os
 import shutil
+import signal
+import sys
 import time as clock
 import tomllib
 from dataclasses import dataclass
@@ -10,6 +16,7 @@ from pathlib import Path
 from . import clkq, measure
 from .measure import MeasureError, ramp_time
 from .ngspice import Session, SimulationError
+from .output import OutputError, write_text
 
 LIMITS = Path("signoff/imprintflops.limits.toml")
 EXTRACTED = Path("build/extracted")
@@ -538,6 +545,156 @@ def run_job(bench, job):
     raise CharacterisationError(f"unknown job {kind}")
 
 
+# WORKERS
+# Each worker is a process of its own on a pipe. ProcessPoolExecutor cannot stop
+# a worker in the middle of a job before Python 3.14, and multiprocessing.Pool
+# waits for ever on a worker that has died.
+
+STOP_SIGNALS = {signal.SIGINT, signal.SIGTERM}
+STOP_WAIT = 2.0
+PR_SET_PDEATHSIG = 1
+WORKER_ERRORS = (CharacterisationError, SimulationError, MeasureError, OutputError, OSError)
+
+
+class Stopped(BaseException):
+    def __init__(self, number):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+
+
+def _stop(number, frame):
+    for name in STOP_SIGNALS:
+        signal.signal(name, signal.SIG_IGN)
+    raise Stopped(number)
+
+
+@contextlib.contextmanager
+def stopping():
+    """SIGINT and SIGTERM raise Stopped in the main thread, unless the process was started ignoring them."""
+    handlers = {}
+    for number in STOP_SIGNALS:
+        if signal.getsignal(number) is not signal.SIG_IGN:
+            handlers[number] = signal.signal(number, _stop)
+    try:
+        yield
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+
+
+def _serve(connection, parent, work, initializer, initargs):
+    # SIGINT from a terminal reaches the whole process group, and the parent ends its workers.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+    # Linux sends SIGTERM to the worker when the parent dies, even by SIGKILL.
+    # A parent that died before this call is seen in the parent process id.
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, int(signal.SIGTERM)) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        return
+
+    if initializer is not None:
+        initializer(*initargs)
+    while True:
+        try:
+            task = connection.recv()
+        except EOFError:
+            return
+        if task is None:
+            return
+        try:
+            answer = ("done", work(task))
+        except WORKER_ERRORS as error:
+            connection.send(("failed", str(error)))
+            return
+        connection.send(answer)
+
+
+def ending(code):
+    if code is None:
+        return "still running"
+    if code < 0:
+        return f"killed by {signal.Signals(-code).name}"
+    return f"exit code {code}"
+
+
+def gather(work, tasks, count, label=str, initializer=None, initargs=()):
+    """The results of work on each task from count worker processes, which take the tasks in order.
+
+    The first failure ends every worker and raises CharacterisationError."""
+    context = multiprocessing.get_context("spawn")
+    workers = {}
+    results = []
+    try:
+        # SIGINT and SIGTERM wait while the workers start, so that no worker can
+        # be started and missed by end_workers.
+        mask = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+        try:
+            for _ in range(min(count, len(tasks))):
+                ours, theirs = context.Pipe()
+                process = context.Process(target=_serve, args=(theirs, os.getpid(), work, initializer, initargs),
+                                          daemon=True)
+                process.start()
+                theirs.close()
+                workers[ours] = [process, None]
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, mask)
+
+        waiting = list(reversed(tasks))
+        while waiting or any(task is not None for _, task in workers.values()):
+            for connection, worker in workers.items():
+                if waiting and worker[1] is None:
+                    worker[1] = waiting.pop()
+                    try:
+                        connection.send(worker[1])
+                    except OSError:
+                        raise CharacterisationError(stopped_worker(worker, label)) from None
+            for connection in multiprocessing.connection.wait(list(workers)):
+                worker = workers[connection]
+                try:
+                    kind, value = connection.recv()
+                except (EOFError, OSError):
+                    raise CharacterisationError(stopped_worker(worker, label)) from None
+                if kind == "failed":
+                    raise CharacterisationError(value)
+                results.append(value)
+                worker[1] = None
+
+        for connection in workers:
+            connection.send(None)
+        for process, _ in workers.values():
+            process.join(STOP_WAIT)
+    finally:
+        end_workers(workers)
+    return results
+
+
+def stopped_worker(worker, label):
+    process, task = worker
+    process.join(STOP_WAIT)
+    during = f"during {label(task)}" if task is not None else "between jobs"
+    return f"worker {process.pid} stopped {during} ({ending(process.exitcode)})"
+
+
+def end_workers(workers):
+    processes = [process for process, _ in workers.values()]
+    for process in processes:
+        if process.is_alive():
+            process.terminate()
+    deadline = clock.monotonic() + STOP_WAIT
+    for process in processes:
+        process.join(max(0.0, deadline - clock.monotonic()))
+        if process.is_alive():
+            process.kill()
+            process.join()
+    for connection in workers:
+        connection.close()
+
+
+# CHARACTERISATION
+
 _worker = {}
 
 
@@ -553,13 +710,16 @@ def _work(task):
     flop = CELLS[flop_name]
     if _worker["corner"] != corner["name"]:
         folder = _worker["folder"] / "run" / f"worker-{os.getpid()}"
-        if _worker["bench"] is None:
-            session = Session(folder / "ngspice.log")
-        else:
-            session = _worker["bench"].session
-        text = deck(flop, corner, Path(netlist), _worker["pdk_root"], subcircuit)
-        (folder / f"{corner['name']}.sp").write_text(text + "\n")
-        session.load(text)
+        try:
+            if _worker["bench"] is None:
+                session = Session(folder / "ngspice.log")
+            else:
+                session = _worker["bench"].session
+            text = deck(flop, corner, Path(netlist), _worker["pdk_root"], subcircuit)
+            write_text(folder / f"{corner['name']}.sp", text + "\n")
+            session.load(text)
+        except WORKER_ERRORS as error:
+            raise CharacterisationError(f"{subcircuit} {corner['name']}: {error}") from error
         _worker["bench"] = Bench(session, flop, corner, subcircuit)
         _worker["corner"] = corner["name"]
     bench = _worker["bench"]
@@ -569,6 +729,25 @@ def _work(task):
     except (SimulationError, MeasureError, CharacterisationError) as error:
         raise CharacterisationError(f"{subcircuit} {corner['name']} {job[0]}: {error}") from error
     return corner["name"], index, result, bench.runs - before
+
+
+def task_label(task):
+    _, subcircuit, corner, _, _, job = task
+    return f"{subcircuit} {corner['name']} {job[0]}"
+
+
+def prepare_results(results, names):
+    """The run folder emptied and a folder for each corner, before any simulation."""
+    run = Path(results) / "run"
+    try:
+        if run.is_dir():
+            shutil.rmtree(run)
+        for folder in [run] + [Path(results) / name for name in names]:
+            folder.mkdir(parents=True, exist_ok=True)
+            if not os.access(folder, os.W_OK | os.X_OK):
+                raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(folder))
+    except OSError as error:
+        raise CharacterisationError(f"results folder {results}: {error.filename or run}: {error.strerror}") from None
 
 
 def characterise(cell, corner_names=None, workers=None, pdk_root=None, results=RESULTS, extracted=EXTRACTED,
@@ -591,33 +770,40 @@ def characterise(cell, corner_names=None, workers=None, pdk_root=None, results=R
         if name not in available:
             raise CharacterisationError(f"corner {name} is not in {LIMITS}")
     checked_ports(flop, netlist, subcircuit)
-    workers = workers or len(os.sched_getaffinity(0))
+    models = Path(pdk_root) / MODELS
+    if not models.is_file():
+        raise CharacterisationError(f"{models} is missing, so PDK_ROOT names no sky130A kit")
+    if workers is None:
+        workers = len(os.sched_getaffinity(0))
+    if workers < 1:
+        raise CharacterisationError(f"{workers} workers; at least one is needed")
     tasks = []
     for name in names:
         tasks += [(cell, subcircuit, available[name], str(netlist), index, job)
                   for index, job in enumerate(jobs(flop))]
+    prepare_results(results, names)
 
     # Each worker process keeps its session, so tasks go out in corner order.
-    shutil.rmtree(Path(results) / "run", ignore_errors=True)
     start = clock.monotonic()
-    context = multiprocessing.get_context("spawn")
     gathered = {name: {} for name in names}
     runs = {name: 0 for name in names}
     parts = {name: {} for name in names}
-    with context.Pool(workers, initializer=_start_worker, initargs=(str(results), pdk_root), maxtasksperchild=None) as pool:
-        for name, index, result, count in pool.imap_unordered(_work, tasks, chunksize=1):
-            gathered[name][index] = result
-            runs[name] += count
-            kind = jobs(flop)[index][0]
-            parts[name][kind] = parts[name].get(kind, 0) + count
+    for name, index, result, count in gather(_work, tasks, workers, task_label, _start_worker,
+                                             (str(results), pdk_root)):
+        gathered[name][index] = result
+        runs[name] += count
+        kind = jobs(flop)[index][0]
+        parts[name][kind] = parts[name].get(kind, 0) + count
     elapsed = clock.monotonic() - start
 
     written = []
     for name in names:
         data = assemble(flop, subcircuit, available[name], jobs(flop), gathered[name], runs[name])
         path = results_path(results, name, subcircuit)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(data, indent=1) + "\n")
+        try:
+            write_text(path, json.dumps(data, indent=1) + "\n")
+        except OutputError as error:
+            raise CharacterisationError(str(error)) from None
         written.append((path, runs[name], parts[name]))
     return written, elapsed
 
@@ -680,13 +866,18 @@ def merge_constraints(searches):
 
 
 def main(arguments):
+    """The command: results or one named error line, exit 1; 128 plus the signal when stopped."""
     try:
-        written, elapsed = characterise(arguments.cell, arguments.corner, arguments.workers,
-                                        results=arguments.results, netlist=arguments.netlist,
-                                        subcircuit=arguments.subcircuit)
+        with stopping():
+            written, elapsed = characterise(arguments.cell, arguments.corner, arguments.workers,
+                                            results=arguments.results, netlist=arguments.netlist,
+                                            subcircuit=arguments.subcircuit)
     except CharacterisationError as error:
-        print(f"imprintflops char: {error}")
+        print(f"imprintflops char: {' '.join(str(error).splitlines())}", file=sys.stderr)
         return 1
+    except Stopped as stop:
+        print(f"imprintflops char: stopped by {stop}, workers ended", file=sys.stderr)
+        return 128 + stop.number
     for path, runs, parts in written:
         counts = ", ".join(f"{kind} {count}" for kind, count in parts.items())
         print(f"{path}: {runs} runs ({counts})")

@@ -2,6 +2,16 @@ import argparse
 import sys
 
 
+def worker_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count}: at least one worker is needed")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="imprintflops")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -34,7 +44,8 @@ def main(argv=None):
     char = commands.add_parser("char", help="characterise a cell on its extracted netlist at the corners of the limits")
     char.add_argument("cell", help="the cell whose logic is characterised")
     char.add_argument("--corner", action="append", metavar="NAME", help="a corner of the limits file, repeatable")
-    char.add_argument("--workers", type=int, help="worker processes (default: the cores this process may use)")
+    char.add_argument("--workers", type=worker_count,
+                      help="worker processes, one or more (default: the cores this process may use)")
     char.add_argument("--netlist", metavar="PATH",
                       help="a netlist of the same function (default: build/extracted/CELL.spice)")
     char.add_argument("--subcircuit", metavar="NAME",

@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .output import OutputError, write_text
+
 
 class SimulationError(RuntimeError):
     pass
@@ -91,11 +93,12 @@ class Session:
 
     def _checked(self, start, status, what):
         new = self.lines[start:]
-        if status != 0 or self.exited is not None:
-            raise SimulationError(f"ngspice failed on {what}: {' '.join(new[-5:])}")
-        for line in new:
-            if line.startswith("stderr") and any(word in line.lower() for word in ERROR_WORDS):
-                raise SimulationError(f"ngspice on {what}: {line[7:]}")
+        errors = [line[7:] for line in new
+                  if line.startswith("stderr") and any(word in line.lower() for word in ERROR_WORDS)]
+        if status != 0 or self.exited is not None or errors:
+            self.log.flush()
+            shown = errors[0] if errors else " ".join(new[-5:])
+            raise SimulationError(f"ngspice failed on {what}: {shown} (log {self.log_path})")
         return new
 
     def command(self, text):
@@ -148,18 +151,23 @@ def run(deck, folder, name="run"):
     if executable is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
     log = folder / f"{name}.log"
+    try:
+        write_text(folder / ".spiceinit", SPICEINIT)
+        write_text(path, deck)
+    except OutputError as error:
+        raise SimulationError(str(error)) from None
     try:
         result = subprocess.run([executable, "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path}: ngspice did not end within {TIMEOUT} s") from None
     output = result.stdout + result.stderr
-    log.write_text(output)
+    try:
+        write_text(log, output)
+    except OutputError as error:
+        raise SimulationError(str(error)) from None
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited {result.returncode}; see {log}")
     failure = FAILURE.search(output)

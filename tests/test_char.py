@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import textwrap
@@ -5,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from imprintflops import char, cli
+from imprintflops import char, cli, ngspice
+from imprintflops.output import OutputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
@@ -151,6 +153,145 @@ def test_a_cut_garbled_or_missing_netlist_fails(name, message):
         char.checked_ports(FLOP, CASES / name, "ifl_sdfq_1")
 
 
+# COMMAND ERRORS
+
+@pytest.fixture
+def kit(tmp_path):
+    """A PDK root whose models file exists, so that characterise gets as far as its workers."""
+    models = tmp_path / "pdk" / char.MODELS
+    models.parent.mkdir(parents=True)
+    models.write_text("* stand-in\n")
+    return tmp_path / "pdk"
+
+
+def command(capsys, options, netlist=CASES / "continued.spice"):
+    code = cli.main(["char", "ifl_sdfq_1", "--corner", "tt_025C_1v80", "--netlist", str(netlist), *options])
+    error = capsys.readouterr().err
+    return code, error.splitlines()
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "two", "1.5", ""])
+def test_workers_under_one_or_garbled_exit_2(capsys, value):
+    with pytest.raises(SystemExit) as exit:
+        cli.main(["char", "ifl_sdfq_1", "--workers", value])
+    assert exit.value.code == 2
+    assert "argument --workers" in capsys.readouterr().err
+
+
+def test_workers_without_a_value_exit_2(capsys):
+    with pytest.raises(SystemExit) as exit:
+        cli.main(["char", "ifl_sdfq_1", "--workers"])
+    assert exit.value.code == 2
+
+
+def test_one_worker_is_passed_on(monkeypatch, capsys):
+    given = {}
+
+    def stand_in(cell, corner_names, workers, **keywords):
+        given["workers"] = workers
+        raise char.CharacterisationError("stopped")
+
+    monkeypatch.setattr(char, "characterise", stand_in)
+    assert cli.main(["char", "ifl_sdfq_1", "--workers", "1"]) == 1
+    assert given == {"workers": 1}
+
+
+def test_characterise_refuses_no_workers(kit, tmp_path):
+    with pytest.raises(char.CharacterisationError, match="^0 workers"):
+        char.characterise("ifl_sdfq_1", ["tt_025C_1v80"], 0, pdk_root=kit, results=tmp_path / "results",
+                          netlist=CASES / "continued.spice")
+
+
+def test_pdk_root_without_models_is_one_line(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    code, lines = command(capsys, ["--results", str(tmp_path / "results")])
+    assert code == 1
+    assert lines == [f"imprintflops char: {tmp_path / char.MODELS} is missing, so PDK_ROOT names no sky130A kit"]
+    assert not (tmp_path / "results").exists()
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("cut.spice", "has no .ends, so the netlist is cut short"),
+    ("continued_without_q.spice", "lacks the ports Q"),
+    ("garbled.spice", "cannot be read"),
+])
+def test_a_bad_netlist_is_one_line(monkeypatch, capsys, kit, tmp_path, netlist, message):
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    code, lines = command(capsys, ["--results", str(tmp_path / "results")], CASES / netlist)
+    assert code == 1
+    assert len(lines) == 1 and lines[0].startswith("imprintflops char: ") and message in lines[0]
+
+
+@pytest.mark.parametrize("results", ["file/results", "file"])
+def test_results_on_a_regular_file_is_one_line(monkeypatch, capsys, kit, tmp_path, results):
+    (tmp_path / "file").write_text("not a folder\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    code, lines = command(capsys, ["--results", str(tmp_path / results)])
+    assert code == 1
+    assert lines == [f"imprintflops char: results folder {tmp_path / results}: "
+                     f"{tmp_path / results / 'run'}: Not a directory"]
+
+
+def test_results_folders_are_made_however_deep(tmp_path):
+    char.prepare_results(tmp_path / "new" / "results", ["tt_025C_1v80"])
+    assert (tmp_path / "new" / "results" / "run").is_dir()
+    assert (tmp_path / "new" / "results" / "tt_025C_1v80").is_dir()
+
+
+def test_results_go_through_the_output_writer(monkeypatch, kit, tmp_path):
+    names = []
+    monkeypatch.setattr(char, "write_text", lambda path, text: names.append(path))
+    monkeypatch.setattr(char, "gather", lambda *arguments: [])
+    monkeypatch.setattr(char, "assemble", lambda *arguments: {})
+    char.characterise("ifl_sdfq_1", ["tt_025C_1v80"], 1, pdk_root=kit, results=tmp_path / "results",
+                      netlist=CASES / "continued.spice")
+    assert names == [tmp_path / "results" / "tt_025C_1v80" / "ifl_sdfq_1.json"]
+
+
+class StandInSession:
+    def __init__(self, log):
+        self.decks = []
+
+    def load(self, text):
+        if "nfet_bogus" in text:
+            raise char.SimulationError("ngspice failed on the deck: Error: unknown subckt")
+        self.decks.append(text)
+
+
+def test_the_deck_goes_through_the_output_writer(monkeypatch, tmp_path):
+    names = []
+    monkeypatch.setattr(char, "write_text", lambda path, text: names.append(path))
+    monkeypatch.setattr(char, "Session", StandInSession)
+    monkeypatch.setattr(char, "run_job", lambda bench, job: "figures")
+    monkeypatch.setattr(char, "_worker", {})
+    char._start_worker(tmp_path, "/pdk")
+    task = ("ifl_sdfq_1", "ifl_sdfq_1", TT, str(CASES / "continued.spice"), 3, ("pulse", None))
+    assert char._work(task) == ("tt_025C_1v80", 3, "figures", 0)
+    assert names == [tmp_path / "run" / f"worker-{os.getpid()}" / "tt_025C_1v80.sp"]
+
+
+def test_a_deck_that_does_not_load_names_the_subcircuit_and_the_corner(monkeypatch, tmp_path):
+    monkeypatch.setattr(char, "Session", StandInSession)
+    monkeypatch.setattr(char, "_worker", {})
+    monkeypatch.setattr(char, "deck", lambda *arguments: "xcell nfet_bogus")
+    char._start_worker(tmp_path, "/pdk")
+    task = ("ifl_sdfq_1", "nokit_flop", TT, str(CASES / "continued.spice"), 0, ("pulse", None))
+    with pytest.raises(char.CharacterisationError, match="^nokit_flop tt_025C_1v80: ngspice failed on the deck"):
+        char._work(task)
+
+
+def test_an_unwritable_result_is_a_characterisation_error(monkeypatch, kit, tmp_path):
+    def failing(path, text):
+        raise OutputError(f"{path}: No space left on device")
+
+    monkeypatch.setattr(char, "write_text", failing)
+    monkeypatch.setattr(char, "gather", lambda *arguments: [])
+    monkeypatch.setattr(char, "assemble", lambda *arguments: {})
+    with pytest.raises(char.CharacterisationError, match="ifl_sdfq_1.json: No space left on device"):
+        char.characterise("ifl_sdfq_1", ["tt_025C_1v80"], 1, pdk_root=kit, results=tmp_path / "results",
+                          netlist=CASES / "continued.spice")
+
+
 # ANOTHER NETLIST OF THE SAME FUNCTION
 
 KIT_PORTS = "CLK D SCD SCE VGND VNB VPB VPWR Q"
@@ -229,7 +370,7 @@ def test_command_passes_the_options_on(monkeypatch, capsys, options, expected):
     monkeypatch.setattr(char, "characterise", stand_in)
     assert cli.main(["char", "ifl_sdfq_1", *options]) == 1
     assert given == dict(expected, cell="ifl_sdfq_1")
-    assert "imprintflops char: stopped" in capsys.readouterr().out
+    assert capsys.readouterr().err == "imprintflops char: stopped\n"
 
 
 # NGSPICE SESSION
@@ -282,3 +423,10 @@ def test_session_fails_on_a_garbled_deck_or_a_missing_vector(tmp_path, body, mes
     """)
     assert result.returncode == 3, result.stdout + result.stderr
     assert "failed:" in result.stdout
+
+
+def test_a_batch_run_in_a_folder_under_a_regular_file_fails(tmp_path, stand_in):
+    stand_in("ngspice", "exit 0")
+    (tmp_path / "file").write_text("not a folder\n")
+    with pytest.raises(ngspice.SimulationError, match="file/run/.spiceinit: .*file/run is not a folder"):
+        ngspice.run("* empty\n.end\n", tmp_path / "file" / "run")

@@ -1,6 +1,8 @@
 import json
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -137,3 +139,47 @@ def test_internal_energy_leaves_the_load_out(edge):
     span = (table["load"][-1] - table["load"][0]) * vdd ** 2
     change = table[f"{edge}_energy"][row][-1] - table[f"{edge}_energy"][row][0]
     assert abs(change) < 0.15 * span, f"{edge} energy moves by {change / span:.2f} VDD^2 over the loads"
+
+
+# DECKS THAT DO NOT LOAD
+# Copies of the extracted netlist, each with one fault, through the command.
+
+def bogus_model(text):
+    return text.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_bogus ", 1)
+
+
+def cut_in_the_middle(text):
+    return text[:len(text) // 2]
+
+
+@pytest.mark.parametrize("change, start", [
+    (bogus_model, "ifl_sdfq_1 tt_025C_1v80: ngspice failed on the deck: Error: unknown subckt: xcell.x0 "),
+    (cut_in_the_middle, "{copy}: ifl_sdfq_1 has no .ends, so the netlist is cut short"),
+], ids=["bogus model", "cut in the middle"])
+def test_a_netlist_that_does_not_load_is_one_line(tmp_path, change, start):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make extract")
+    text = NETLIST.read_text()
+    copy = tmp_path / "ifl_sdfq_1.spice"
+    copy.write_text(change(text))
+    assert copy.read_text() != text
+    results = tmp_path / "results"
+    process = subprocess.run(
+        [sys.executable, "-m", "imprintflops", "char", "ifl_sdfq_1", "--corner", CORNER, "--workers", "2",
+         "--netlist", str(copy), "--results", str(results)],
+        cwd=ROOT, capture_output=True, text=True, timeout=120)
+    lines = process.stderr.splitlines()
+    assert process.returncode == 1, process.stderr
+    assert len(lines) == 1 and lines[0].startswith("imprintflops char: " + start.format(copy=copy))
+    assert not (results / CORNER / "ifl_sdfq_1.json").exists()
+
+
+def test_pdk_root_on_an_empty_folder_is_one_line(tmp_path):
+    (tmp_path / "pdk").mkdir()
+    process = subprocess.run(
+        [sys.executable, "-m", "imprintflops", "char", "ifl_sdfq_1", "--corner", CORNER, "--netlist", str(NETLIST),
+         "--results", str(tmp_path / "results")],
+        cwd=ROOT, capture_output=True, text=True, timeout=60, env=dict(os.environ, PDK_ROOT=str(tmp_path / "pdk")))
+    assert process.returncode == 1
+    assert process.stderr.splitlines() == [f"imprintflops char: {tmp_path / 'pdk' / char.MODELS} is missing, "
+                                           "so PDK_ROOT names no sky130A kit"]
