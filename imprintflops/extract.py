@@ -1,9 +1,11 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from imprintflops import spice
+from imprintflops.output import OutputError, write_text
 
 SCRIPT = Path(__file__).parent / "magic" / "extract.tcl"
 
@@ -29,21 +31,38 @@ def extract(gds, cell, ports, output):
         raise ExtractError("magic is not on PATH")
     output = Path(output)
     log = output.with_suffix(".log")
-    environment = dict(os.environ, GDS=str(gds), CELL=cell, PORTS=" ".join(ports), OUT=str(output))
     try:
-        result = subprocess.run([executable, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT)],
-                                env=environment, capture_output=True, text=True, timeout=TIMEOUT,
-                                stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"magic did not end within {TIMEOUT} s extracting {cell}") from None
-    log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ExtractError(f"extract.tcl failed on {cell} (exit {result.returncode}); see {log}")
+        output.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=output.parent, prefix=f".{output.name}.", suffix=".tmp")
+    except OSError as error:
+        raise ExtractError(f"{output}: cannot be written ({error.strerror}: {error.filename})") from None
+    os.close(handle)
+
+    # extract.tcl writes to a temporary name, which becomes the output once its
+    # netlist has been read and its ports checked.
     try:
-        netlist = spice.read(output, cell)
-    except spice.SpiceError as error:
-        raise ExtractError(f"extract.tcl wrote no usable netlist of {cell}: {error}") from None
-    if netlist.ports != list(ports):
-        raise ExtractError(f"{output}: ports {' '.join(netlist.ports)}, not {' '.join(ports)}")
+        environment = dict(os.environ, GDS=str(gds), CELL=cell, PORTS=" ".join(ports), OUT=temporary)
+        try:
+            result = subprocess.run([executable, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT)],
+                                    env=environment, capture_output=True, text=True, timeout=TIMEOUT,
+                                    stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise ExtractError(f"magic did not end within {TIMEOUT} s extracting {cell}") from None
+        try:
+            write_text(log, result.stdout + result.stderr)
+        except OutputError as error:
+            raise ExtractError(str(error)) from None
+        if result.returncode != 0:
+            raise ExtractError(f"extract.tcl failed on {cell} (exit {result.returncode}); see {log}")
+        try:
+            netlist = spice.read(temporary, cell)
+        except spice.SpiceError as error:
+            raise ExtractError(f"extract.tcl wrote no usable netlist of {cell} for {output}: {error}") from None
+        if netlist.ports != list(ports):
+            raise ExtractError(f"{output}: ports {' '.join(netlist.ports)}, not {' '.join(ports)}")
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, output)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
     return netlist

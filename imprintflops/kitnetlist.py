@@ -1,6 +1,7 @@
 import sys
 
 from imprintflops import kitbench
+from imprintflops.access import AccessError
 from imprintflops.extract import ExtractError
 
 
@@ -8,7 +9,7 @@ def main(arguments):
     try:
         ports = kitbench.kit_ports()
         netlist = kitbench.extract_kit(ports, arguments.output)
-    except (kitbench.BenchError, ExtractError) as error:
+    except (kitbench.BenchError, AccessError, ExtractError) as error:
         print(f"imprintflops kitnetlist: {error}", file=sys.stderr)
         return 1
     print(f"{arguments.output}: {kitbench.KIT_CELL} with {len(netlist.devices)} devices and "

@@ -111,3 +111,29 @@ def test_kit_netlist_command_fails_naming_the_cause(bench, capsys, tmp_path, var
     bench.setenv(variable, str(value))
     assert cli.main(["kitnetlist", str(tmp_path / "kit.spice")]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_kit_netlist_command_without_flow_home_is_one_line(bench, capsys, tmp_path):
+    bench.delenv("FLOW_HOME")
+    assert cli.main(["kitnetlist", str(tmp_path / "kit.spice")]) == 1
+    assert capsys.readouterr().err == ("imprintflops kitnetlist: FLOW_HOME is not set, "
+                                       "so the sky130hs platform cannot be found\n")
+
+
+def test_kit_netlist_under_a_regular_file_is_one_line(bench, capsys, tmp_path):
+    (tmp_path / "file").write_text("not a folder\n")
+    assert cli.main(["kitnetlist", str(tmp_path / "file" / "kit.spice")]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"imprintflops kitnetlist: {tmp_path / 'file' / 'kit.spice'}: "
+                                                   "cannot be written")
+
+
+@pytest.mark.parametrize("variable, value", [
+    ("FAKE_KIT_NETLIST", CASES / "kit_flop_ports.spice"),
+    ("FAKE_KIT_NETLIST", CASES / "missing.spice"),
+    ("FAKE_MAGIC_STATUS", "1"),
+])
+def test_a_failed_extraction_leaves_no_netlist(bench, capsys, tmp_path, variable, value):
+    bench.setenv(variable, str(value))
+    assert cli.main(["kitnetlist", str(tmp_path / "out" / "kit.spice")]) == 1
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["kit.log"]
