@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -60,6 +61,17 @@ def environment(names):
     return [os.environ[name] for name in names]
 
 
+def supply_voltage(text):
+    """SIGNOFF_VDD in volts, which must be a finite positive number."""
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a finite positive voltage")
+    return vdd
+
+
 def measure(folder, header, netlist, vdd):
     """Both cells' figures and the two ratios from one ngspice run at the corner of the header."""
     ports = kit_ports()
@@ -96,7 +108,7 @@ def measure(folder, header, netlist, vdd):
 def main():
     try:
         folder, header, netlist, vdd = environment(["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
-        result = measure(folder, header, netlist, float(vdd))
+        result = measure(folder, header, netlist, supply_voltage(vdd))
     except (BenchError, AccessError, ExtractError, ngspice.SimulationError, spice.SpiceError, clkq.FigureError,
             ValueError) as error:
         print(f"kit_sdfq_1: {error}", file=sys.stderr)

@@ -86,6 +86,26 @@ def test_any_failure_exits_non_zero(bench, capsys, variable, value, message):
     assert message in error
 
 
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "1e400", "0", "-0.0", "-1.8", "garbled", "1.8 V"])
+def test_a_supply_that_is_not_a_finite_positive_voltage_fails(bench, capsys, value):
+    bench.setenv("SIGNOFF_VDD", value)
+    assert kitbench.main() == 1
+    _, error = printed(capsys)
+    assert error.startswith(f"kit_sdfq_1: SIGNOFF_VDD is {value!r}, not a")
+    assert not (Path(os.environ["SIGNOFF_DIR"]) / "kit_sdfq_1.sp").exists()
+
+
+def test_a_missing_supply_fails(bench, capsys):
+    bench.delenv("SIGNOFF_VDD")
+    assert kitbench.main() == 1
+    assert "SIGNOFF_VDD not set" in printed(capsys)[1]
+
+
+@pytest.mark.parametrize("value, vdd", [("1e-3", 0.001), ("1.8", 1.8), (" 1.60 ", 1.6)])
+def test_a_small_positive_supply_is_read(value, vdd):
+    assert kitbench.supply_voltage(value) == vdd
+
+
 def test_missing_magic_exits_non_zero(bench, capsys, tmp_path):
     bench.setenv("PATH", str(tmp_path / "tools"))
     (tmp_path / "tools" / "magic").unlink()
