@@ -34,8 +34,10 @@ def extract(gds, cell, ports, output):
     try:
         output.parent.mkdir(parents=True, exist_ok=True)
         handle, temporary = tempfile.mkstemp(dir=output.parent, prefix=f".{output.name}.", suffix=".tmp")
+    except (FileExistsError, NotADirectoryError):
+        raise ExtractError(f"{output}: {output.parent} is not a folder") from None
     except OSError as error:
-        raise ExtractError(f"{output}: cannot be written ({error.strerror}: {error.filename})") from None
+        raise ExtractError(f"{output}: cannot be written ({error.strerror})") from None
     os.close(handle)
 
     # extract.tcl writes to a temporary name, which becomes the output once its

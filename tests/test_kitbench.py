@@ -143,9 +143,8 @@ def test_kit_netlist_command_without_flow_home_is_one_line(bench, capsys, tmp_pa
 def test_kit_netlist_under_a_regular_file_is_one_line(bench, capsys, tmp_path):
     (tmp_path / "file").write_text("not a folder\n")
     assert cli.main(["kitnetlist", str(tmp_path / "file" / "kit.spice")]) == 1
-    lines = capsys.readouterr().err.splitlines()
-    assert len(lines) == 1 and lines[0].startswith(f"imprintflops kitnetlist: {tmp_path / 'file' / 'kit.spice'}: "
-                                                   "cannot be written")
+    assert capsys.readouterr().err == (f"imprintflops kitnetlist: {tmp_path / 'file' / 'kit.spice'}: "
+                                       f"{tmp_path / 'file'} is not a folder\n")
 
 
 @pytest.mark.parametrize("variable, value", [
