@@ -106,17 +106,18 @@ access: $(CELLS:%=build/access/%.ok)
 # BLOCK
 # The flow writes only under build/block. KLayout and Yosys would otherwise
 # make folders of their own in the home folder.
-BLOCK_FLOPS = 16
+BLOCK_FLOPS = 32
 BLOCK_WORK = $(CURDIR)/build/block
 BLOCK_RESULTS = $(BLOCK_WORK)/results/sky130hs/scan_chain/base
 
-build/block/ifl_scan_chain.v: block/netlist.py .venv/.done
-	$(VENV)/python block/netlist.py $(BLOCK_FLOPS) $@
-
-block: finish build/block/ifl_scan_chain.v $(TYPICAL_LIB)
+# The netlist is written on every run, so that BLOCK_FLOPS given on the
+# command line holds.
+block: finish $(TYPICAL_LIB) .venv/.done
 	rm -rf $(BLOCK_WORK)/logs $(BLOCK_WORK)/objects $(BLOCK_WORK)/reports $(BLOCK_WORK)/results
+	$(VENV)/python block/netlist.py $(BLOCK_FLOPS) $(BLOCK_WORK)/ifl_scan_chain.v
 	KLAYOUT_HOME=$(BLOCK_WORK)/klayout XDG_STATE_HOME=$(BLOCK_WORK)/state $(MAKE) -f $(FLOW_HOME)/Makefile \
-		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK) > $(BLOCK_WORK)/flow.log 2>&1 \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK) SYNTH_NETLIST_FILES=$(BLOCK_WORK)/ifl_scan_chain.v \
+		> $(BLOCK_WORK)/flow.log 2>&1 \
 		|| (tail -40 $(BLOCK_WORK)/flow.log; exit 1)
 	awk '/^Log .*Elapsed/ {table = ""} {table = table $$0 "\n"} END {printf "%s", table}' $(BLOCK_WORK)/flow.log
 	$(IMPRINTFLOPS) block $(BLOCK_RESULTS)/6_final.odb

@@ -22,8 +22,9 @@ override export PLACE_SITE = ifl_hs
 override export TAP_CELL_NAME = ifl_tap_1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY = 0.70
+export POST_TAPCELL_TCL = $(BLOCK_DIR)/row_end_flop.tcl
 
 # NO BUFFER OF OURS YET
 # Each setting below waits for ifl_inv_1 and ifl_clkbuf_2 with Liberty, and

@@ -13,10 +13,13 @@ from imprintflops.access import AccessError, platform
 SITE = "ifl_hs"
 KIT_PREFIX = "sky130_fd_sc_hs__"
 FILL_TYPE = "CORE_SPACER"
+FLOP = "ifl_sdfq_1"
+# OpenDB's name for DEF's FIXED
+FIXED = "FIRM"
 SCRIPT = Path(__file__).parent / "openroad" / "block.tcl"
 SHOWN = 10
 
-# A crash guard only: the 16-flop chain takes under a second.
+# A crash guard only: the 32-flop chain takes about a second.
 TIMEOUT = 300
 
 # The LEF and DEF parsers report their errors as ODB warnings.
@@ -26,7 +29,12 @@ DESIGN = re.compile(r"block: design (\S+)")
 UNITS = re.compile(r"block: units (\d+)")
 AREA = re.compile(rf"block: (die|core) {NUMBER} {NUMBER} {NUMBER} {NUMBER}")
 MASTER = re.compile(r"block: master (\S+) (\d+) (\d+) (\d+) (\S+)")
-ROW = re.compile(r"block: row (\S+) (\S+) (\S+)")
+BOUNDS = rf"{NUMBER} {NUMBER} {NUMBER} {NUMBER}"
+ROW = re.compile(rf"block: row (\S+) (\S+) (\S+) {BOUNDS}")
+INSTANCES = re.compile(r"block: instances (\d+)")
+INSTANCE = re.compile(rf"block: instance (\S+) (\S+) (\S+) (\S+) {BOUNDS}")
+NETS = re.compile(r"block: nets (\d+)")
+NET = re.compile(r"block: net (\S+) (\S+) (wire|none)")
 MARKERS = re.compile(r"block: markers (\d+)")
 
 COORDINATE = r"(-?\d+\.\d{4})"
@@ -49,6 +57,27 @@ class Master:
 
 
 @dataclass
+class Row:
+    site: str
+    orientation: str
+    box: tuple
+
+
+@dataclass
+class Instance:
+    master: str
+    status: str
+    orientation: str
+    box: tuple
+
+
+@dataclass
+class Net:
+    type: str
+    wired: bool
+
+
+@dataclass
 class Block:
     design: str = None
     units: int = None
@@ -56,7 +85,19 @@ class Block:
     core: tuple = None
     masters: dict = field(default_factory=dict)
     rows: dict = field(default_factory=dict)
+    instance_count: int = None
+    instances: dict = field(default_factory=dict)
+    net_count: int = None
+    nets: dict = field(default_factory=dict)
     markers: int = None
+
+
+@dataclass
+class RowEnd:
+    row: str
+    side: str
+    core_edge: bool
+    instances: list
 
 
 @dataclass
@@ -65,6 +106,10 @@ class Violation:
     sources: str
     box: tuple
     layer: str
+
+
+def bounds(groups):
+    return tuple(int(value) for value in groups)
 
 
 def parse(text):
@@ -82,20 +127,63 @@ def parse(text):
         elif (match := UNITS.fullmatch(line)) and block.units is None and int(match.group(1)) > 0:
             block.units = int(match.group(1))
         elif (match := AREA.fullmatch(line)) and getattr(block, match.group(1)) is None:
-            setattr(block, match.group(1), tuple(int(value) for value in match.groups()[1:]))
+            setattr(block, match.group(1), bounds(match.groups()[1:]))
         elif (match := MASTER.fullmatch(line)) and match.group(1) not in block.masters:
             name, instances, width, height, kind = match.groups()
             block.masters[name] = Master(int(instances), int(width), int(height), kind)
         elif (match := ROW.fullmatch(line)) and match.group(1) not in block.rows:
-            block.rows[match.group(1)] = (match.group(2), match.group(3))
+            block.rows[match.group(1)] = Row(match.group(2), match.group(3), bounds(match.groups()[3:]))
+        elif (match := INSTANCES.fullmatch(line)) and block.instance_count is None:
+            block.instance_count = int(match.group(1))
+        elif ((match := INSTANCE.fullmatch(line)) and block.instance_count is not None
+              and match.group(1) not in block.instances):
+            name, master, status, orientation = match.groups()[:4]
+            block.instances[name] = Instance(master, status, orientation, bounds(match.groups()[4:]))
+        elif (match := NETS.fullmatch(line)) and block.net_count is None:
+            block.net_count = int(match.group(1))
+        elif (match := NET.fullmatch(line)) and block.net_count is not None and match.group(1) not in block.nets:
+            block.nets[match.group(1)] = Net(match.group(2), match.group(3) == "wire")
         elif (match := MARKERS.fullmatch(line)) and block.markers is None:
             block.markers = int(match.group(1))
         else:
             raise BlockError(f"unparsed or repeated report line: {line!r}")
-    missing = [name for name in ("design", "units", "die", "core", "markers") if getattr(block, name) is None]
+    names = ("design", "units", "die", "core", "instance_count", "net_count", "markers")
+    missing = [name.replace("_count", "s") for name in names if getattr(block, name) is None]
     if missing or not done:
         raise BlockError(f"the report has no {', '.join(missing) or 'end'}")
+    if len(block.instances) != block.instance_count:
+        raise BlockError(f"the report lists {len(block.instances)} instances of {block.instance_count}")
+    if len(block.nets) != block.net_count:
+        raise BlockError(f"the report lists {len(block.nets)} signal nets of {block.net_count}")
+    counted = Counter(instance.master for instance in block.instances.values())
+    if counted != Counter({name: master.instances for name, master in block.masters.items()}):
+        raise BlockError("the instances disagree with the master counts")
     return block
+
+
+def row_ends(block):
+    """Each end of each row, with the instances of that row that reach it."""
+    ends = []
+    for name, row in block.rows.items():
+        x0, y0, x1, y1 = row.box
+        inside = sorted(key for key, instance in block.instances.items()
+                        if instance.box[1] == y0 and instance.box[3] == y1
+                        and instance.box[0] >= x0 and instance.box[2] <= x1)
+        for side, index, core_index in (("left", 0, 0), ("right", 2, 2)):
+            reaching = [key for key in inside if block.instances[key].box[index] == row.box[index]]
+            ends.append(RowEnd(name, side, row.box[index] == block.core[core_index], reaching))
+    return ends
+
+
+def flop_ends(block, ends):
+    """The ends that one flop holds alone."""
+    return [end for end in ends if len(end.instances) == 1 and block.instances[end.instances[0]].master == FLOP]
+
+
+def edge_flops(block, ends):
+    """The ends at the core edge that one fixed flop holds alone."""
+    return [end for end in flop_ends(block, ends)
+            if end.core_edge and block.instances[end.instances[0]].status == FIXED]
 
 
 def violations(text):
@@ -170,25 +258,42 @@ def default_lefs(root):
             *sorted(path for path in ours.glob("*.lef") if path.name != "site.lef")]
 
 
+def limited(lines, total, what):
+    if total > SHOWN:
+        return lines[:SHOWN] + [f"and {total - SHOWN} more {what}"]
+    return lines
+
+
 def failures(block, found):
     """Each reason the block fails, as a line."""
     lines = []
     for name, master in sorted(block.masters.items()):
         if name.startswith(KIT_PREFIX):
             lines.append(f"kit master {name} has {master.instances} instance{'' if master.instances == 1 else 's'}")
-    for name, (site, _) in block.rows.items():
-        if site != SITE:
-            lines.append(f"row {name} is on site {site}, not {SITE}")
+    for name, row in block.rows.items():
+        if row.site != SITE:
+            lines.append(f"row {name} is on site {row.site}, not {SITE}")
     if not block.rows:
         lines.append("no rows")
     if not block.masters:
         lines.append("no instances")
-    for violation in found[:SHOWN]:
+
+    unwired = sorted(name for name, net in block.nets.items() if not net.wired)
+    lines += limited([f"signal net {name} has no wire" for name in unwired], len(unwired), "signal nets without a wire")
+
+    ends = row_ends(block)
+    for end in ends:
+        if len(end.instances) > 1:
+            lines.append(f"{', '.join(end.instances)} all reach the {end.side} end of row {end.row}")
+    if block.rows and block.instances and not edge_flops(block, ends):
+        lines.append(f"no fixed {FLOP} ends a row at the core edge")
+
+    shown = []
+    for violation in found:
         x0, y0, x1, y1 = violation.box
-        lines.append(f"routing violation {violation.type} on {violation.layer} at ({x0:g}, {y0:g}) - ({x1:g}, {y1:g}) "
+        shown.append(f"routing violation {violation.type} on {violation.layer} at ({x0:g}, {y0:g}) - ({x1:g}, {y1:g}) "
                      f"from {violation.sources or 'no source'}")
-    if len(found) > SHOWN:
-        lines.append(f"and {len(found) - SHOWN} more routing violations")
+    lines += limited(shown, len(found), "routing violations")
     return lines
 
 
@@ -204,11 +309,15 @@ def summary(block, found):
         for name, master in sorted(block.masters.items()):
             lines.append(f"{name:<{width}} {master.instances:>9}")
 
-    sites = dict.fromkeys(site for site, _ in block.rows.values())
-    orientations = Counter(orientation for _, orientation in block.rows.values())
+    sites = dict.fromkeys(row.site for row in block.rows.values())
+    orientations = Counter(row.orientation for row in block.rows.values())
     if block.rows:
         lines.append(f"{len(block.rows)} row{'' if len(block.rows) == 1 else 's'} on {', '.join(sites)}: "
                      + ", ".join(f"{count} {name}" for name, count in orientations.items()))
+        ends = row_ends(block)
+        lines.append(f"{len(flop_ends(block, ends))} of {len(ends)} row ends hold a flop")
+        for end in edge_flops(block, ends):
+            lines.append(f"{end.instances[0]} fixed at the {end.side} core edge in row {end.row}")
     else:
         lines.append("no rows")
 
@@ -221,6 +330,8 @@ def summary(block, found):
         filled = sum(master.instances * master.width * master.height for master in block.masters.values())
         lines.append(f"utilisation {100 * cells / core_area:.1f} % without fills, {100 * filled / core_area:.1f} % "
                      "with them")
+    unwired = sum(not net.wired for net in block.nets.values())
+    lines.append(f"{len(block.nets)} signal nets, {unwired} without a wire")
     lines.append(f"violations = {len(found)}")
     return lines
 

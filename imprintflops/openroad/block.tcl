@@ -47,7 +47,30 @@ dict for {name count} $counts {
     puts "block: master $name $count [$master getWidth] [$master getHeight] [$master getType]"
 }
 foreach row [$block getRows] {
-    puts "block: row [$row getName] [[$row getSite] getName] [$row getOrient]"
+    set box [$row getBBox]
+    puts "block: row [$row getName] [[$row getSite] getName] [$row getOrient]\
+        [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
+}
+puts "block: instances [llength [$block getInsts]]"
+foreach inst [$block getInsts] {
+    set box [$inst getBBox]
+    puts "block: instance [$inst getName] [[$inst getMaster] getName] [$inst getPlacementStatus]\
+        [$inst getOrient] [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
+}
+
+# SIGNAL NETS
+# After global routing a net has guides but no wire, so a routing-stage
+# database reads as wholly unrouted.
+set signals {}
+foreach net [$block getNets] {
+    if {[$net getSigType] ni {POWER GROUND}} {
+        lappend signals $net
+    }
+}
+puts "block: nets [llength $signals]"
+foreach net $signals {
+    set wire [expr {[$net getWire] eq "NULL" ? "none" : "wire"}]
+    puts "block: net [$net getName] [$net getSigType] $wire"
 }
 puts "block: markers [$category getMarkerCount]"
 puts "block: done"

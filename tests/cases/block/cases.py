@@ -2,8 +2,9 @@ import sys
 from pathlib import Path
 
 # CLEAN BLOCK
-# Two rows of our cells on the sky130hs technology. The met2 wires of nets a
-# and b are 0.14 um apart, the least spacing of met2.
+# Two rows of our cells on the sky130hs technology. The flop is fixed against
+# the right core edge, and the met2 wires of nets a and b are 0.14 um apart,
+# the least spacing of met2.
 CLEAN = """\
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
@@ -23,8 +24,8 @@ GCELLGRID X 0 DO 3 STEP 7200 ;
 GCELLGRID Y 0 DO 2 STEP 7200 ;
 COMPONENTS 7 ;
     - tap_0 ifl_tap_1 + PLACED ( 1440 3330 ) N ;
-    - flop_0 ifl_sdfq_1 + PLACED ( 1920 3330 ) N ;
-    - fill_0 ifl_fill_2 + PLACED ( 13440 3330 ) N ;
+    - fill_0 ifl_fill_2 + PLACED ( 1920 3330 ) N ;
+    - flop_0 ifl_sdfq_1 + FIXED ( 2880 3330 ) N ;
     - tap_1 ifl_tap_1 + PLACED ( 1440 6660 ) FS ;
     - fill_1 ifl_fill_8 + PLACED ( 1920 6660 ) FS ;
     - fill_2 ifl_fill_4 + PLACED ( 5760 6660 ) FS ;
@@ -45,9 +46,23 @@ COMPONENTS = CLEAN[CLEAN.index("COMPONENTS 7 ;"):CLEAN.index("SPECIALNETS")]
 ROWS = CLEAN[CLEAN.index("ROW ROW_0"):CLEAN.index("TRACKS")]
 GRID = CLEAN[CLEAN.index("GCELLGRID"):CLEAN.index("COMPONENTS")]
 
+FLOP = "    - flop_0 ifl_sdfq_1 + FIXED ( 2880 3330 ) N ;\n"
+ROW_0 = CLEAN[CLEAN.index("    - tap_0"):CLEAN.index("    - tap_1")]
+NETS = CLEAN[CLEAN.index("NETS 2 ;"):CLEAN.index("END NETS")]
+
 # ONE CHANGE A CASE
 CHANGES = {
     "clean": [],
+    "flop_at_left_edge": [(ROW_0, "    - flop_0 ifl_sdfq_1 + FIXED ( 1440 3330 ) N ;\n"
+                                  "    - tap_0 ifl_tap_1 + PLACED ( 12960 3330 ) N ;\n"
+                                  "    - fill_0 ifl_fill_2 + PLACED ( 13440 3330 ) N ;\n")],
+    "flop_placed": [("flop_0 ifl_sdfq_1 + FIXED", "flop_0 ifl_sdfq_1 + PLACED")],
+    "flop_inside": [(ROW_0, "    - tap_0 ifl_tap_1 + PLACED ( 1440 3330 ) N ;\n"
+                            "    - flop_0 ifl_sdfq_1 + FIXED ( 1920 3330 ) N ;\n"
+                            "    - fill_0 ifl_fill_2 + PLACED ( 13440 3330 ) N ;\n")],
+    "tap_beside_flop": [("COMPONENTS 7 ;", "COMPONENTS 8 ;"),
+                        (FLOP, FLOP + "    - tap_2 ifl_tap_1 + PLACED ( 13920 3330 ) N ;\n")],
+    "unwired_net": [(NETS, NETS.replace("NETS 2 ;", "NETS 3 ;") + "    - c ( flop_0 CLK ) ;\n")],
     "kit_master": [("fill_0 ifl_fill_2 ", "fill_0 sky130_fd_sc_hs__fill_2 ")],
     "unit_row": [("ROW ROW_1 ifl_hs", "ROW ROW_1 unit")],
     "spacing": [("( 3400 10400 )", "( 3395 10400 )")],
@@ -55,7 +70,7 @@ CHANGES = {
     "no_instances": [(COMPONENTS, "COMPONENTS 0 ;\nEND COMPONENTS\n")],
     "one_row_one_instance": [
         (ROWS, ROWS.splitlines(keepends=True)[0]),
-        (COMPONENTS, "COMPONENTS 1 ;\n    - tap_0 ifl_tap_1 + PLACED ( 1440 3330 ) N ;\nEND COMPONENTS\n"),
+        (COMPONENTS, f"COMPONENTS 1 ;\n{FLOP}END COMPONENTS\n"),
     ],
     "no_gcell_grid": [(GRID, "")],
 }
