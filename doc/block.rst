@@ -1,17 +1,19 @@
 Routed block
 ============
 
-The first block is a scan chain of 16 ``ifl_sdfq_1``, placed and routed by
-OpenROAD-flow-scripts on the sky130hs platform with our cells only. It shows
-that the library abuts and routes in a real block, and ``signoff``'s routed
-check runs DRC and LVS on its final GDS.
+The block is a scan chain of 32 ``ifl_sdfq_1``, placed and routed by
+OpenROAD-flow-scripts on the sky130hs platform with our cells only, at a core
+utilisation of 60 % or more and with one flop fixed at a row end. It shows that
+the library abuts and routes in a block as dense as a real one, and
+``signoff``'s routed check runs DRC and LVS on its final GDS.
 
 Design
 ------
 
 ``block/netlist.py`` writes the structural netlist, which the flow takes in
 place of synthesis (``SYNTH_NETLIST_FILES``), so no synthesis chooses a cell.
-``make block`` writes it with 16 flops.
+``make block`` writes it with ``BLOCK_FLOPS`` flops, 32, on every run, so that
+``make block BLOCK_FLOPS=64`` builds a larger chain.
 
 .. list-table::
    :header-rows: 1
@@ -29,17 +31,44 @@ place of synthesis (``SYNTH_NETLIST_FILES``), so no synthesis chooses a cell.
    * - ``scan_in``
      - input
      - SCD of ``flop_0``
-   * - ``d[15:0]``
+   * - ``d[31:0]``
      - input
      - D of ``flop_N``
    * - ``scan_out``
      - output
-     - Q of ``flop_15``
+     - Q of ``flop_31``
 
 Q of each flop drives SCD of the next. The platform's tapcell script places
 ``ifl_tap_1`` and the filler step fills each gap with our fills, widest first.
 ``block/constraint.sdc`` sets a 10 ns clock and 2 ns port budgets, which the
 flow times with the flop's tt Liberty.
+
+Row-end flop
+------------
+
+A flop that ends a row has no neighbour beyond its edge, so its n-well must
+enclose its p-diffusion on its own (diff/tap.8, see "Row template" in
+imprintflops architecture). Left to the placer, a flop ended 1 of 24 row ends
+at 32 flops and none of 26 at 36 (the design review, DR21). The hook
+``block/row_end_flop.tcl`` therefore places one flop before placement, so that
+every block draws that case.
+
+The platform's ``tapcell`` step (``-distance 14``) places taps like this:
+
+- in the bottom and top rows, every 29 sites (13.92 um), the first 13.92 um
+  from the row's start;
+- in the other R0 rows every 58 sites (27.84 um), the first 13.92 um from the
+  start, and in the other MX rows every 58 sites, the first 27.84 um from the
+  start;
+- no tap at a row's start, and the last tap where the pitch ends, so the room
+  after it changes with the core width.
+
+The hook runs as ``POST_TAPCELL_TCL``, after the taps and before placement. It
+takes the first ``ifl_sdfq_1`` by name (``flop_0``), takes the lowest row whose
+last tap leaves at least the flop's width to the right core edge, and places
+the flop there against the edge in the row's orientation, FIXED. It fails the
+flow when no row has the room. The placer and the detailed placer then work
+around it.
 
 Flow settings
 -------------
@@ -71,8 +100,13 @@ Yosys's own folders there too, so that nothing is written outside ``build/``.
      - the kit's fills stand on the ``unit`` site. The platform sets this with
        ``?=``, so ours hold
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 40, 0.60
-     - 16 flops over 11 rows, with gaps for every fill width
+     - 60, 0.70
+     - the density of a real block. 0.70 is the least target that global
+       placement takes at this size: at 0.60 it warns (GPL-0302) and
+       raises the target to 0.70
+   * - ``POST_TAPCELL_TCL``
+     - ``block/row_end_flop.tcl``
+     - a flop always ends a row (see above)
    * - ``GDS_LAYER_MAP``
      - ``block/sky130.map``
      - see below
@@ -107,10 +141,7 @@ that names the cell it waits for.
 Timing
 ------
 
-With the flop's Liberty read, ``report_metrics`` ran in each of three runs of
-``make block`` pinned to two cores, on the cells and libraries of commit
-795599d, so the flow's own report is back. The first and the last report
-gave the same figures, and the middle one was not kept.
+The flow's own report of the run in Results, on the flop's tt Liberty:
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +150,9 @@ gave the same figures, and the middle one was not kept.
    * - figure
      - value
    * - worst setup slack at 10 ns
-     - 7.73 ns
+     - 7.73 ns, ``flop_31`` to ``scan_out``
    * - worst hold slack
-     - 0.37 ns, ``flop_8`` to ``flop_9`` through SCD
+     - 0.37 ns, ``flop_22`` to ``flop_23`` through SCD
    * - least clock period
      - 2.27 ns
 
@@ -145,11 +176,30 @@ the kit's label layers, and the flow reads it through ``GDS_LAYER_MAP``.
 Checks
 ------
 
-``imprintflops block`` reads the final database in OpenROAD and fails on any
-``sky130_fd_sc_hs__`` master, on any row whose site is not ``ifl_hs``, and on
-any violation that OpenROAD's detailed-route checker finds in the database.
-``make block`` runs it after the flow. ``tests/test_block.py`` runs it on
-cases in ``tests/cases/block/``.
+``imprintflops block`` reads a database in OpenROAD
+(``imprintflops/openroad/block.tcl``), runs the detailed router's checker on
+it, and fails on:
+
+- any ``sky130_fd_sc_hs__`` master, and any row whose site is not ``ifl_hs``;
+- any signal net without a wire. A database of the global-routing stage has
+  guides but no wires, and once passed the check with zero violations;
+- a block without a fixed ``ifl_sdfq_1`` that alone reaches a row's end at the
+  core edge. Two instances that reach one row end (a tap beside the flop at
+  the edge) fail on their own line;
+- any violation that the checker finds.
+
+It prints how many row ends a flop holds and which fixed flop ends a row at
+the core edge. A report line that it cannot read, a count of instances or
+nets that disagrees with the lines listed, a missing file, tool or section, a
+crash and a time-out end in an error, never a pass. ``make block`` runs it on
+``6_final.odb``.
+
+``tests/test_block.py`` runs it on the DEF cases of
+``tests/cases/block/cases.py`` and on report lines, and, after ``make block``
+(``pytest -m built``), on the built block's databases: ``6_final.odb`` passes,
+and ``5_1_grt.odb``, a copy with the wire of ``scan_enable`` taken out
+(``unroute_net.tcl``) and copies with the row-end flop no longer fixed or one
+site from the edge (``move_flop.tcl``) fail.
 
 ``signoff run`` then judges the block in its routed check: the block uses
 every row cell as now drawn, and its GDS passes Magic's and KLayout's DRC and
@@ -159,9 +209,9 @@ and density.
 Results
 -------
 
-From ``make test`` in the CI run of commit 5fec36b, on a clean clone pinned to
-two cores. The flow is deterministic, and the stage databases' checksums were
-the same in the runs before it.
+From ``taskset -c 2,3 make block`` at commit 17cfca3, twice, on the cells and
+libraries that ``make`` built from that commit. Both runs gave the same stage
+databases (the detailed route's checksum begins 7faf4aee).
 
 .. list-table::
    :header-rows: 1
@@ -170,24 +220,70 @@ the same in the runs before it.
    * - figure
      - value
    * - flops, rows
-     - 16, 11 rows on ``ifl_hs`` (6 R0, 5 MX), 80 sites each
+     - 32, 12 rows on ``ifl_hs`` (6 R0, 6 MX), 93 sites each
    * - die, core
-     - 41.17 x 41.17 um, 38.40 x 36.63 um
+     - 47.23 x 47.23 um, 44.64 x 39.96 um
    * - utilisation of the core, fills left out
-     - 45.1 %
+     - 70.7 %
    * - masters in the final database
-     - ``ifl_sdfq_1`` 16, ``ifl_tap_1`` 13, ``ifl_fill_8`` 47, ``ifl_fill_4``
-       15, ``ifl_fill_2`` 15, ``ifl_fill_1`` 17, no kit master
+     - ``ifl_sdfq_1`` 32, ``ifl_tap_1`` 21, ``ifl_fill_8`` 18, ``ifl_fill_4``
+       31, ``ifl_fill_2`` 19, ``ifl_fill_1`` 21, no kit master
+   * - row ends that a flop holds
+     - 1 of 24, ``flop_0``, fixed by the hook at the right end of ``ROW_1``
+       (MX), where the last tap left 16.32 um
    * - detailed route
-     - 0 violations, 528 um of wire (met1 196, met2 230, met3 101), 186 vias
+     - 0 violations, 1469 um of wire (met1 580, met2 765, met3 122), 344 vias
    * - ``imprintflops block`` on ``6_final.odb``
-     - 0 violations
-   * - ``signoff`` routed
-     - passes: every row cell used as drawn, Magic and KLayout DRC clean.
-       ``signoff run --only routed -v`` on the same database prints
-       "lvs: 512 devices match"
+     - 67 signal nets, 0 without a wire, 0 violations
    * - flow stages, s
-     - synthesis 2, floorplan 8, placement 11, CTS 2, global route 4,
-       detailed route 4, fill 4, merge 3, report 3, 41 in all
+     - synthesis 2, floorplan 8, placement 10, CTS 2, global route 4,
+       detailed route 9, fill 4, merge 3, report 4, 46 in all
    * - ``make block`` with the flow's own overhead
-     - 78 s
+     - 78 s and 81 s
+
+``signoff run signoff/imprintflops.toml --only routed -v`` on the same
+database:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - result
+   * - ``uses`` of every row cell
+     - pass, as now drawn
+   * - ``lvs``
+     - pass, 1024 devices match
+   * - ``drc/KLayout``
+     - pass
+   * - ``drc/Magic``
+     - fails with 8 diff/tap.8 markers ("N-well overlap of P-Diffusion <
+       0.18um"), all at x 45.90 to 46.115 um, y 6.74 to 7.66 um, the right
+       core edge inside ``flop_0``
+
+Those markers are the row-end case that the hook is there to draw. They stay
+until the cells' n-well reaches 0.19 um past each side edge, as the row
+template states.
+
+Larger chains, run the same way with ``BLOCK_FLOPS`` and the settings given,
+still fail ``imprintflops block`` on one li1 "Metal Spacing" marker on SCE of
+an MX flop, where the router's li1 via pad fills the 0.17 um bar of the
+L-shaped pin and stops 0.07 um short of the joint with its leg:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - flops
+     - settings
+     - li1 markers
+   * - 64
+     - ``CORE_UTILIZATION`` 60, ``PLACE_DENSITY`` 0.60 or 0.65, without the
+       hook
+     - 1, on ``flop_6``
+   * - 64
+     - ``CORE_UTILIZATION`` 60, ``PLACE_DENSITY`` 0.70, without the hook
+     - none
+   * - 128
+     - ``CORE_UTILIZATION`` 60, ``PLACE_DENSITY`` 0.70, with the hook
+     - 1, on ``flop_102``
