@@ -161,12 +161,12 @@ test: .venv/.done .venv-hdl21/.done
 		echo "== build took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) extract char $(LIBS) $(CELLS:%=build/verilog/%.v); char=$$?; \
 		echo "== characterisation took $$(( $$(date +%s) - start )) s"; \
-		start=$$(date +%s); $(VENV)/python -m pytest -q -m built; built=$$?; \
-		echo "== pytest of the build took $$(( $$(date +%s) - start )) s"; \
 		start=$$(date +%s); $(MAKE) -k access; access=$$?; \
 		echo "== pin access took $$(( $$(date +%s) - start )) s"; \
 		start=$$(date +%s); $(MAKE) block; block=$$?; \
 		echo "== block took $$(( $$(date +%s) - start )) s"; \
+		start=$$(date +%s); $(VENV)/python -m pytest -q -m built; built=$$?; \
+		echo "== pytest of the build took $$(( $$(date +%s) - start )) s"; \
 		start=$$(date +%s); signoff run signoff/imprintflops.toml; status=$$?; \
 		echo "== signoff run took $$(( $$(date +%s) - start )) s"; \
 		if [ $$char -ne 0 ]; then echo "make test: characterisation failed (above)"; exit 1; fi; \

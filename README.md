@@ -10,7 +10,7 @@ imprintflops draws mux-scan and load-enable D flip-flops for SKY130 (sky130A) on
 | `make extract` | writes `build/extracted/ifl_sdfq_1.spice` with `signoff extract`, the netlist that characterisation reads |
 | `make char` | characterises ifl_sdfq_1 at both corners of the limits file with `imprintflops char`, into `build/char/CORNER/ifl_sdfq_1.json` |
 | `make block` | writes the scan chain's netlist, places and routes it with OpenROAD-flow-scripts under `build/block`, and checks the final database with `imprintflops block` |
-| `make test` | runs pytest, builds and characterises the library, runs the tests that read the build's figures (`pytest -m built`), counts each cell's pin access (`make access`), routes the block, and runs `signoff run signoff/imprintflops.toml` |
+| `make test` | runs pytest, builds and characterises the library, counts each cell's pin access (`make access`), routes the block, runs the tests that read the build and the block (`pytest -m built`), and runs `signoff run signoff/imprintflops.toml` |
 | `make kit` | extracts sky130_fd_sc_hs__sdfxtp_1 from the platform GDS with `imprintflops/magic/extract.tcl` and characterises it with `imprintflops char` into `build/kit/char`, for the comparison. Run by hand; `make test` does not call it |
 | `make compare` | runs ifl_sdfq_1 and sky130_fd_sc_hs__sdfxtp_1 in the kit_sdfq_1 bench at every corner, reads both tt Liberty files and both LEFs, and writes `doc/comparison.rst` for committing. Run by hand after characterisation; `make test` does not call it |
 | `make views` | copies the built .mag, LEF, CDL, Liberty and Verilog into `views/` for committing |
@@ -64,6 +64,6 @@ A .mag must begin with the word `magic`, so the committed layouts cannot say in 
 
 ## Block
 
-`block/` holds an OpenROAD-flow-scripts design on the sky130hs platform that uses our cells only: a scan chain of 16 `ifl_sdfq_1`, with `ifl_tap_1` placed by the platform's tapcell script and our four fills placed by the filler step. `block/netlist.py` writes its structural netlist, which the flow takes in place of synthesis. The flow writes only under `build/block`. `signoff`'s routed check runs DRC and LVS on the block's final GDS.
+`block/` holds an OpenROAD-flow-scripts design on the sky130hs platform that uses our cells only: a scan chain of 32 `ifl_sdfq_1` at a core utilisation of 60 %, with `ifl_tap_1` placed by the platform's tapcell script, one flop fixed at a row end by `block/row_end_flop.tcl` and our four fills placed by the filler step. `block/netlist.py` writes its structural netlist, which the flow takes in place of synthesis. The flow writes only under `build/block`. `signoff`'s routed check runs DRC and LVS on the block's final GDS.
 
 The first block has no clock tree. Its clock is routed as a plain net, because we have no buffer or clock buffer with a Liberty view yet, and `repair_design` and `clock_tree_synthesis` are replaced with nothing. `doc/block.rst` gives the settings, the results and what waits for which cell.
