@@ -209,9 +209,9 @@ and density.
 Results
 -------
 
-From ``taskset -c 2,3 make block`` at commit 17cfca3, twice, on the cells and
-libraries that ``make`` built from that commit. Both runs gave the same stage
-databases (the detailed route's checksum begins 7faf4aee).
+From ``taskset -c 0,1 make block`` at commit 5bce45b, on the cells and
+libraries that ``make`` built from that commit, with the n-well past the
+cells' side edges and each pin one wide li1 rectangle.
 
 .. list-table::
    :header-rows: 1
@@ -226,64 +226,71 @@ databases (the detailed route's checksum begins 7faf4aee).
    * - utilisation of the core, fills left out
      - 70.7 %
    * - masters in the final database
-     - ``ifl_sdfq_1`` 32, ``ifl_tap_1`` 21, ``ifl_fill_8`` 18, ``ifl_fill_4``
-       31, ``ifl_fill_2`` 19, ``ifl_fill_1`` 21, no kit master
+     - ``ifl_sdfq_1`` 32, ``ifl_tap_1`` 21, ``ifl_fill_8`` 23, ``ifl_fill_4``
+       25, ``ifl_fill_2`` 11, ``ifl_fill_1`` 21, no kit master
    * - row ends that a flop holds
-     - 1 of 24, ``flop_0``, fixed by the hook at the right end of ``ROW_1``
-       (MX), where the last tap left 16.32 um
+     - 3 of 24, among them ``flop_0``, fixed by the hook at the right end of
+       ``ROW_1``
    * - detailed route
-     - 0 violations, 1469 um of wire (met1 580, met2 765, met3 122), 344 vias
+     - 0 violations, 1337 um of wire (met1 616, met2 573, met3 147), 348 vias
    * - ``imprintflops block`` on ``6_final.odb``
      - 67 signal nets, 0 without a wire, 0 violations
    * - flow stages, s
-     - synthesis 2, floorplan 8, placement 10, CTS 2, global route 4,
-       detailed route 9, fill 4, merge 3, report 4, 46 in all
-   * - ``make block`` with the flow's own overhead
-     - 78 s and 81 s
+     - 53 in all, 10 of them detailed route
+   * - timing (10 ns clock)
+     - worst setup slack 7.72 ns, hold slack 0.37 ns, least period 2.28 ns
 
 ``signoff run signoff/imprintflops.toml --only routed -v`` on the same
-database:
+database passed: every row cell is used as now drawn, LVS matched 1024
+devices, and Magic's and KLayout's DRC found no violation. On the drawing of
+commit 17cfca3, whose n-well stopped at the cell edges, the same check failed
+on 8 diff/tap.8 markers at the right core edge inside ``flop_0``.
+
+Pin shapes in larger blocks
+---------------------------
+
+The same chains, before and after the pins became one wide rectangle each,
+with ``CORE_UTILIZATION`` 60 and the ``PLACE_DENSITY`` given, without the
+row-end hook, on two cores. Before is the LEF of commit d2018c0, after that of
+commit 335cef6. Each cell gives the li1 markers that ``imprintflops block``
+found on ``6_final.odb``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
-
-   * - item
-     - result
-   * - ``uses`` of every row cell
-     - pass, as now drawn
-   * - ``lvs``
-     - pass, 1024 devices match
-   * - ``drc/KLayout``
-     - pass
-   * - ``drc/Magic``
-     - fails with 8 diff/tap.8 markers ("N-well overlap of P-Diffusion <
-       0.18um"), all at x 45.90 to 46.115 um, y 6.74 to 7.66 um, the right
-       core edge inside ``flop_0``
-
-Those markers are the row-end case that the hook is there to draw. They stay
-until the cells' n-well reaches 0.19 um past each side edge, as the row
-template states.
-
-Larger chains, run the same way with ``BLOCK_FLOPS`` and the settings given,
-still fail ``imprintflops block`` on one li1 "Metal Spacing" marker on SCE of
-an MX flop, where the router's li1 via pad fills the 0.17 um bar of the
-L-shaped pin and stops 0.07 um short of the joint with its leg:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
+   :widths: 16 16 34 34
 
    * - flops
-     - settings
-     - li1 markers
+     - density
+     - before
+     - after
+   * - 32
+     - 0.60, 0.70, 0.80
+     - 0, 0, 0
+     - 0, 0, 0
    * - 64
-     - ``CORE_UTILIZATION`` 60, ``PLACE_DENSITY`` 0.60 or 0.65, without the
-       hook
-     - 1, on ``flop_6``
+     - 0.60
+     - 1, SCE of ``flop_6``
+     - detailed placement failed (DPL-0036)
    * - 64
-     - ``CORE_UTILIZATION`` 60, ``PLACE_DENSITY`` 0.70, without the hook
-     - none
+     - 0.70
+     - 0
+     - 0
+   * - 64
+     - 0.80
+     - 1, SCE
+     - 0
    * - 128
-     - ``CORE_UTILIZATION`` 60, ``PLACE_DENSITY`` 0.70, with the hook
-     - 1, on ``flop_102``
+     - 0.60, 0.80
+     - 0, 0
+     - 0, 0
+   * - 128
+     - 0.70
+     - 0
+     - global route failed: antenna repair placed the platform's diode, which
+       stands on the kit's site (DPL-0033)
+
+Each marker sat where the router's 0.17 um li1 via pad filled the bar of an
+L-shaped SCE pin and stopped 0.07 um short of the joint with its leg. Magic
+and KLayout flagged nothing there. The two runs that did not finish failed
+before detailed routing, on placement at this density and on the platform's
+antenna diode, which the block cannot use.
