@@ -246,20 +246,24 @@ Pins
 
 A signal pin is li1 on an li1 track, three grid nodes tall (0.54 um of li1),
 so that it covers two met1 track crossings. Its crossings lie between the
-first and the last signal track. After routing, the draw widens each pin's
-bar to each side, up to 0.41 um in all, as far as li.3 to other nets' li1 and
-half of li.3 to the cell's edges allow, and fails a pin narrower than
-0.33 um. The pin's label covers the widened rectangle, and the LEF's port is
-that one rectangle, written by Magic's ``lef write -pinonly``, with the rest
-of the net's li1 among the obstructions, as in the kit's hs LEF. With the
-whole net in the port, OpenROAD's ``check_drc`` flagged li1 spacing in dense
-blocks where the router's 0.17 um via pad filled a bar of an L-shaped pin
-0.07 um from the joint of two of its rectangles. Magic and KLayout flagged
-nothing there. CLK carries USE CLOCK. The router holds, and the draw checks again
+first and the last signal track. The router holds, and the draw checks again
 before it accepts a route, that at least two of them keep an mcon with the
 sky130hs L1M1_PR pad clear of the rails and of every other net's met1 by
-met1.2 (DR11). ``imprintflops access`` then counts OpenROAD's access points
-on the LEF (``doc/pin_access.rst``). VGND and VPWR are the met1 rails. VPB is
+met1.2 (DR11).
+
+After routing, the draw widens each pin's bar to each side, up to 0.41 um in
+all, as far as li.3 to other nets' li1 and half of li.3 to the cell's edges
+allow, and fails a pin narrower than 0.33 um. The pin's label covers the
+widened rectangle. The LEF's port is that one rectangle, written by Magic's
+``lef write -pinonly``, and the rest of the net's li1 is among the
+obstructions, as in the kit's hs LEF. With the whole net in the port,
+OpenROAD's ``check_drc`` flagged li1 spacing in dense blocks where the
+router's 0.17 um via pad filled a bar of an L-shaped pin 0.07 um from the
+joint of two of its rectangles. Magic and KLayout flagged nothing there. CLK
+carries USE CLOCK, as in the kit's LEF.
+
+``imprintflops access`` then counts OpenROAD's access points on the LEF
+(``doc/pin_access.rst``). VGND and VPWR are the met1 rails. VPB is
 labelled on the n-well and VNB on the p-well.
 
 In the LEF, VPB and VNB have no shapes. The sky130hs technology LEF has no
