@@ -150,11 +150,11 @@ The flow's own report of the run in Results, on the flop's tt Liberty:
    * - figure
      - value
    * - worst setup slack at 10 ns
-     - 7.73 ns, ``flop_31`` to ``scan_out``
+     - 7.72 ns, ``flop_31`` to ``scan_out``
    * - worst hold slack
-     - 0.37 ns, ``flop_22`` to ``flop_23`` through SCD
+     - 0.37 ns, ``flop_24`` to ``flop_25`` through SCD
    * - least clock period
-     - 2.27 ns
+     - 2.28 ns
 
 The clock enters at the port with no slew and no tree, so every flop sees it
 at once and the table's fastest CLK slew applies.
@@ -237,8 +237,6 @@ cells' side edges and each pin one wide li1 rectangle.
      - 67 signal nets, 0 without a wire, 0 violations
    * - flow stages, s
      - 53 in all, 10 of them detailed route
-   * - timing (10 ns clock)
-     - worst setup slack 7.72 ns, hold slack 0.37 ns, least period 2.28 ns
 
 ``signoff run signoff/imprintflops.toml --only routed -v`` on the same
 database passed: every row cell is used as now drawn, LVS matched 1024

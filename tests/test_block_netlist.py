@@ -2,9 +2,12 @@ import importlib.util
 import re
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import pytest
+
+import commands
 
 ROOT = Path(__file__).parent.parent
 GENERATOR = ROOT / "block" / "netlist.py"
@@ -66,15 +69,10 @@ def test_count_that_is_not_a_number_fails(tmp_path):
 
 def run(count, output, blocks=None):
     arguments = [sys.executable, str(GENERATOR), str(count), str(output)]
-    if blocks is not None:
-        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
-    return subprocess.run(arguments, capture_output=True, text=True, timeout=60)
+    return commands.run(arguments, blocks)
 
 
-def one_error(result, message):
-    assert result.returncode == 1, result.stderr
-    assert len(result.stderr.splitlines()) == 1, result.stderr
-    assert result.stderr.startswith("netlist.py: ") and message in result.stderr, result.stderr
+one_error = partial(commands.one_error, prefix="netlist.py")
 
 
 def test_command_writes_the_netlist(tmp_path):

@@ -1,10 +1,13 @@
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import pytest
 
 from imprintflops.views.cdl import CdlError, convert, read_spice
+
+import commands
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "hdl21_ifl_sdfq_1.spice"
@@ -151,15 +154,10 @@ def test_command_fails_on_missing_file(tmp_path):
 
 def command(output, spice=FIXTURE, blocks=None):
     arguments = [sys.executable, "-m", "imprintflops.views.cdl", str(spice), str(output)]
-    if blocks is not None:
-        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
-    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return commands.run(arguments, blocks)
 
 
-def one_error(result, message):
-    assert result.returncode == 1, result.stderr
-    assert len(result.stderr.splitlines()) == 1, result.stderr
-    assert result.stderr.startswith("imprintflops cdl: ") and message in result.stderr, result.stderr
+one_error = partial(commands.one_error, prefix="imprintflops cdl")
 
 
 def test_output_that_is_a_folder_fails(tmp_path):

@@ -1,5 +1,5 @@
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import pytest
@@ -7,8 +7,9 @@ import pytest
 from imprintflops import clkq, ngspice
 from imprintflops.clkq import FigureError
 
+import commands
+
 CASES = Path(__file__).parent / "cases" / "clkq"
-ROOT = Path(__file__).parent.parent
 HEADER = [".param vdd=1.8", f".include {CASES / 'fake_flops.spice'}"]
 
 
@@ -136,15 +137,10 @@ def test_q_level_just_past_ten_percent_fails(cycle_levels, cycle):
 
 def write_deck(output, blocks=None):
     arguments = [sys.executable, "-m", "imprintflops.clkq", str(output)]
-    if blocks is not None:
-        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
-    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return commands.run(arguments, blocks)
 
 
-def one_error(result, message):
-    assert result.returncode == 1, result.stderr
-    assert len(result.stderr.splitlines()) == 1, result.stderr
-    assert result.stderr.startswith("imprintflops clkq: ") and message in result.stderr, result.stderr
+one_error = partial(commands.one_error, prefix="imprintflops clkq")
 
 
 def test_command_writes_the_deck(tmp_path):

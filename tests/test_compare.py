@@ -3,12 +3,15 @@ import os
 import shutil
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import pytest
 
 from imprintflops import compare, kitbench
 from imprintflops.compare import CompareError, LibertyFigures, interpolate, liberty_figures
+
+import commands
 
 CASES = Path(__file__).parent / "cases" / "compare"
 FLOP = CASES / "flop.lib"
@@ -496,15 +499,10 @@ sys.exit(compare.main(None))
 
 def write_note(output, blocks=None):
     arguments = [sys.executable, "-c", STAND_IN, str(output)]
-    if blocks is not None:
-        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
-    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return commands.run(arguments, blocks)
 
 
-def one_error(result, message):
-    assert result.returncode == 1, result.stderr
-    assert len(result.stderr.splitlines()) == 1, result.stderr
-    assert result.stderr.startswith("imprintflops compare: ") and message in result.stderr, result.stderr
+one_error = partial(commands.one_error, prefix="imprintflops compare")
 
 
 def test_note_is_written_whole(tmp_path):

@@ -1,8 +1,8 @@
 import importlib.util
 import json
-import re
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import pytest
@@ -10,6 +10,8 @@ import pytest
 from imprintflops import liberty
 from imprintflops.lefsize import macro_size
 from imprintflops.views.liberty import LibertyViewError, write_library
+
+import commands
 
 ROOT = Path(__file__).parent.parent
 LEF = ROOT / "views" / "lef"
@@ -326,16 +328,10 @@ def command(tmp_path, output, cells=CELLS, blocks=None):
         cases.write(tmp_path / "char", cases.results(), "tt_025C_1v80")
     arguments = [sys.executable, "-m", "imprintflops.views.liberty", "tt_025C_1v80", str(output), *cells,
                  "--char", str(tmp_path / "char"), "--lef", str(LEF), "--limits", str(LIMITS)]
-    if blocks is not None:
-        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
-    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return commands.run(arguments, blocks)
 
 
-def one_error(result, message):
-    assert result.returncode == 1, result.stderr
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1, result.stderr
-    assert re.match(f"imprintflops liberty: .*{message}", result.stderr), result.stderr
+one_error = partial(commands.one_error, prefix="imprintflops liberty")
 
 
 def test_command_writes_the_library(tmp_path):

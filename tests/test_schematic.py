@@ -1,9 +1,12 @@
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import pytest
 
 from imprintflops.views.cdl import read_spice
+
+import commands
 
 ROOT = Path(__file__).resolve().parents[1]
 VENV = ROOT / ".venv-hdl21"
@@ -120,10 +123,7 @@ def test_unknown_cell_fails_naming_it(tmp_path, cell):
 
 # OUTPUT
 
-def one_error(result, message):
-    assert result.returncode == 1, result.stderr
-    assert len(result.stderr.splitlines()) == 1, result.stderr
-    assert result.stderr.startswith("write_schematic.py: ") and message in result.stderr, result.stderr
+one_error = partial(commands.one_error, prefix="write_schematic.py")
 
 
 def test_output_that_is_a_folder_fails(tmp_path):

@@ -2,6 +2,7 @@ import importlib.util
 import re
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,8 @@ import pytest
 from imprintflops import liberty
 from imprintflops.views.liberty import write_library
 from imprintflops.views.verilog import VerilogViewError, write_verilog
+
+import commands
 
 ROOT = Path(__file__).parent.parent
 LEF = ROOT / "views" / "lef"
@@ -229,16 +232,10 @@ def test_setup_below_zero_reads(tmp_path):
 
 def command(source, output, cell="ifl_sdfq_1", blocks=None):
     arguments = [sys.executable, "-m", "imprintflops.views.verilog", str(source), cell, str(output)]
-    if blocks is not None:
-        arguments = ["bash", "-c", f'ulimit -f {blocks}; exec "$@"', "bash", *arguments]
-    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return commands.run(arguments, blocks)
 
 
-def one_error(result, message):
-    assert result.returncode == 1, result.stderr
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1, result.stderr
-    assert re.match(f"imprintflops verilog: .*{message}", result.stderr), result.stderr
+one_error = partial(commands.one_error, prefix="imprintflops verilog")
 
 
 @pytest.mark.parametrize("word, message", [

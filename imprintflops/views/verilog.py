@@ -27,14 +27,18 @@ def grid_position(index, value, what, where):
     raise VerilogViewError(f"{where}: {what} {value:g} is no point of index {index}")
 
 
-def table_point(group, kind, first, second, where):
+def one_table(group, kind, where):
     found = group.subgroups(kind)
     if len(found) != 1:
         raise VerilogViewError(f"{where}:{group.line}: {len(found)} {kind} tables, not 1")
     try:
-        table = found[0].table()
+        return found[0].table()
     except LibertyError as error:
         raise VerilogViewError(str(error)) from None
+
+
+def table_point(group, kind, first, second, where):
+    table = one_table(group, kind, where)
     if table.index_1 is None or table.index_2 is None:
         raise VerilogViewError(f"{where}:{table.line}: {kind} has no index_1 or index_2")
     row = grid_position(table.index_1, first[1], first[0], f"{where}:{table.line}: {kind}")
@@ -43,14 +47,8 @@ def table_point(group, kind, first, second, where):
 
 
 def pulse_point(group, kind, where):
-    """A pulse width table at the stated CLK slew; a scalar table holds one value for every slew."""
-    found = group.subgroups(kind)
-    if len(found) != 1:
-        raise VerilogViewError(f"{where}:{group.line}: {len(found)} {kind} tables, not 1")
-    try:
-        table = found[0].table()
-    except LibertyError as error:
-        raise VerilogViewError(str(error)) from None
+    """A pulse width table at the stated CLK slew. A scalar table holds one value for every slew."""
+    table = one_table(group, kind, where)
     if table.index_2 is not None:
         raise VerilogViewError(f"{where}:{table.line}: {kind} has an index_2, which a pulse width does not take")
     if table.index_1 is None:
