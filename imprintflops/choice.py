@@ -142,8 +142,6 @@ def choose(candidates, limits):
                     tuple(candidate.name for candidate in eligible), rejected)
 
 
-rank = choose
-
 
 def beaten_by(chosen_name, candidates, limits):
     """Name of the candidate the rule picks over chosen_name, or None when chosen_name wins."""

@@ -57,6 +57,12 @@ def main(argv=None):
                                                         "with the port order of the kit's Liberty")
     kitnetlist.add_argument("output", help="the netlist to write")
 
+    size = commands.add_parser("size", help="draw, extract and simulate a flop family's sizing candidates and "
+                                            "write the chosen widths to cells/FAMILY/sizing.toml")
+    size.add_argument("family")
+    size.add_argument("--workers", type=worker_count, help="worker processes (default: the cores this process may use)")
+    size.add_argument("--runs", metavar="DIR", help="folder of the candidates and decks (default: build/size/FAMILY)")
+
     commands.add_parser("compare", help="compare ifl_sdfq_1 with sky130_fd_sc_hs__sdfxtp_1 and write doc/comparison.rst")
 
     arguments = parser.parse_args(argv)
@@ -71,6 +77,8 @@ def main(argv=None):
         from imprintflops import char as module
     elif arguments.command == "compare":
         from imprintflops import compare as module
+    elif arguments.command == "size":
+        from imprintflops import size as module
     elif arguments.command == "kitnetlist":
         from imprintflops import kitnetlist as module
     else:

@@ -90,21 +90,21 @@ def deck(title, cells, header=(), figures="clkq"):
     return "\n".join(lines) + "\n"
 
 
-def clkq_figures(label):
+def clkq_figures(label, prefix=""):
     clk_n, clk_p = f"v(x{label}.clk_n)", f"v(x{label}.clk_p)"
     return [
-        ".meas tran imbalance_pct param='abs(tplh-tphl)/(0.5*(tplh+tphl))*100'",
+        f".meas tran {prefix}imbalance_pct param='abs({prefix}tplh-{prefix}tphl)/(0.5*({prefix}tplh+{prefix}tphl))*100'",
         "* internal clock phases after the CLK rise of the rising cycle",
-        f".meas tran clk_n_fall when {clk_n}='vdd/2' fall=1 td={time(RISE)}",
-        f".meas tran clk_p_rise when {clk_p}='vdd/2' rise=1 td={time(RISE)}",
-        ".meas tran clock_skew_ps param='(clk_p_rise-clk_n_fall)*1e12'",
+        f".meas tran {prefix}clk_n_fall when {clk_n}='vdd/2' fall=1 td={time(RISE)}",
+        f".meas tran {prefix}clk_p_rise when {clk_p}='vdd/2' rise=1 td={time(RISE)}",
+        f".meas tran {prefix}clock_skew_ps param='({prefix}clk_p_rise-{prefix}clk_n_fall)*1e12'",
         "* CLK charge over swing on both edges of the cycle in which Q holds low. ngspice counts a source's",
         "* current from + to - through it, so the charge that vclk gives on the rise is negative.",
-        f".meas tran clk_charge_rise integ i(vclk_{label}) from={time(HOLD_LOW, CLK_RISE)} "
+        f".meas tran {prefix}clk_charge_rise integ i(vclk_{label}) from={time(HOLD_LOW, CLK_RISE)} "
         f"to={time(HOLD_LOW, CLK_FALL)}",
-        f".meas tran clk_charge_fall integ i(vclk_{label}) from={time(HOLD_LOW, CLK_FALL)} "
+        f".meas tran {prefix}clk_charge_fall integ i(vclk_{label}) from={time(HOLD_LOW, CLK_FALL)} "
         f"to={time(HOLD_LOW + 1)}",
-        ".meas tran clk_cap_ff param='(clk_charge_fall-clk_charge_rise)/2/vdd*1e15'",
+        f".meas tran {prefix}clk_cap_ff param='({prefix}clk_charge_fall-{prefix}clk_charge_rise)/2/vdd*1e15'",
     ]
 
 

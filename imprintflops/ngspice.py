@@ -145,8 +145,16 @@ class Session:
 
 # BATCH RUNS
 
-def run(deck, folder, name="run"):
-    """Run a deck in batch mode in its own folder; the output, or SimulationError on any sign of failure."""
+# A failed measure prints these lines, and so does each measure that is computed from it.
+MEASURE_FAILURE = re.compile(r"^\s*Error: measure\b.*$|^\s*\.meas\b.*failed!?\s*$|^\s*\w+\s*=\s*failed\s*$"
+                             r"|^\s*Undefined parameter \[\w+\]\s*$",
+                             re.IGNORECASE | re.MULTILINE)
+
+
+def run(deck, folder, name="run", measures_may_fail=False):
+    """Run a deck in batch mode in its own folder; the output, or SimulationError on any sign of failure.
+
+    With measures_may_fail a failed measure prints as "NAME = failed" and the caller judges it."""
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulationError("ngspice is not on PATH")
@@ -170,7 +178,7 @@ def run(deck, folder, name="run"):
         raise SimulationError(str(error)) from None
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited {result.returncode}; see {log}")
-    failure = FAILURE.search(output)
+    failure = FAILURE.search(MEASURE_FAILURE.sub("", output) if measures_may_fail else output)
     if failure:
         raise SimulationError(f"{path}: {failure.group(0).strip()!r}; see {log}")
     return output

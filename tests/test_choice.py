@@ -187,7 +187,3 @@ def test_beaten_by_names_the_neighbour_that_wins():
 def test_beaten_by_fails_without_the_chosen_point():
     with pytest.raises(ChoiceError, match="chosen is not among the candidates"):
         beaten_by("chosen", [candidate("wider"), candidate("narrower")], LIMITS)
-
-
-def test_rank_is_the_same_rule():
-    assert choice.rank is choose
