@@ -34,7 +34,7 @@ include cells/hdl21.mk
 
 schematics: $(CELLS:%=build/schematic/%.spice)
 
-build/check/%.ok: build/schematic/%.spice cells/*/%.stick.toml .venv/.done $(SOURCES)
+build/check/%.ok: build/schematic/%.spice cells/*/%.stick.toml $(wildcard cells/*/sizing.toml) .venv/.done $(SOURCES)
 	@mkdir -p $(@D)
 	$(IMPRINTFLOPS) check $*
 	touch $@

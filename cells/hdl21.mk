@@ -19,5 +19,6 @@ HDL21_PACKAGES = hdl21==7.0.0 sky130-hdl21==7.0.0 vlsir==7.0.0 vlsirtools==7.0.0
 
 # SCHEMATICS
 
-build/schematic/%.spice: .venv-hdl21/.done cells/write_schematic.py $(wildcard cells/*/schematic.py)
+build/schematic/%.spice: .venv-hdl21/.done cells/write_schematic.py $(wildcard cells/*/schematic.py) \
+		$(wildcard cells/*/sizing.toml)
 	.venv-hdl21/bin/python cells/write_schematic.py $* $@

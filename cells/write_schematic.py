@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 import io
 import sys
@@ -19,7 +20,7 @@ def family_of(cell):
     return cell[4:].rpartition("_")[0]
 
 
-def load_module(cell):
+def load_module(cell, sizing=None):
     family = family_of(cell)
     path = CELLS_DIRECTORY / family / "schematic.py"
     if not path.is_file():
@@ -30,13 +31,18 @@ def load_module(cell):
     family_module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(family_module)
 
-    if cell not in family_module.CELLS:
+    cells = family_module.CELLS
+    if sizing is not None:
+        if not hasattr(family_module, "cells"):
+            raise LookupError(f"{cell}: family {family} takes no sizing file")
+        cells = family_module.cells(sizing)
+    if cell not in cells:
         raise LookupError(f"{cell}: family {family} has no such cell")
-    return family_module.CELLS[cell]
+    return cells[cell]
 
 
-def write(cell, output):
-    module = load_module(cell)
+def write(cell, output, sizing=None):
+    module = load_module(cell, sizing)
 
     # Name the module after the cell, because Hdl21 names it after its parameters (`.SUBCKT 42_`)
     module.name = cell
@@ -50,12 +56,15 @@ def write(cell, output):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: write_schematic.py CELL OUTPUT", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="write_schematic.py")
+    parser.add_argument("cell")
+    parser.add_argument("output")
+    parser.add_argument("--sizing", metavar="PATH", help="build the cell from this sizing file "
+                                                         "(default: the family's sizing.toml)")
+    arguments = parser.parse_args(argv)
     try:
-        write(*argv)
-    except (LookupError, OutputError) as error:
+        write(arguments.cell, arguments.output, arguments.sizing)
+    except (LookupError, ValueError, OutputError) as error:
         print(f"write_schematic.py: {error}", file=sys.stderr)
         return 1
     return 0

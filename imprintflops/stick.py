@@ -6,6 +6,7 @@ from imprintflops.netlist import Circuit
 
 KINDS = ("nfet", "pfet")
 BREAK = "|"
+SIZING = "sizing.toml"
 
 # A cell that cannot close on poly and li1 may take at most two of the seven
 # met1 tracks between the rails (the architecture's row template).
@@ -92,15 +93,29 @@ def _sequence(path: Path, kind: str, sequence, circuit: Circuit | None) -> tuple
     return tuple(sequence)
 
 
-def load(path, circuit: Circuit | None = None) -> Stick:
-    """Read a stick. Given the schematic, a missing label or device is named where it is missing."""
-    path = Path(path)
+def _read(path: Path) -> dict:
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError) as error:
         raise StickError(f"{path}: cannot read ({error})") from None
     except tomllib.TOMLDecodeError as error:
         raise StickError(f"{path}: not TOML ({error})") from None
+
+
+def _sizing_fingers(path: Path):
+    """The [fingers] table of a sizing file. Its widths are the schematic's."""
+    data = _read(path)
+    for key in data:
+        if key not in ("width", "fingers"):
+            raise StickError(f"{path}: unknown key {key!r}")
+    return data.get("fingers", {})
+
+
+def load(path, circuit: Circuit | None = None) -> Stick:
+    """Read a stick and the finger counts of a sizing.toml beside it. Given the schematic, a missing
+    label or device is named where it is missing."""
+    path = Path(path)
+    data = _read(path)
 
     for key in data:
         if key not in ("cell", "seed", "met1_tracks", "strip", "fingers"):
@@ -151,15 +166,25 @@ def load(path, circuit: Circuit | None = None) -> Stick:
             raise StickError(f"{path}: {where} {device!r}: expected a device, "
                              f"{device} labels a diffusion at {nets[device]}")
 
-    # Fingers
-    fingers = data.get("fingers", {})
-    if not isinstance(fingers, dict):
-        raise StickError(f"{path}: fingers is not a table")
-    for device, count in fingers.items():
-        if device not in devices:
-            raise StickError(f"{path}: fingers {device!r}: not a device of any strip")
-        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-            raise StickError(f"{path}: fingers {device!r}: {count!r} is not a positive integer")
+    # Fingers, from the stick and from the sizing file beside it
+    sources = {path: data.get("fingers", {})}
+    sizing = path.parent / SIZING
+    if sizing.exists():
+        sources[sizing] = _sizing_fingers(sizing)
+    fingers: dict[str, int] = {}
+    found: dict[str, Path] = {}
+    for source, table in sources.items():
+        if not isinstance(table, dict):
+            raise StickError(f"{source}: fingers is not a table")
+        for device, count in table.items():
+            if device in found:
+                raise StickError(f"{found[device]}: fingers {device!r}: given again in {source}")
+            if device not in devices:
+                raise StickError(f"{source}: fingers {device!r}: not a device of any strip")
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise StickError(f"{source}: fingers {device!r}: {count!r} is not a positive integer")
+            fingers[device] = count
+            found[device] = source
 
     # Routing seed
     seed = data.get("seed")
@@ -173,7 +198,7 @@ def load(path, circuit: Circuit | None = None) -> Stick:
         raise StickError(f"{path}: met1_tracks {tracks!r} is not a list of at most {MET1_TRACKS_AT_MOST} "
                          f"different tracks from 1 to {INNER_TRACKS}")
 
-    return Stick(path, cell, strips, dict(fingers), seed, tuple(sorted(tracks)))
+    return Stick(path, cell, strips, fingers, seed, tuple(sorted(tracks)))
 
 
 def segments(sequence) -> tuple[tuple[tuple[int, str], ...], ...]:

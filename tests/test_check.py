@@ -15,9 +15,11 @@ SWAPPED = ("stack VGND..mux_b: stick has mux_n2(SCD), mux_n1(SCE); "
            "schematic has mux_n1(SCE), mux_n2(SCD)")
 
 
-def run(tmp_path, capsys, stick, schematic, cell="ifl_scanmux_1"):
+def run(tmp_path, capsys, stick, schematic, cell="ifl_scanmux_1", sizing=None):
     (tmp_path / "cells" / "case").mkdir(parents=True)
     shutil.copy(CASES / stick, tmp_path / "cells" / "case" / f"{cell}.stick.toml")
+    if sizing:
+        shutil.copy(sizing, tmp_path / "cells" / "case" / "sizing.toml")
     if schematic:
         (tmp_path / "build" / "schematic").mkdir(parents=True)
         shutil.copy(CASES / schematic, tmp_path / "build" / "schematic" / f"{cell}.spice")
@@ -184,10 +186,10 @@ def test_stacks_of_hdl21_output():
 FLOP_43CB838 = CASES / "sdfq_43cb838.spice"
 
 
-def run_flop(tmp_path, capsys, stick, schematic=FLOP_43CB838):
+def run_flop(tmp_path, capsys, stick, schematic=FLOP_43CB838, sizing=None):
     (tmp_path / "build" / "schematic").mkdir(parents=True)
     shutil.copy(schematic, tmp_path / "build" / "schematic" / "ifl_sdfq_1.spice")
-    return run(tmp_path, capsys, stick, None, cell="ifl_sdfq_1")
+    return run(tmp_path, capsys, stick, None, cell="ifl_sdfq_1", sizing=sizing)
 
 
 def edited_flop(tmp_path, old, new):
@@ -213,7 +215,7 @@ def test_flop_passes_with_its_crossings(tmp_path, capsys):
 
 def test_cell_stick_passes_with_its_crossings(tmp_path, capsys):
     code, lines, _ = run_flop(tmp_path, capsys, ROOT / "cells" / "sdfq" / "ifl_sdfq_1.stick.toml",
-                              FIXTURES / "hdl21_ifl_sdfq_1.spice")
+                              FIXTURES / "hdl21_ifl_sdfq_1.spice", ROOT / "cells" / "sdfq" / "sizing.toml")
 
     assert code == 0
     assert lines[-1].endswith("8 series stacks in order, 20 forced crossings with poly to carry each")

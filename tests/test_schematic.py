@@ -11,6 +11,7 @@ import commands
 ROOT = Path(__file__).resolve().parents[1]
 VENV = ROOT / ".venv-hdl21"
 FIXTURE = ROOT / "tests" / "fixtures" / "hdl21_ifl_sdfq_1.spice"
+SIZING = ROOT / "tests" / "cases" / "sizing"
 
 PORTS = ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]
 MODELS = {"nfet": ("sky130_fd_pr__nfet_01v8", "VNB"), "pfet": ("sky130_fd_pr__pfet_01v8", "VPB")}
@@ -52,11 +53,11 @@ out_p pfet Q slave_n VPWR 1.12
 """
 
 
-def run_writer(cell, output):
+def run_writer(cell, output, *options):
     python = VENV / "bin" / "python"
     if not (VENV / ".done").is_file() or not python.is_file():
         pytest.fail(f"{VENV.name} is missing: run `make .venv-hdl21/.done`")
-    return subprocess.run([str(python), "cells/write_schematic.py", cell, str(output)],
+    return subprocess.run([str(python), "cells/write_schematic.py", cell, str(output), *map(str, options)],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -121,10 +122,52 @@ def test_unknown_cell_fails_naming_it(tmp_path, cell):
     assert not output.exists()
 
 
-# OUTPUT
+# SIZING FILE
 
 one_error = partial(commands.one_error, prefix="write_schematic.py")
 
+
+def test_committed_sizing_given_writes_the_same_schematic(tmp_path, written):
+    output = tmp_path / "ifl_sdfq_1.spice"
+    result = run_writer("ifl_sdfq_1", output, "--sizing", "cells/sdfq/sizing.toml")
+    assert result.returncode == 0, result.stderr
+    assert output.read_bytes() == written.read_bytes()
+
+
+def test_changed_width_changes_that_device_only(tmp_path):
+    outputs = []
+    for case in ("table", "wide_clk_p1"):
+        outputs.append(tmp_path / f"{case}.spice")
+        result = run_writer("ifl_sdfq_1", outputs[-1], "--sizing", SIZING / f"{case}.toml")
+        assert result.returncode == 0, result.stderr
+
+    table, wide = (output.read_text().splitlines() for output in outputs)
+    assert len(table) == len(wide)
+    assert len([line for line, other in zip(table, wide) if line != other]) == 1
+    (table,), (wide,) = (read_spice(output) for output in outputs)
+    assert [(device.name, device.parameters["w"], other.parameters["w"])
+            for device, other in zip(table.devices, wide.devices) if device != other] == [("clk_p1", 0.64, 0.84)]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_device", r"unknown_device\.toml: width 'clk_n9': no device clk_n9 in the schematic$"),
+    ("zero_width", r"zero_width\.toml: width 'clk_n1': 0 is not a positive number of um$"),
+    ("nan_width", r"nan_width\.toml: width 'clk_n1': nan is not a positive number of um$"),
+    ("garbled", r"garbled\.toml: not TOML \(.*\)$"),
+    ("missing", r"missing\.toml: cannot read \(.*\)$"),
+])
+def test_bad_sizing_fails_naming_it(tmp_path, case, message):
+    output = tmp_path / "out.spice"
+    one_error(run_writer("ifl_sdfq_1", output, "--sizing", SIZING / f"{case}.toml"), message)
+    assert not output.exists()
+
+
+def test_family_without_sizing_fails(tmp_path):
+    one_error(run_writer("ifl_tap_1", tmp_path / "out.spice", "--sizing", SIZING / "table.toml"),
+              "ifl_tap_1: family tap takes no sizing file$")
+
+
+# OUTPUT
 
 def test_output_that_is_a_folder_fails(tmp_path):
     (tmp_path / "out.spice").mkdir()

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ from imprintflops.netlist import read_spice
 from imprintflops.stick import Gate, StickError, load, place
 
 CASES = Path(__file__).parent / "cases" / "stick"
+SIZING = Path(__file__).parent / "cases" / "sizing"
 FIXTURES = Path(__file__).parent / "fixtures"
 
 STRIPS = '''
@@ -150,6 +152,37 @@ def test_misplaced_token_named_with_the_schematic(tmp_path, nfet, message):
 
     with pytest.raises(StickError, match=message):
         load(path, circuit)
+
+
+# SIZING FILE
+
+def test_fingers_come_from_the_sizing_file():
+    stick = load(SIZING / "fingers" / "ifl_inv_1.stick.toml")
+    circuit = read_spice(CASES / "inv_minimum.spice", "ifl_inv_1")
+
+    assert stick.fingers == {"inv_n": 2, "inv_p": 2}
+    assert place(stick, circuit) == place(load(CASES / "inv_two_fingers.stick.toml"), circuit)
+
+
+def test_fingers_in_stick_and_sizing_file_fail_naming_both():
+    stick, sizing = SIZING / "both" / "ifl_inv_1.stick.toml", SIZING / "both" / "sizing.toml"
+    with pytest.raises(StickError, match=rf"^{re.escape(str(stick))}: fingers 'inv_p': "
+                                         rf"given again in {re.escape(str(sizing))}$"):
+        load(stick)
+
+
+@pytest.mark.parametrize("sizing, message", [
+    ("[fingers]\ninv_n = 0\n", r"sizing\.toml: fingers 'inv_n': 0 is not a positive integer$"),
+    ("[fingers]\ninv_n = 1.5\n", r"sizing\.toml: fingers 'inv_n': 1.5 is not a positive integer$"),
+    ("[fingers]\ninv_x = 2\n", r"sizing\.toml: fingers 'inv_x': not a device of any strip$"),
+    ("fingers = 2\n", r"sizing\.toml: fingers is not a table$"),
+    ("[finger]\ninv_n = 2\n", r"sizing\.toml: unknown key 'finger'$"),
+    ("[fingers\n", r"sizing\.toml: not TOML"),
+])
+def test_bad_sizing_fingers_fail(tmp_path, sizing, message):
+    (tmp_path / "sizing.toml").write_text(sizing)
+    with pytest.raises(StickError, match=message):
+        load(write(tmp_path))
 
 
 # ROUTING KEYS

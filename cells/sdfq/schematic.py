@@ -1,10 +1,15 @@
+import math
+import tomllib
+from pathlib import Path
+
 import hdl21 as h
 import sky130_hdl21 as sky130
 
 LENGTH = 0.15
+SIZING = Path(__file__).resolve().parent / "sizing.toml"
 
 # DEVICES
-# name, type, drain, gate, source, width in um (the sized ones are replaced by parameters)
+# name, type, drain, gate, source, width in um (the sizing file replaces the sized ones)
 DEVICES = [
     ("clk_n1", "nfet", "clk_n", "CLK", "VGND", 0.42),
     ("clk_p1", "pfet", "clk_n", "CLK", "VPWR", 0.64),
@@ -50,15 +55,41 @@ FETS = {
 }
 
 
+# SIZING
+
+def read_sizing(path) -> dict[str, float]:
+    """The widths in um of the sizing file's [width] table. Its [fingers] table is the stick's."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: not TOML ({error})") from None
+
+    for key in data:
+        if key not in ("width", "fingers"):
+            raise ValueError(f"{path}: unknown key {key!r}")
+    table = data.get("width", {})
+    if not isinstance(table, dict):
+        raise ValueError(f"{path}: width is not a table")
+
+    widths = {}
+    for name, width in table.items():
+        if name not in WIDTHS:
+            raise ValueError(f"{path}: width {name!r}: no device {name} in the schematic")
+        if (isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width)
+                or width <= 0):
+            raise ValueError(f"{path}: width {name!r}: {width!r} is not a positive number of um")
+        widths[name] = float(width)
+    return widths
+
+
 @h.paramclass
 class SdfqParams:
     drive = h.Param(dtype=int, desc="Drive strength, scales out_n and out_p", default=1)
-    clk_n1_width = h.Param(dtype=float, desc="clk_n1 width in um", default=WIDTHS["clk_n1"])
-    clk_p1_width = h.Param(dtype=float, desc="clk_p1 width in um", default=WIDTHS["clk_p1"])
-    clk_n2_width = h.Param(dtype=float, desc="clk_n2 width in um", default=WIDTHS["clk_n2"])
-    clk_p2_width = h.Param(dtype=float, desc="clk_p2 width in um", default=WIDTHS["clk_p2"])
-    out_n_width = h.Param(dtype=float, desc="out_n width in um at drive 1", default=WIDTHS["out_n"])
-    out_p_width = h.Param(dtype=float, desc="out_p width in um at drive 1", default=WIDTHS["out_p"])
+    widths = h.Param(dtype=tuple, desc="(device, width in um at drive 1) pairs that replace the table's",
+                     default=())
 
 
 @h.generator
@@ -67,13 +98,10 @@ def sdfq(params: SdfqParams) -> h.Module:
         raise ValueError(f"sdfq: drive {params.drive} is below 1")
 
     widths = dict(WIDTHS)
+    widths.update(params.widths)
     widths.update(
-        clk_n1=params.clk_n1_width,
-        clk_p1=params.clk_p1_width,
-        clk_n2=params.clk_n2_width,
-        clk_p2=params.clk_p2_width,
-        out_n=round(params.out_n_width * params.drive, 3),
-        out_p=round(params.out_p_width * params.drive, 3),
+        out_n=round(widths["out_n"] * params.drive, 3),
+        out_p=round(widths["out_p"] * params.drive, 3),
     )
 
     @h.module
@@ -98,4 +126,9 @@ def sdfq(params: SdfqParams) -> h.Module:
     return Sdfq
 
 
-CELLS = {"ifl_sdfq_1": sdfq(SdfqParams(drive=1))}
+def cells(sizing) -> dict[str, h.Module]:
+    widths = tuple(read_sizing(sizing).items())
+    return {"ifl_sdfq_1": sdfq(SdfqParams(drive=1, widths=widths))}
+
+
+CELLS = cells(SIZING)

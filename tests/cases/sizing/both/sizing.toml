@@ -1,0 +1,3 @@
+[fingers]
+inv_n = 2
+inv_p = 2

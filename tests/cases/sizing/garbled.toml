@@ -1,0 +1,2 @@
+[width
+clk_n1 = 0.42

@@ -1,0 +1,2 @@
+[width]
+clk_p1 = 0.84
