@@ -15,7 +15,7 @@ IMPRINTFLOPS = $(VENV)/imprintflops
 
 SOURCES = $(wildcard imprintflops/*.py imprintflops/views/*.py)
 
-.PHONY: all schematics check draw finish extract char compare kit access block views signoff test clean
+.PHONY: all schematics check draw finish extract char compare kit neighbours access block views signoff test clean
 .DELETE_ON_ERROR:
 
 all: finish $(CELLS:%=build/cdl/%.cdl) $(LIBS) $(CELLS:%=build/verilog/%.v) block
@@ -94,6 +94,12 @@ kit: .venv/.done
 	$(IMPRINTFLOPS) kitnetlist $(KIT_NETLIST)
 	$(IMPRINTFLOPS) char ifl_sdfq_1 --netlist $(KIT_NETLIST) --subcircuit $(KIT_CELL) --results build/kit/char
 
+# SIZING NEIGHBOURS
+# The drawn search, imprintflops size sdfq, runs by hand and commits cells/sdfq/sizing.toml.
+
+neighbours: build/extracted/ifl_sdfq_1.spice build/schematic/ifl_sdfq_1.spice .venv/.done
+	$(IMPRINTFLOPS) size sdfq --neighbours
+
 # PIN ACCESS
 
 build/access/%.ok: build/lef/%.lef build/lef/site.lef .venv/.done $(SOURCES) imprintflops/openroad/access.tcl
@@ -161,6 +167,8 @@ test: .venv/.done .venv-hdl21/.done
 		echo "== build took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) extract char $(LIBS) $(CELLS:%=build/verilog/%.v); char=$$?; \
 		echo "== characterisation took $$(( $$(date +%s) - start )) s"; \
+		start=$$(date +%s); $(MAKE) neighbours; neighbours=$$?; \
+		echo "== sizing neighbours took $$(( $$(date +%s) - start )) s"; \
 		start=$$(date +%s); $(MAKE) -k access; access=$$?; \
 		echo "== pin access took $$(( $$(date +%s) - start )) s"; \
 		start=$$(date +%s); $(MAKE) block; block=$$?; \
@@ -171,6 +179,7 @@ test: .venv/.done .venv-hdl21/.done
 		echo "== signoff run took $$(( $$(date +%s) - start )) s"; \
 		if [ $$char -ne 0 ]; then echo "make test: characterisation failed (above)"; exit 1; fi; \
 		if [ $$built -ne 0 ]; then echo "make test: pytest of the build failed (above)"; exit 1; fi; \
+		if [ $$neighbours -ne 0 ]; then echo "make test: a sizing neighbour wins (above)"; exit 1; fi; \
 		if [ $$access -ne 0 ]; then echo "make test: pin access failed (above)"; exit 1; fi; \
 		if [ $$block -ne 0 ]; then echo "make test: the block failed (above)"; exit 1; fi; exit $$status
 

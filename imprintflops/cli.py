@@ -62,6 +62,9 @@ def main(argv=None):
     size.add_argument("family")
     size.add_argument("--workers", type=worker_count, help="worker processes (default: the cores this process may use)")
     size.add_argument("--runs", metavar="DIR", help="folder of the candidates and decks (default: build/size/FAMILY)")
+    size.add_argument("--neighbours", action="store_true",
+                      help="run the committed point's nearest neighbours, scaled from the build's extraction, "
+                           "against it, and fail if one wins by the rule")
 
     commands.add_parser("compare", help="compare ifl_sdfq_1 with sky130_fd_sc_hs__sdfxtp_1 and write doc/comparison.rst")
 

@@ -26,6 +26,9 @@ LIMITS = PROJECT / "signoff" / "imprintflops.limits.toml"
 # A crash guard only: a flop routes in about 65 s on one core.
 STEP_TIMEOUT = 900
 
+# A candidate tries the committed seed, then the others up to SEEDS.
+SEEDS = 6
+
 
 class SizeError(Exception):
     pass
@@ -281,10 +284,35 @@ def candidate_widths(family):
     return found
 
 
+# Each group at the minimum and at 1.3 times it, which fills the strip. The output stage is two fingers a
+# device. Three levels a group would draw 243 candidates instead of 32, at one or more routes of 65 s each.
+SINGLE = ((0.42, 0.64), (0.55, 0.84))
+FAMILIES = {
+    "sdfq": Family(
+        cell="ifl_sdfq_1",
+        kit_cell="sky130_fd_sc_hs__sdfxtp_1",
+        groups={
+            "k1": ("clk_n1", "clk_p1"),
+            "k2": ("clk_n2", "clk_p2"),
+            "m": ("mst_n", "mst_p"),
+            "s": ("tgs_n", "tgs_p", "slv_n", "slv_p"),
+            "o": ("out_n", "out_p"),
+        },
+        levels={
+            "k1": SINGLE,
+            "k2": SINGLE,
+            "m": SINGLE,
+            "s": tuple((n, n, n, p) for n, p in SINGLE),
+            "o": ((0.84, 1.12), (1.10, 1.46)),
+        },
+    ),
+}
+
+
 # CANDIDATES
 
-def sizing_text(widths, fingers):
-    lines = ["# Written by imprintflops size", "[width]"]
+def sizing_text(widths, fingers, seed):
+    lines = ["# Written by imprintflops size", f"seed = {seed}", "", "[width]"]
     lines += [f"{device} = {width:.3f}" for device, width in widths.items()]
     if fingers:
         lines += ["", "[fingers]"] + [f"{device} = {count}" for device, count in fingers.items()]
@@ -309,8 +337,9 @@ def step(command, folder, log, environment=None):
 
 
 def build_candidate(arguments):
-    """A candidate drawn and extracted in its own root: its extraction, or the reason it has none."""
-    root, family, source, widths, fingers = arguments
+    """A candidate drawn and extracted in its own root, on the first of the seeds that routes: its extraction
+    and seed, or the reason it has none."""
+    root, family, source, widths, fingers, seeds = arguments
     root = Path(root)
     family_folder = root / "cells" / source.name
     log = root / "build.log"
@@ -318,7 +347,7 @@ def build_candidate(arguments):
         family_folder.mkdir(parents=True, exist_ok=True)
         log.write_text("")
         shutil.copy(source / f"{family.cell}.stick.toml", family_folder)
-        write_text(family_folder / "sizing.toml", sizing_text(widths, fingers))
+        write_text(family_folder / "sizing.toml", sizing_text(widths, fingers, seeds[0]))
         signoff = root / "signoff"
         if not signoff.is_symlink():
             signoff.symlink_to(PROJECT / "signoff")
@@ -326,10 +355,22 @@ def build_candidate(arguments):
         step([str(HDL21_PYTHON), str(PROJECT / "cells" / "write_schematic.py"), family.cell, str(schematic),
               "--sizing", str(family_folder / "sizing.toml")], root, log)
         step([sys.executable, "-m", "imprintflops", "check", family.cell, "--root", "."], root, log)
-        step([sys.executable, "-m", "imprintflops", "draw", family.cell, "--root", "."], root, log)
+
+        # ROUTE
+        for seed in seeds:
+            write_text(family_folder / "sizing.toml", sizing_text(widths, fingers, seed))
+            try:
+                step([sys.executable, "-m", "imprintflops", "draw", family.cell, "--root", "."], root, log)
+                break
+            except SizeError as error:
+                if "does not route" not in str(error):
+                    raise
+        else:
+            raise SizeError(f"routes for no seed of {', '.join(map(str, seeds))}")
+
         step(["signoff", "extract", "signoff/imprintflops.toml", family.cell], root, log)
         extracted = root / "build" / "extracted" / f"{family.cell}.spice"
-        return name_devices(read_extraction(extracted, family.cell), schematic), None
+        return (name_devices(read_extraction(extracted, family.cell), schematic), seed), None
     except (OSError, OutputError, SizeError) as error:
         return None, str(error)
 
@@ -342,7 +383,7 @@ def read_sizing(path):
         raise SizeError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: not TOML ({error})") from None
-    return data.get("width", {}), data.get("fingers", {})
+    return data.get("width", {}), data.get("fingers", {}), data.get("seed")
 
 
 def kit_netlist(family, folder):
@@ -388,11 +429,11 @@ def measure(runs, netlists, labels, workers):
 
 # REPORT
 
-def report(decision, candidates, failed, kits, widths):
+def report(decision, candidates, failed, kits, widths, routed):
     corners = list(kits)
     lines = ["candidate " + " ".join(f"{corner}:tplh/tphl/ratio/energy/skew/imbalance/clk" for corner in corners)]
     for candidate in sorted(candidates, key=lambda item: item.name):
-        mark = " chosen" if candidate.name == decision.chosen.name else ""
+        mark = f" seed {routed[candidate.name]}" + (" chosen" if candidate.name == decision.chosen.name else "")
         values = []
         for corner in corners:
             figure = candidate.corners[corner]
@@ -421,6 +462,8 @@ def report(decision, candidates, failed, kits, widths):
 # COMMAND
 
 def main(arguments):
+    if getattr(arguments, "neighbours", False):
+        return neighbours_main(arguments)
     start = time.monotonic()
     try:
         if arguments.family not in FAMILIES:
@@ -428,18 +471,20 @@ def main(arguments):
         family = FAMILIES[arguments.family]
         limits = choice.limits(LIMITS, arguments.family)
         source = PROJECT / "cells" / arguments.family
-        _, fingers = read_sizing(source / "sizing.toml")
+        _, fingers, committed = read_sizing(source / "sizing.toml")
+        seeds = tuple(dict.fromkeys([committed or 1, *range(1, SEEDS + 1)]))
         runs = Path(arguments.runs or f"build/size/{arguments.family}").resolve()
         workers = arguments.workers or len(os.sched_getaffinity(0))
         kit = kit_netlist(family, runs / "kit")
 
         # DRAWN CANDIDATES
         widths = candidate_widths(family)
-        jobs = [(runs / name, family, source, widths[name], fingers) for name in widths]
+        jobs = [(runs / name, family, source, widths[name], fingers, seeds) for name in widths]
         with ProcessPoolExecutor(workers) as pool:
             built = dict(zip(widths, pool.map(build_candidate, jobs)))
         failed = {name: reason for name, (_, reason) in built.items() if reason}
-        drawn = {name: extraction for name, (extraction, _) in built.items() if extraction}
+        drawn = {name: result[0] for name, (result, _) in built.items() if result}
+        routed = {name: result[1] for name, (result, _) in built.items() if result}
         print(f"{len(drawn)} of {len(widths)} candidates drawn and extracted", flush=True)
         if not drawn:
             raise SizeError("no candidate was drawn: " + "; ".join(f"{name} {reason}" for name, reason in failed.items()))
@@ -452,8 +497,9 @@ def main(arguments):
         failed |= broken
         decision = choice.choose(candidates, limits)
 
-        write_text(source / "sizing.toml", sizing_text(widths[decision.chosen.name], fingers))
-        text = report(decision, candidates, failed, kits, widths)
+        chosen = decision.chosen.name
+        write_text(source / "sizing.toml", sizing_text(widths[chosen], fingers, routed[chosen]))
+        text = report(decision, candidates, failed, kits, widths, routed)
         write_text(runs / "report.txt", text)
     except (SizeError, choice.ChoiceError, OutputError) as error:
         print(f"imprintflops size: {error}", file=sys.stderr)
@@ -497,7 +543,7 @@ def neighbours(family, levels):
 def neighbour_check(family, extracted, schematic, sizing, runs, workers=2):
     """The rule run on the chosen point and its scaled neighbours: the winner's name, or None when the chosen
     point wins, with the candidates and the kit's figures."""
-    widths, _ = read_sizing(sizing)
+    widths, _, _ = read_sizing(sizing)
     base = name_devices(read_extraction(extracted, family.cell), schematic)
     runs = Path(runs).resolve()
     kit = kit_netlist(family, runs / "kit")
@@ -511,3 +557,75 @@ def neighbour_check(family, extracted, schematic, sizing, runs, workers=2):
         raise SizeError(f"the chosen point fails: {failed['chosen']}")
     limits = choice.limits(LIMITS, family.cell.split("_")[1])
     return choice.beaten_by("chosen", candidates, limits), candidates, kits
+
+
+# The size deck holds every candidate and the kit's flop; the kit_sdfq_1 bench holds ours and the kit's alone.
+SEPARATE_LIMIT_PS = 0.5
+
+
+def separate_differences(chosen, separate, limit_ps=SEPARATE_LIMIT_PS):
+    """The corners and edges on which the chosen point's CLK to Q in the size deck and in a deck of its own
+    differ by more than limit_ps."""
+    problems = []
+    for corner, figure in chosen.corners.items():
+        if corner not in separate:
+            raise SizeError(f"{corner}: no figures from the separate deck")
+        try:
+            found = {"size_tplh_ps": figure["tplh_ps"], "size_tphl_ps": figure["tphl_ps"],
+                     "bench_tplh_ps": separate[corner]["ours_tplh_ps"],
+                     "bench_tphl_ps": separate[corner]["ours_tphl_ps"]}
+        except KeyError as error:
+            raise SizeError(f"{corner}: no figure {error}") from None
+        problems += [f"{corner}: {problem}" for problem in clkq.delay_differences(found, "size", "bench", limit_ps)]
+    return problems
+
+
+def neighbours_main(arguments):
+    from imprintflops import compare
+
+    start = time.monotonic()
+    try:
+        if arguments.family not in FAMILIES:
+            raise SizeError(f"no family {arguments.family} (families: {', '.join(FAMILIES)})")
+        family = FAMILIES[arguments.family]
+        build = PROJECT / "build"
+        runs = Path(arguments.runs or build / "size" / arguments.family / "neighbours")
+        workers = arguments.workers or len(os.sched_getaffinity(0))
+        extracted = build / "extracted" / f"{family.cell}.spice"
+        winner, candidates, kits = neighbour_check(
+            family, extracted, build / "schematic" / f"{family.cell}.spice",
+            PROJECT / "cells" / arguments.family / "sizing.toml", runs, workers)
+
+        # SEPARATE DECK
+        chosen = next(candidate for candidate in candidates if candidate.name == "chosen")
+        separate = compare.bench({corner: compare.limit_corners()[corner] for corner in kits}, extracted,
+                                 runs / "separate")
+        differences = separate_differences(chosen, separate)
+    except (SizeError, NetlistError, choice.ChoiceError, OutputError, compare.CompareError) as error:
+        print(f"imprintflops size: {error}", file=sys.stderr)
+        return 1
+
+    corners = list(kits)
+    print("candidate " + " ".join(f"{corner}:ratio/energy/skew/imbalance/clk" for corner in corners))
+    for candidate in sorted(candidates, key=lambda item: item.name):
+        values = []
+        for corner in corners:
+            figure = candidate.corners[corner]
+            values.append(f"{figure['clkq_ratio']:.3f}/{figure['energy_ratio']:.3f}/{figure['clock_skew_ps']:.1f}/"
+                          f"{figure['imbalance_pct']:.2f}/{figure['clk_cap_ff']:.3f}")
+        print(f"{candidate.name} {' '.join(values)}")
+    for corner in corners:
+        print(f"{corner}: CLK to Q in the size deck {chosen.corners[corner]['tplh_ps']:.2f} / "
+              f"{chosen.corners[corner]['tphl_ps']:.2f} ps, in the kit_sdfq_1 bench "
+              f"{separate[corner]['ours_tplh_ps']:.2f} / {separate[corner]['ours_tphl_ps']:.2f} ps")
+    elapsed = time.monotonic() - start
+    if differences:
+        print(f"imprintflops size: the size deck and the separate deck differ by more than {SEPARATE_LIMIT_PS} ps: "
+              + "; ".join(differences), file=sys.stderr)
+        return 1
+    if winner:
+        print(f"imprintflops size: neighbour {winner} wins over the committed point by the rule "
+              f"({len(candidates) - 1} neighbours, {elapsed:.0f} s)", file=sys.stderr)
+        return 1
+    print(f"imprintflops size: the committed point wins over its {len(candidates) - 1} neighbours ({elapsed:.0f} s)")
+    return 0

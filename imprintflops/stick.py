@@ -102,17 +102,17 @@ def _read(path: Path) -> dict:
         raise StickError(f"{path}: not TOML ({error})") from None
 
 
-def _sizing_fingers(path: Path):
-    """The [fingers] table of a sizing file. Its widths are the schematic's."""
+def _sizing(path: Path):
+    """The [fingers] table and the routing seed of a sizing file. Its widths are the schematic's."""
     data = _read(path)
     for key in data:
-        if key not in ("width", "fingers"):
+        if key not in ("seed", "width", "fingers"):
             raise StickError(f"{path}: unknown key {key!r}")
-    return data.get("fingers", {})
+    return data.get("fingers", {}), data.get("seed")
 
 
 def load(path, circuit: Circuit | None = None) -> Stick:
-    """Read a stick and the finger counts of a sizing.toml beside it. Given the schematic, a missing
+    """Read a stick and the finger counts and seed of a sizing.toml beside it. Given the schematic, a missing
     label or device is named where it is missing."""
     path = Path(path)
     data = _read(path)
@@ -168,9 +168,10 @@ def load(path, circuit: Circuit | None = None) -> Stick:
 
     # Fingers, from the stick and from the sizing file beside it
     sources = {path: data.get("fingers", {})}
+    seeds = {path: data.get("seed")}
     sizing = path.parent / SIZING
     if sizing.exists():
-        sources[sizing] = _sizing_fingers(sizing)
+        sources[sizing], seeds[sizing] = _sizing(sizing)
     fingers: dict[str, int] = {}
     found: dict[str, Path] = {}
     for source, table in sources.items():
@@ -186,10 +187,14 @@ def load(path, circuit: Circuit | None = None) -> Stick:
             fingers[device] = count
             found[device] = source
 
-    # Routing seed
-    seed = data.get("seed")
-    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
-        raise StickError(f"{path}: seed {seed!r} is not a positive integer")
+    # Routing seed, from the stick or from the sizing file
+    given = {source: seed for source, seed in seeds.items() if seed is not None}
+    if len(given) > 1:
+        raise StickError(f"{sizing}: seed given again, also in {path}")
+    seed = None
+    for source, seed in given.items():
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+            raise StickError(f"{source}: seed {seed!r} is not a positive integer")
 
     # Inner met1 tracks the cell may use
     tracks = data.get("met1_tracks", [])

@@ -32,8 +32,10 @@ mux_p1 pfet mux_b sce_n mux_c 0.64
 mux_p2 pfet mux_c SCD VPWR 0.64
 mux_p3 pfet mux_e SCE VPWR 0.64
 mux_p4 pfet mux_b D mux_e 0.64
-tgm_n nfet master clk_n mux_b 0.42
-tgm_p pfet master clk_p mux_b 0.42
+din_n nfet mux_o mux_b VGND 0.42
+din_p pfet mux_o mux_b VPWR 0.64
+tgm_n nfet master clk_n mux_o 0.42
+tgm_p pfet master clk_p mux_o 0.42
 mst_n nfet master_n master VGND 0.42
 mst_p pfet master_n master VPWR 0.64
 fbm_n1 nfet fbm_a master_n VGND 0.42
@@ -48,8 +50,8 @@ fbs_n1 nfet fbs_a slave_n VGND 0.42
 fbs_n2 nfet slave clk_n fbs_a 0.42
 fbs_p1 pfet fbs_b slave_n VPWR 0.42
 fbs_p2 pfet slave clk_p fbs_b 0.42
-out_n nfet Q slave_n VGND 0.84
-out_p pfet Q slave_n VPWR 1.12
+out_n nfet Q slave VGND 0.84
+out_p pfet Q slave VPWR 1.12
 """
 
 

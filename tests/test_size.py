@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from imprintflops import clkq, size
+from imprintflops import choice, clkq, size
 
 CASES = Path(__file__).parent / "cases" / "size"
 CELL = "ifl_inv_9"
@@ -155,8 +155,8 @@ def test_widths_off_the_grid_fail():
 
 def test_sizing_text_reads_back(tmp_path):
     path = tmp_path / "sizing.toml"
-    path.write_text(size.sizing_text({"inv_n": 0.48, "inv_p": 1.28}, {"inv_p": 2}))
-    assert size.read_sizing(path) == ({"inv_n": 0.48, "inv_p": 1.28}, {"inv_p": 2})
+    path.write_text(size.sizing_text({"inv_n": 0.48, "inv_p": 1.28}, {"inv_p": 2}, 3))
+    assert size.read_sizing(path) == ({"inv_n": 0.48, "inv_p": 1.28}, {"inv_p": 2}, 3)
 
 
 def test_garbled_or_missing_sizing_fails():
@@ -164,3 +164,37 @@ def test_garbled_or_missing_sizing_fails():
         size.read_sizing(CASES / "sizing_garbled.toml")
     with pytest.raises(size.SizeError, match="cannot read"):
         size.read_sizing(CASES / "missing.toml")
+
+
+# SEPARATE DECK
+
+def chosen_at(tplh, tphl):
+    return choice.Candidate("chosen", {"tt": {"tplh_ps": tplh, "tphl_ps": tphl}})
+
+
+@pytest.mark.parametrize("size_ps, bench_ps, problems", [
+    (200.0, 200.49, 0), (200.49, 200.0, 0), (200.0, 200.51, 1), (200.51, 200.0, 1),
+])
+@pytest.mark.parametrize("edge", ["tplh", "tphl"])
+def test_separate_deck_just_inside_and_past_half_a_picosecond(size_ps, bench_ps, problems, edge):
+    figures = {"tplh": (210.0, 210.0), "tphl": (220.0, 220.0)}
+    figures[edge] = (size_ps, bench_ps)
+    chosen = chosen_at(figures["tplh"][0], figures["tphl"][0])
+    separate = {"tt": {"ours_tplh_ps": figures["tplh"][1], "ours_tphl_ps": figures["tphl"][1]}}
+    found = size.separate_differences(chosen, separate)
+    assert len(found) == problems
+    assert all(item.startswith(f"tt: {edge}_ps") for item in found)
+
+
+def test_swapped_edges_in_the_separate_deck_are_caught():
+    separate = {"tt": {"ours_tplh_ps": 220.0, "ours_tphl_ps": 210.0}}
+    assert len(size.separate_differences(chosen_at(210.0, 220.0), separate)) == 2
+
+
+@pytest.mark.parametrize("separate, message", [
+    ({}, "tt: no figures from the separate deck"),
+    ({"tt": {"ours_tplh_ps": 210.0}}, "tt: no figure 'ours_tphl_ps'"),
+])
+def test_separate_deck_without_a_corner_or_a_figure_fails(separate, message):
+    with pytest.raises(size.SizeError, match=message):
+        size.separate_differences(chosen_at(210.0, 220.0), separate)

@@ -185,6 +185,25 @@ def test_bad_sizing_fingers_fail(tmp_path, sizing, message):
         load(write(tmp_path))
 
 
+def test_seed_comes_from_the_sizing_file(tmp_path):
+    (tmp_path / "sizing.toml").write_text("seed = 7\n")
+    assert load(write(tmp_path)).seed == 7
+
+
+def test_seed_in_stick_and_sizing_file_fails_naming_both(tmp_path):
+    (tmp_path / "sizing.toml").write_text("seed = 7\n")
+    path = write_keys(tmp_path, "seed = 3")
+    with pytest.raises(StickError, match=rf"sizing\.toml: seed given again, also in {re.escape(str(path))}$"):
+        load(path)
+
+
+@pytest.mark.parametrize("seed", ["0", "2.5", "true", '"3"'])
+def test_bad_sizing_seed_fails(tmp_path, seed):
+    (tmp_path / "sizing.toml").write_text(f"seed = {seed}\n")
+    with pytest.raises(StickError, match=r"sizing\.toml: seed .* is not a positive integer$"):
+        load(write(tmp_path))
+
+
 # ROUTING KEYS
 
 def write_keys(tmp_path, keys):

@@ -97,15 +97,15 @@ def table(results):
         try:
             decision = choice.choose(pool, limits)
         except choice.ChoiceError:
-            rows.append((name, f"{len(pool)} of {total}", "none eligible", "", "", "", "", ""))
+            rows.append((name.replace("_", " "), f"0 of {total}", "none eligible", "", "", "", "", ""))
             continue
         figures = [decision.chosen.corners[corner] for corner in limits.corners]
         chosen = results[decision.chosen.name]
         rows.append((
             name if name == "all" else name.replace("_", " "),
             f"{len(decision.eligible)} of {total}",
-            " ".join(f"{group}{factor:g}" for group, factor in chosen["factors"].items())
-            + ("" if name != "all" else f" ({chosen['topology']})"),
+            " ".join(f"{group}={factor:g}" for group, factor in chosen["factors"].items())
+            + ("" if name != "all" else f" ({chosen['topology'].replace('_', ' ')})"),
             " / ".join(f"{figure['clkq_ratio']:.3f}" for figure in figures),
             " / ".join(f"{figure['energy_ratio']:.3f}" for figure in figures),
             " / ".join(f"{figure['clock_skew_ps']:.1f}" for figure in figures),
