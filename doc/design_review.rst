@@ -68,7 +68,10 @@ order of work.
      - Among candidates within the balance limit at both corners with a
        stated margin and within the CLK capacitance bound, keep the least
        worst-corner skew.
-     - Not built yet, sizing. The neighbour test uses the same rule.
+     - ``imprintflops/choice.py``, with ``tests/test_choice.py`` (a
+       candidate just past the margin and just past the CLK bound, and
+       unequal skews in both orders). ``imprintflops size sdfq`` and the
+       neighbour run of ``make test`` use it.
    * - DR7
      - The hs flop cannot go through ``signoff extract``, so the ss
        comparison would set two extraction flows side by side.
@@ -96,7 +99,10 @@ order of work.
      - costly
      - All candidates of a family in one deck per corner, each a renamed
        subcircuit, so the models load once per corner.
-     - Not built yet, sizing.
+     - ``imprintflops/size.py`` writes one deck a corner with the kit's flop
+       and every candidate, each under its own subcircuit name, and
+       ``tests/test_size.py`` checks the deck. ``doc/sizing/sdfq.rst`` gives
+       the run.
    * - DR10
      - OpenROAD warns ODB-0220 on the NOWIREEXTENSIONATPIN line of every LEF
        that Magic writes, and VPB and VNB have no shape once the wells leave
@@ -125,7 +131,10 @@ order of work.
      - Within the balance and CLK capacitance bounds, keep the least worse
        ratio to the kit at the worse corner, then the least skew. Sizing
        fails without the kit's netlist.
-     - Not built yet, sizing (order of work, step 5).
+     - ``imprintflops/choice.py`` ranks by the worse of both ratios at the
+       worse corner, and ``tests/test_choice.py`` holds it in both orders.
+       ``imprintflops size`` stops with "the kit's netlist cannot be built"
+       (``tests/test_size.py``).
    * - DR13
      - The CI budget left out drawing and redrawing, each a 16-seed search.
      - costly
@@ -256,7 +265,9 @@ the step of the order of work that builds their part.
      - Candidates within 0.02 of the least worse ratio count as equal, and
        the least worst-corner skew decides among them. The neighbour test
        uses the same band.
-     - not built yet, sizing (step 5), listed in ``signoff/pending``
+     - ``imprintflops/choice.py``, with a pair just inside and one just
+       outside 0.02 in ``tests/test_choice.py``. The neighbour run uses the
+       same function.
    * - DR21
      - Left to the placer, a flop ended 1 of 24 row ends at 32 flops and
        none of 26 at 36, so a test that demands one fails a clean block.
@@ -273,5 +284,6 @@ the step of the order of work that builds their part.
      - CI draws only the chosen point and builds the neighbours as
        width-scaled copies of its extraction. Characterisation is counted at
        7.5 trials a point.
-     - the count in ``doc/characterisation.rst``; the neighbours are not
-       built yet, sizing (step 5), listed in ``signoff/pending``
+     - the count in ``doc/characterisation.rst``. ``make neighbours`` in
+       ``make test`` builds the neighbours from the chosen point's
+       extraction, and its time on two cores is in ``doc/sizing/sdfq.rst``.

@@ -13,6 +13,8 @@ imprintflops draws mux-scan and load-enable D flip-flops for SKY130 (sky130A) on
 | `make test` | runs pytest, builds and characterises the library, counts each cell's pin access (`make access`), routes the block, runs the tests that read the build and the block (`pytest -m built`), and runs `signoff run signoff/imprintflops.toml` |
 | `make kit` | extracts sky130_fd_sc_hs__sdfxtp_1 from the platform GDS with `imprintflops/magic/extract.tcl` and characterises it with `imprintflops char` into `build/kit/char`, for the comparison. Run by hand; `make test` does not call it |
 | `make compare` | runs ifl_sdfq_1 and sky130_fd_sc_hs__sdfxtp_1 in the kit_sdfq_1 bench at every corner, reads both tt Liberty files and both LEFs, and writes `doc/comparison.rst` for committing. Run by hand after characterisation; `make test` does not call it |
+| `imprintflops size sdfq` | draws, extracts and simulates every sizing candidate of ifl_sdfq_1 beside sky130_fd_sc_hs__sdfxtp_1 at both corners, keeps one by the rule of `doc/sizing/sdfq.rst`, and writes its widths and routing seed to `cells/sdfq/sizing.toml`. Run by hand; it takes minutes on all cores |
+| `make neighbours` | runs the committed sizing point of ifl_sdfq_1 and its nearest neighbours, scaled from its extraction, in one deck a corner, fails if a neighbour wins by the rule, and compares the point's CLK to Q with the kit_sdfq_1 bench. `make test` runs it |
 | `make views` | copies the built .mag, LEF, CDL, Liberty and Verilog into `views/` for committing |
 
 Both commands set themselves up on a fresh machine: `.venv` holds the project and pytest, and `.venv-hdl21` holds Hdl21 7.0.0 and sky130-hdl21 7.0.0, pinned, because nothing else in the flow imports Hdl21. `.ci/run` installs what it needs from Debian and calls `make test`.
@@ -50,7 +52,8 @@ A .mag must begin with the word `magic`, so the committed layouts cannot say in 
 
 - `cells/FAMILY/schematic.py` is the Hdl21 schematic and `cells/FAMILY/CELL.stick.toml` the stick diagram.
 - `imprintflops check CELL` fails, naming the devices or nets, when the stick and the schematic disagree on a device, a diffusion label, a series stack's order or a finger's width, when a supply, body or input is not a port or a body is on the wrong net, and when two nets must cross where no poly could carry the crossing. It prints each forced crossing with its possible carriers.
-- `imprintflops draw CELL` places the stick on the row template and routes it on li1 and poly, and on met1 only on the inner tracks that the stick lists (at most two), with a negotiated-congestion maze router (`imprintflops/route.py`). The stick commits the shuffle seed that decides the order in which crossing nets are routed again. The draw routes once on that seed, the same on every machine, and fails naming the seed and the stick when it does not route. `imprintflops draw CELL --search N` tries seeds 1 to N on all cores while a stick is being written; no build calls it. Every signal pin keeps an mcon site on two met1 tracks, held in the route.
+- `imprintflops draw CELL` places the stick on the row template and routes it on li1 and poly, and on met1 only on the inner tracks that the stick lists (at most two), with a negotiated-congestion maze router (`imprintflops/route.py`). The stick, or for a sized family its `sizing.toml`, commits the shuffle seed that decides the order in which crossing nets are routed again. The draw routes once on that seed, the same on every machine, and fails naming the seed and the stick when it does not route. `imprintflops draw CELL --search N` tries seeds 1 to N on all cores while a stick is being written; no build calls it. Every signal pin keeps an mcon site on two met1 tracks, held in the route.
+- `cells/FAMILY/sizing.toml`, written by `imprintflops size FAMILY`, holds the widths of the sized devices, which the schematic reads, and the finger counts and seed, which the stick reads.
 - `imprintflops access CELL` places the cell's LEF alone in OpenROAD, in R0 and in MX, runs the detailed router's `pin_access` and prints the access points of each signal pin. It fails when a signal pin has fewer than two in either orientation. `doc/pin_access.rst` describes the measure and compares ifl_sdfq_1 with sky130_fd_sc_hs__sdfxtp_1.
 - `doc/template.rst` gives the row template, `doc/stick_check.rst` the stick check and its crossing model, and `doc/design_review.rst` the findings of the design review with what covers each.
 
