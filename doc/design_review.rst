@@ -222,7 +222,9 @@ so we adopt a rule for that part and list the case as pending.
        to Q and energy per clock no worse than the hs cell's in the
        comparison bench at both corners. Any shortfall goes on
        ``signoff/pending``.
-     - not built yet, listed in ``signoff/pending``
+     - built in ``imprintflops/choice.py`` and run by ``imprintflops size``
+       (``doc/sizing/sdfq.rst``). No drawn candidate reaches the kit, and
+       the shortfall stands in ``signoff/pending``
    * - 3
      - A layout missing one transistor whose nets still reach other devices
        has fewer devices but equal nets, ports and device classes, and no

@@ -287,7 +287,7 @@ def candidate_widths(family):
 # Each group at the minimum and at 1.3 times it, which fills the strip. The output stage is two fingers a
 # device. Three levels a group would draw 243 candidates instead of 32, at one or more routes of 65 s each.
 # The slave gate's pfet takes pfet widths, because it alone lifts the slave node, which now drives the output
-# stage; at nfet widths every drawn candidate was 5 to 18 % slower on the falling Q.
+# stage. At nfet widths all 31 drawn candidates of the run of commit 112b023 missed the balance margin.
 SINGLE = ((0.42, 0.64), (0.55, 0.84))
 FAMILIES = {
     "sdfq": Family(

@@ -218,9 +218,9 @@ def test_cell_stick_passes_with_its_crossings(tmp_path, capsys):
                               FIXTURES / "hdl21_ifl_sdfq_1.spice", ROOT / "cells" / "sdfq" / "sizing.toml")
 
     assert code == 0
-    assert lines[-1].endswith("8 series stacks in order, 20 forced crossings with poly to carry each")
-    assert "crossing mux_b/sce_n: gate columns 1, 3 (sce_n); break columns 5, 6, 9" in lines
-    assert "crossing Q/slave_n: gate columns 18, 21, 22 (slave_n); break column 20" in lines
+    assert lines[-1].endswith("8 series stacks in order, 21 forced crossings with poly to carry each")
+    assert "crossing mux_b/sce_n: gate column 5 (mux_b); gate columns 1, 3 (sce_n)" in lines
+    assert "crossing Q/slave: gate columns 22, 23, 24 (slave); break column 21" in lines
 
 
 def test_reordered_flop_crosses_two_nets_without_gates_at_breaks(tmp_path, capsys):

@@ -68,3 +68,22 @@ in every row. CLK on the slave's nfet gate makes the slave open early on one
 edge only. Its imbalance is 14.6 % at best alone and 18.8 % combined with slave
 q, against the 5 % limit, though slave q clk direct at base widths has a CLK to
 Q ratio of 0.970 at tt. The rule picks slave q over all 648 points.
+
+Drawn topology
+--------------
+
+The schematic takes Q from the slave node. The data inverter (din_n, din_p)
+sits between the scan mux output mux_b and the master gate, whose input is now
+mux_o, and the output stage takes its gate from the slave node, so the slave
+inverter drives only the slave feedback. The stick puts the data inverter at
+the end of the mux piece and the output stage beside the slave inverter,
+since both take their gate from the slave node.
+
+The cell is 26 sites wide, two more than the five-stage cell, because of the
+data inverter's column and the doubled breaks on both sides of the clock
+inverters. We ran ``imprintflops draw --search`` on thirteen other sticks of
+22 to 26 sites at base widths, with the pieces in other orders or with fewer
+breaks. Together they routed for 1 of the 85 seeds tried. The same stick with a
+single break before the clock inverters (25 sites) routed for none of seeds 1
+to 4. The committed stick routed for 5 of seeds 1 to 6 at base widths and for 3
+of seeds 1 to 4 with every sized device at its widest.

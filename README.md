@@ -10,7 +10,7 @@ imprintflops draws mux-scan and load-enable D flip-flops for SKY130 (sky130A) on
 | `make extract` | writes `build/extracted/ifl_sdfq_1.spice` with `signoff extract`, the netlist that characterisation reads |
 | `make char` | characterises ifl_sdfq_1 at both corners of the limits file with `imprintflops char`, into `build/char/CORNER/ifl_sdfq_1.json` |
 | `make block` | writes the scan chain's netlist, places and routes it with OpenROAD-flow-scripts under `build/block`, and checks the final database with `imprintflops block` |
-| `make test` | runs pytest, builds and characterises the library, counts each cell's pin access (`make access`), routes the block, runs the tests that read the build and the block (`pytest -m built`), and runs `signoff run signoff/imprintflops.toml` |
+| `make test` | runs pytest, builds and characterises the library, runs the sizing neighbours (`make neighbours`), counts each cell's pin access (`make access`), routes the block, runs the tests that read the build and the block (`pytest -m built`), and runs `signoff run signoff/imprintflops.toml` |
 | `make kit` | extracts sky130_fd_sc_hs__sdfxtp_1 from the platform GDS with `imprintflops/magic/extract.tcl` and characterises it with `imprintflops char` into `build/kit/char`, for the comparison. Run by hand; `make test` does not call it |
 | `make compare` | runs ifl_sdfq_1 and sky130_fd_sc_hs__sdfxtp_1 in the kit_sdfq_1 bench at every corner, reads both tt Liberty files and both LEFs, and writes `doc/comparison.rst` for committing. Run by hand after characterisation; `make test` does not call it |
 | `imprintflops size sdfq` | draws, extracts and simulates every sizing candidate of ifl_sdfq_1 beside sky130_fd_sc_hs__sdfxtp_1 at both corners, keeps one by the rule of `doc/sizing/sdfq.rst`, and writes its widths and routing seed to `cells/sdfq/sizing.toml`. Run by hand; it takes minutes on all cores |
