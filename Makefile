@@ -98,7 +98,7 @@ kit: .venv/.done
 # The drawn search, imprintflops size sdfq, runs by hand and commits cells/sdfq/sizing.toml.
 
 neighbours: build/extracted/ifl_sdfq_1.spice build/schematic/ifl_sdfq_1.spice .venv/.done
-	$(IMPRINTFLOPS) size sdfq --neighbours
+	$(VENV)/python -m pytest -q -s -rxX -m neighbours tests/test_neighbours.py
 
 # PIN ACCESS
 
@@ -161,7 +161,7 @@ signoff: finish $(CELLS:%=build/cdl/%.cdl) $(LIBS) $(CELLS:%=build/verilog/%.v)
 # cell short of pin access or a block that fails lets signoff run too, so that
 # one run shows all, and fails make test at the end.
 test: .venv/.done .venv-hdl21/.done
-	@start=$$(date +%s); $(VENV)/python -m pytest -q -m "not built"; status=$$?; \
+	@start=$$(date +%s); $(VENV)/python -m pytest -q -m "not built and not neighbours"; status=$$?; \
 		echo "== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) -k finish $(CELLS:%=build/cdl/%.cdl) || echo "make test: not every cell built; see signoff/pending"; \
 		echo "== build took $$(( $$(date +%s) - start )) s"

@@ -582,52 +582,75 @@ def separate_differences(chosen, separate, limit_ps=SEPARATE_LIMIT_PS):
     return problems
 
 
-def neighbours_main(arguments):
+@dataclass
+class NeighbourRun:
+    winner: str | None
+    candidates: list
+    kits: dict
+    separate: dict
+    differences: list
+
+    def lines(self):
+        corners = list(self.kits)
+        chosen = next(candidate for candidate in self.candidates if candidate.name == "chosen")
+        lines = ["candidate " + " ".join(f"{corner}:ratio/energy/skew/imbalance/clk" for corner in corners)]
+        for candidate in sorted(self.candidates, key=lambda item: item.name):
+            values = []
+            for corner in corners:
+                figure = candidate.corners[corner]
+                values.append(f"{figure['clkq_ratio']:.3f}/{figure['energy_ratio']:.3f}/"
+                              f"{figure['clock_skew_ps']:.1f}/{figure['imbalance_pct']:.2f}/{figure['clk_cap_ff']:.3f}")
+            lines.append(f"{candidate.name} {' '.join(values)}")
+        for corner in corners:
+            lines.append(f"{corner}: CLK to Q in the size deck {chosen.corners[corner]['tplh_ps']:.2f} / "
+                         f"{chosen.corners[corner]['tphl_ps']:.2f} ps, in the kit_sdfq_1 bench "
+                         f"{self.separate[corner]['ours_tplh_ps']:.2f} / {self.separate[corner]['ours_tphl_ps']:.2f} ps")
+        return lines
+
+
+def neighbour_run(family_name, runs=None, workers=None):
+    """The committed point of the build against its scaled neighbours, and its CLK to Q against a deck of its
+    own."""
     from imprintflops import compare
 
-    start = time.monotonic()
-    try:
-        if arguments.family not in FAMILIES:
-            raise SizeError(f"no family {arguments.family} (families: {', '.join(FAMILIES)})")
-        family = FAMILIES[arguments.family]
-        build = PROJECT / "build"
-        runs = Path(arguments.runs or build / "size" / arguments.family / "neighbours")
-        workers = arguments.workers or len(os.sched_getaffinity(0))
-        extracted = build / "extracted" / f"{family.cell}.spice"
-        winner, candidates, kits = neighbour_check(
-            family, extracted, build / "schematic" / f"{family.cell}.spice",
-            PROJECT / "cells" / arguments.family / "sizing.toml", runs, workers)
+    if family_name not in FAMILIES:
+        raise SizeError(f"no family {family_name} (families: {', '.join(FAMILIES)})")
+    family = FAMILIES[family_name]
+    build = PROJECT / "build"
+    runs = Path(runs or build / "size" / family_name / "neighbours")
+    workers = workers or len(os.sched_getaffinity(0))
+    extracted = build / "extracted" / f"{family.cell}.spice"
+    winner, candidates, kits = neighbour_check(
+        family, extracted, build / "schematic" / f"{family.cell}.spice",
+        PROJECT / "cells" / family_name / "sizing.toml", runs, workers)
 
-        # SEPARATE DECK
-        chosen = next(candidate for candidate in candidates if candidate.name == "chosen")
+    # SEPARATE DECK
+    chosen = next(candidate for candidate in candidates if candidate.name == "chosen")
+    try:
         separate = compare.bench({corner: compare.limit_corners()[corner] for corner in kits}, extracted,
                                  runs / "separate")
-        differences = separate_differences(chosen, separate)
-    except (SizeError, NetlistError, choice.ChoiceError, OutputError, compare.CompareError) as error:
+    except compare.CompareError as error:
+        raise SizeError(f"separate deck: {error}") from None
+    return NeighbourRun(winner, candidates, kits, separate, separate_differences(chosen, separate))
+
+
+def neighbours_main(arguments):
+    start = time.monotonic()
+    try:
+        run = neighbour_run(arguments.family, arguments.runs, arguments.workers)
+    except (SizeError, NetlistError, choice.ChoiceError, OutputError) as error:
         print(f"imprintflops size: {error}", file=sys.stderr)
         return 1
-
-    corners = list(kits)
-    print("candidate " + " ".join(f"{corner}:ratio/energy/skew/imbalance/clk" for corner in corners))
-    for candidate in sorted(candidates, key=lambda item: item.name):
-        values = []
-        for corner in corners:
-            figure = candidate.corners[corner]
-            values.append(f"{figure['clkq_ratio']:.3f}/{figure['energy_ratio']:.3f}/{figure['clock_skew_ps']:.1f}/"
-                          f"{figure['imbalance_pct']:.2f}/{figure['clk_cap_ff']:.3f}")
-        print(f"{candidate.name} {' '.join(values)}")
-    for corner in corners:
-        print(f"{corner}: CLK to Q in the size deck {chosen.corners[corner]['tplh_ps']:.2f} / "
-              f"{chosen.corners[corner]['tphl_ps']:.2f} ps, in the kit_sdfq_1 bench "
-              f"{separate[corner]['ours_tplh_ps']:.2f} / {separate[corner]['ours_tphl_ps']:.2f} ps")
+    print("\n".join(run.lines()))
     elapsed = time.monotonic() - start
-    if differences:
+    if run.differences:
         print(f"imprintflops size: the size deck and the separate deck differ by more than {SEPARATE_LIMIT_PS} ps: "
-              + "; ".join(differences), file=sys.stderr)
+              + "; ".join(run.differences), file=sys.stderr)
         return 1
-    if winner:
-        print(f"imprintflops size: neighbour {winner} wins over the committed point by the rule "
-              f"({len(candidates) - 1} neighbours, {elapsed:.0f} s)", file=sys.stderr)
+    if run.winner:
+        print(f"imprintflops size: neighbour {run.winner} wins over the committed point by the rule "
+              f"({len(run.candidates) - 1} neighbours, {elapsed:.0f} s)", file=sys.stderr)
         return 1
-    print(f"imprintflops size: the committed point wins over its {len(candidates) - 1} neighbours ({elapsed:.0f} s)")
+    print(f"imprintflops size: the committed point wins over its {len(run.candidates) - 1} neighbours "
+          f"({elapsed:.0f} s)")
     return 0

@@ -47,13 +47,13 @@ def test_hdl21_output():
 
     assert circuit.name == "ifl_sdfq_1"
     assert circuit.ports == ("CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q")
-    assert len(circuit.devices) == 32
+    assert len(circuit.devices) == 34
     assert list(circuit.devices)[:4] == ["clk_n1", "clk_p1", "clk_n2", "clk_p2"]
     mux = circuit.devices["mux_n2"]
     assert (mux.kind, mux.drain, mux.gate, mux.source, mux.body) == (
         "nfet", "mux_a", "SCD", "VGND", "VNB")
-    assert circuit.devices["out_n"].width == pytest.approx(0.84)
-    assert circuit.devices["out_p"].width == pytest.approx(1.12)
+    assert circuit.devices["out_n"].width == pytest.approx(1.10)
+    assert circuit.devices["out_p"].width == pytest.approx(1.46)
     assert all(device.length == pytest.approx(0.15) for device in circuit.devices.values())
 
 

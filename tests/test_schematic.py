@@ -18,10 +18,10 @@ MODELS = {"nfet": ("sky130_fd_pr__nfet_01v8", "VNB"), "pfet": ("sky130_fd_pr__pf
 
 # device, type, drain, gate, source, W in um
 CIRCUIT = """
-clk_n1 nfet clk_n CLK VGND 0.42
-clk_p1 pfet clk_n CLK VPWR 0.64
-clk_n2 nfet clk_p clk_n VGND 0.42
-clk_p2 pfet clk_p clk_n VPWR 0.64
+clk_n1 nfet clk_n CLK VGND 0.55
+clk_p1 pfet clk_n CLK VPWR 0.84
+clk_n2 nfet clk_p clk_n VGND 0.55
+clk_p2 pfet clk_p clk_n VPWR 0.84
 sce_n1 nfet sce_n SCE VGND 0.42
 sce_p1 pfet sce_n SCE VPWR 0.64
 mux_n1 nfet mux_b SCE mux_a 0.42
@@ -36,22 +36,22 @@ din_n nfet mux_o mux_b VGND 0.42
 din_p pfet mux_o mux_b VPWR 0.64
 tgm_n nfet master clk_n mux_o 0.42
 tgm_p pfet master clk_p mux_o 0.42
-mst_n nfet master_n master VGND 0.42
-mst_p pfet master_n master VPWR 0.64
+mst_n nfet master_n master VGND 0.55
+mst_p pfet master_n master VPWR 0.84
 fbm_n1 nfet fbm_a master_n VGND 0.42
 fbm_n2 nfet master clk_p fbm_a 0.42
 fbm_p1 pfet fbm_b master_n VPWR 0.42
 fbm_p2 pfet master clk_n fbm_b 0.42
 tgs_n nfet slave clk_p master_n 0.42
-tgs_p pfet slave clk_n master_n 0.42
+tgs_p pfet slave clk_n master_n 0.64
 slv_n nfet slave_n slave VGND 0.42
 slv_p pfet slave_n slave VPWR 0.64
 fbs_n1 nfet fbs_a slave_n VGND 0.42
 fbs_n2 nfet slave clk_n fbs_a 0.42
 fbs_p1 pfet fbs_b slave_n VPWR 0.42
 fbs_p2 pfet slave clk_p fbs_b 0.42
-out_n nfet Q slave VGND 0.84
-out_p pfet Q slave VPWR 1.12
+out_n nfet Q slave VGND 1.1
+out_p pfet Q slave VPWR 1.46
 """
 
 
@@ -80,7 +80,7 @@ def test_subcircuit_name_and_port_order(written):
 def test_devices_match_the_circuit(written):
     (subcircuit,) = read_spice(written)
     expected = [line.split() for line in CIRCUIT.strip().splitlines()]
-    assert len(subcircuit.devices) == 32
+    assert len(subcircuit.devices) == 34
     assert [device.name for device in subcircuit.devices] == [row[0] for row in expected]
     for device, (name, kind, drain, gate, source, width) in zip(subcircuit.devices, expected):
         model, body = MODELS[kind]

@@ -87,3 +87,79 @@ breaks. Together they routed for 1 of the 85 seeds tried. The same stick with a
 single break before the clock inverters (25 sites) routed for none of seeds 1
 to 4. The committed stick routed for 5 of seeds 1 to 6 at base widths and for 3
 of seeds 1 to 4 with every sized device at its widest.
+
+Drawn search
+------------
+
+``imprintflops size sdfq`` writes each candidate's ``sizing.toml``, schematic
+and stick check in a root of its own, draws it, tries the committed seed and
+then seeds 1 to 6 until one routes, and runs ``signoff extract``. All drawn
+candidates then go into one deck a corner beside the kit's flop, and the rule
+keeps one. Each of the five groups of the shared architecture, Sizing, takes
+two levels, the minimum and 1.3 times it, which fills the strip.
+
+============= ============================== ============================
+group         devices                        widths n / p in um
+============= ============================== ============================
+k1            clk_n1, clk_p1                 0.42 / 0.64, 0.55 / 0.84
+k2            clk_n2, clk_p2                 0.42 / 0.64, 0.55 / 0.84
+m             mst_n, mst_p                   0.42 / 0.64, 0.55 / 0.84
+s             tgs_n, tgs_p, slv_n, slv_p     0.42 / 0.64, 0.55 / 0.84
+o             out_n, out_p (two fingers)     0.84 / 1.12, 1.10 / 1.46
+============= ============================== ============================
+
+The first run, on commit 112b023, gave the slave gate's pfet nfet widths. All
+31 drawn candidates then missed the balance margin, at 5.1 to 18.0 % with
+tpHL the slower edge in each, because the slave node now drives the output
+stage and only that pfet lifts it. The run of commit 7ba8b36, with the grid above, drew 18 of the 32
+candidates. The other 14, among them 13 of the 16 with s at 1.3, routed for no
+seed of 1 to 6. It took 2,613 s on eight workers.
+
+====================================== ==== ====================== ==================== =============== =================== ==============
+candidate                              seed CLK to Q ratio tt / ss energy ratio tt / ss skew ps tt / ss imbalance % tt / ss CLK fF tt / ss
+====================================== ==== ====================== ==================== =============== =================== ==============
+k1=1 k2=1 m=1 s=1 o=1                  1    1.294 / 1.357          1.020 / 1.016        78.7 / 117.0    5.56 / 5.68         2.16 / 2.13
+k1=1 k2=1 m=1 s=1 o=1.3                2    1.290 / 1.341          1.036 / 1.032        76.4 / 114.0    1.01 / 1.85         2.18 / 2.14
+k1=1 k2=1 m=1 s=1.3 o=1                4    1.280 / 1.321          1.038 / 1.034        79.2 / 117.3    7.49 / 6.31         2.17 / 2.14
+k1=1 k2=1 m=1.3 s=1 o=1                2    1.260 / 1.315          1.018 / 1.014        76.2 / 113.4    6.54 / 6.52         2.14 / 2.11
+k1=1 k2=1 m=1.3 s=1 o=1.3              3    1.254 / 1.308          1.048 / 1.044        77.8 / 115.8    4.33 / 6.68         2.18 / 2.14
+k1=1 k2=1.3 m=1 s=1 o=1.3              1    1.288 / 1.325          1.060 / 1.054        65.9 / 97.4     5.10 / 2.91         2.19 / 2.16
+k1=1 k2=1.3 m=1 s=1.3 o=1              4    1.232 / 1.273          1.061 / 1.057        68.9 / 101.4    1.63 / 0.17         2.14 / 2.11
+k1=1 k2=1.3 m=1.3 s=1 o=1              2    1.208 / 1.260          1.038 / 1.034        66.5 / 98.3     2.50 / 2.13         2.09 / 2.06
+k1=1 k2=1.3 m=1.3 s=1 o=1.3            1    1.223 / 1.253          1.059 / 1.054        64.7 / 95.8     3.41 / 1.58         2.16 / 2.13
+k1=1.3 k2=1 m=1 s=1 o=1                2    1.230 / 1.265          1.021 / 1.019        71.9 / 104.2    5.24 / 5.52         2.52 / 2.48
+k1=1.3 k2=1 m=1 s=1 o=1.3              3    1.215 / 1.242          1.044 / 1.041        71.0 / 103.1    0.55 / 2.39         2.54 / 2.50
+k1=1.3 k2=1 m=1.3 s=1 o=1              2    1.197 / 1.221          1.027 / 1.025        71.9 / 104.3    8.09 / 8.19         2.49 / 2.45
+k1=1.3 k2=1 m=1.3 s=1 o=1.3            3    1.169 / 1.191          1.045 / 1.043        70.1 / 101.9    2.39 / 5.00         2.57 / 2.54
+k1=1.3 k2=1.3 m=1 s=1 o=1              1    1.187 / 1.224          1.040 / 1.036        61.0 / 87.6     0.90 / 1.05         2.57 / 2.53
+k1=1.3 k2=1.3 m=1 s=1 o=1.3            1    1.224 / 1.230          1.063 / 1.059        61.1 / 87.9     5.09 / 2.86         2.52 / 2.48
+k1=1.3 k2=1.3 m=1.3 s=1 o=1            2    1.145 / 1.167          1.053 / 1.050        62.1 / 89.2     2.81 / 2.47         2.48 / 2.44
+k1=1.3 k2=1.3 m=1.3 s=1 o=1.3 (chosen) 1    1.153 / 1.153          1.079 / 1.076        61.9 / 88.9     1.73 / 0.33         2.50 / 2.46
+k1=1.3 k2=1.3 m=1.3 s=1.3 o=1          2    1.146 / 1.145          1.096 / 1.093        66.2 / 94.8     7.00 / 5.27         2.54 / 2.50
+====================================== ==== ====================== ==================== =============== =================== ==============
+
+No candidate reaches the kit. The least worse ratio among the eligible is
+1.153. Two candidates lie within 0.02 of it, and k1=1.3 k2=1.3 m=1.3 s=1
+o=1.3 has the less worst-corner skew, 88.9 against 89.2 ps. The one with s at
+1.3 has a smaller worse ratio, 1.146, but misses the balance margin at 7.00 %
+at tt.
+
+Chosen point
+------------
+
+=================== ================= ================ ================= ================
+figure              tt ifl_sdfq_1     tt sdfxtp_1      ss ifl_sdfq_1     ss sdfxtp_1
+=================== ================= ================ ================= ================
+CLK to Q tpLH (ps)  233.1             198.2            351.7             291.1
+CLK to Q tpHL (ps)  237.2             205.8            350.5             305.0
+CLK to Q ratio      1.153                              1.153
+energy ratio        1.079                              1.076
+clock skew (ps)     61.9                               88.9
+imbalance (%)       1.73                               0.33
+CLK (fF)            2.50              2.94             2.46              2.90
+=================== ================= ================ ================= ================
+
+The shortfall of 15 % on CLK to Q and 8 % on energy stays in
+``signoff/pending``. The study's choice had the master inverter at twice the
+minimum, which needs two fingers and a stick of more columns, and gave 1.113
+and 1.079 on the rewired extraction.

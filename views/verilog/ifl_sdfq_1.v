@@ -31,16 +31,16 @@ module ifl_sdfq_1 (
     xor (select_matters, D, SCD);
 
     specify
-        (posedge CLK => (Q : CLK)) = (0.297558, 0.308216);
-        $setuphold(posedge CLK, posedge D &&& ~SCE, 0.132503, -0.0855603);
-        $setuphold(posedge CLK, negedge D &&& ~SCE, 0.188825, -0.0846267);
-        $setuphold(posedge CLK, posedge SCD &&& SCE, 0.160959, -0.105677);
-        $setuphold(posedge CLK, negedge SCD &&& SCE, 0.242858, -0.119964);
-        $setuphold(posedge CLK, posedge SCE &&& select_matters, 0.249085, -0.0922336);
-        $setuphold(posedge CLK, negedge SCE &&& select_matters, 0.198459, -0.0927864);
+        (posedge CLK => (Q : CLK)) = (0.233295, 0.237168);
+        $setuphold(posedge CLK, posedge D &&& ~SCE, 0.170737, -0.0870746);
+        $setuphold(posedge CLK, negedge D &&& ~SCE, 0.206376, -0.165977);
+        $setuphold(posedge CLK, posedge SCD &&& SCE, 0.199349, -0.109);
+        $setuphold(posedge CLK, negedge SCD &&& SCE, 0.261346, -0.2125);
+        $setuphold(posedge CLK, posedge SCE &&& select_matters, 0.268402, -0.0951954);
+        $setuphold(posedge CLK, negedge SCE &&& select_matters, 0.228143, -0.143378);
 `ifndef YOSYS
-        $width(posedge CLK, 0.150789);
-        $width(negedge CLK, 0.226713);
+        $width(posedge CLK, 0.162891);
+        $width(negedge CLK, 0.183584);
 `endif
     endspecify
 endmodule
