@@ -10,7 +10,7 @@ KIT_LEF = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "sky130hs" / "le
 OURS = Path(__file__).parent.parent / "views" / "lef" / "ifl_sdfq_1.lef"
 
 
-@pytest.mark.xfail(strict=True, reason="ifl_sdfq_1 is 24 sites against sdfxtp_1's 23; listed in signoff/pending")
+@pytest.mark.xfail(strict=True, reason="ifl_sdfq_1 is 26 sites against sdfxtp_1's 23; listed in signoff/pending")
 def test_scan_flop_is_no_larger_than_the_kit_flop():
     within, area, kit_area = area_within((OURS, "ifl_sdfq_1"), (KIT_LEF, "sky130_fd_sc_hs__sdfxtp_1"))
     assert within, f"{area} um2 against {kit_area} um2"

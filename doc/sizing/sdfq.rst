@@ -163,3 +163,33 @@ The shortfall of 15 % on CLK to Q and 8 % on energy stays in
 ``signoff/pending``. The study's choice had the master inverter at twice the
 minimum, which needs two fingers and a stick of more columns, and gave 1.113
 and 1.079 on the rewired extraction.
+
+Neighbour test
+--------------
+
+CI draws only the committed point. ``make neighbours`` builds its nearest
+neighbours, one level down or up in each group, as width-scaled copies of the
+build's extraction (w, ad, as and the perimeters scaled, wiring kept), runs
+them with it and the kit's flop in one deck a corner, and fails if a neighbour
+wins by the rule. It also runs the committed point alone in the kit_sdfq_1
+bench and fails if its tpLH or tpHL there differs from the size deck's by more
+than 0.5 ps.
+
+=========== ====================== ==================== =============== =================== ==============
+candidate   CLK to Q ratio tt / ss energy ratio tt / ss skew ps tt / ss imbalance % tt / ss CLK fF tt / ss
+=========== ====================== ==================== =============== =================== ==============
+chosen      1.153 / 1.153          1.079 / 1.076        61.9 / 88.9     1.73 / 0.33         2.50 / 2.46
+k1 down     1.217 / 1.246          1.069 / 1.064        66.3 / 98.0     1.85 / 0.08         2.07 / 2.04
+k2 down     1.183 / 1.205          1.058 / 1.055        71.8 / 104.2    3.49 / 6.12         2.50 / 2.46
+m down      1.227 / 1.233          1.068 / 1.065        61.7 / 88.7     5.08 / 2.81         2.50 / 2.46
+o down      1.149 / 1.171          1.059 / 1.056        61.9 / 89.0     2.13 / 1.86         2.50 / 2.46
+s up        1.115 / 1.112          1.108 / 1.105        63.1 / 90.6     0.48 / 1.32         2.50 / 2.46
+=========== ====================== ==================== =============== =================== ==============
+
+The run of commit f6c994f gave these figures. The scaled s up wins, at a worse
+ratio of 1.115, more than 0.02 under the committed point's 1.153. Drawn, that
+point routed for no seed of 1 to 6 in the size run and of 7 to 12 in a search
+afterwards, so the drawn search never weighed it. The test stays in as a listed
+miss (``signoff/pending``). The committed point's CLK to Q was the same in both
+decks to the last printed digit, 233.15 / 237.22 ps at tt and 351.68 / 350.51
+ps at ss.
