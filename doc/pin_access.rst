@@ -67,22 +67,25 @@ Each column below is one run of the command on this machine, with OpenROAD
 - ``ifl_sdfq_1`` at 335cef6: the same commands at commit 335cef6, the
   24-site drawing with met1 on inner tracks 2 and 6 only, each pin one wide
   li1 rectangle and alone in its LEF port.
+- ``ifl_sdfq_1`` at 89889dc: ``make access`` at commit 89889dc, the sized
+  26-site drawing with Q from the slave node (``doc/sizing/sdfq.rst``).
 
-=====  ========  ========  ===========  ===========  ===========  ===========
-pin    sdfxtp_1  sdfxtp_1  ifl_sdfq_1   ifl_sdfq_1   ifl_sdfq_1   ifl_sdfq_1
-       R0        MX        91990f7 R0   91990f7 MX   335cef6 R0   335cef6 MX
-=====  ========  ========  ===========  ===========  ===========  ===========
-CLK    3         3         0            0            6            6
-D      5         5         0            0            6            6
-SCD    8         8         0            0            6            6
-SCE    7         7         8            8            6            6
-Q      7         7         8            8            6            6
-=====  ========  ========  ===========  ===========  ===========  ===========
+=====  ========  ========  ===========  ===========  ===========  ===========  ===========  ===========
+pin    sdfxtp_1  sdfxtp_1  ifl_sdfq_1   ifl_sdfq_1   ifl_sdfq_1   ifl_sdfq_1   ifl_sdfq_1   ifl_sdfq_1
+       R0        MX        91990f7 R0   91990f7 MX   335cef6 R0   335cef6 MX   89889dc R0   89889dc MX
+=====  ========  ========  ===========  ===========  ===========  ===========  ===========  ===========
+CLK    3         3         0            0            6            6            6            6
+D      5         5         0            0            6            6            6            6
+SCD    8         8         0            0            6            6            6            6
+SCE    7         7         8            8            6            6            6            6
+Q      7         7         8            8            6            6            8            8
+=====  ========  ========  ===========  ===========  ===========  ===========  ===========  ===========
 
 The met1 inside the first ifl_sdfq_1 left CLK, D and SCD no access point,
 and the command exited 1 for them. The drawing of commit 7ebc251, whose
 ports held each pin's whole li1 net, had 3 to 8 a pin. The present drawing
-passes with 6 a pin, all of them on the pin's one rectangle. Every count is the same in R0 and MX, as the
+had 6 a pin, all of them on the pin's one rectangle, and the sized drawing
+of commit 89889dc has 6 a pin and 8 on Q. Every count is the same in R0 and MX, as the
 met1 and li1 tracks map onto themselves under MX. ``ifl_tap_1`` has no
 signal pins, and the command says so and passes.
 

@@ -97,8 +97,8 @@ def test_clean_block_passes(capsys, tmp_path):
     assert "2 rows on ifl_hs: 1 R0, 1 MX" in out
     assert "1 of 4 row ends hold a flop" in out
     assert "flop_0 fixed at the right core edge in row ROW_0" in out
-    assert "die 15.84 x 13.32 um, core 12.96 x 6.66 um" in out
-    assert "utilisation 48.1 % without fills, 75.9 % with them" in out
+    assert "die 16.80 x 13.32 um, core 13.92 x 6.66 um" in out
+    assert "utilisation 48.3 % without fills, 74.1 % with them" in out
     assert "2 signal nets, 0 without a wire" in out
     assert out.splitlines()[-1] == "violations = 0"
 

@@ -10,19 +10,20 @@ NETLIST = ROOT / "build" / "extracted" / "ifl_sdfq_1.spice"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # MODEL AT TT
-# The bins of sky130_fd_pr__nfet_01v8 (nshort_model.48) and pfet_01v8
-# (pshort_model.40) that hold W = 0.42 and 0.64 um at L = 0.15 um.
+# Oxide of sky130_fd_pr__nfet_01v8 and pfet_01v8, and the overlap of their tt
+# bins that hold W = 0.55 and 0.84 um at L = 0.15 um (model.134 and model.89
+# of the pm3 files, the same overlap as the bins of the minimum widths).
 EPSILON_OX = 3.9 * 8.854e-12
 OXIDE = {"sky130_fd_pr__nfet_01v8": 4.148e-9, "sky130_fd_pr__pfet_01v8": 4.23e-9}
 OVERLAP = {"sky130_fd_pr__nfet_01v8": 2 * 2.449068e-10, "sky130_fd_pr__pfet_01v8": 2 * 5.248925e-11}
 
 # CELL
 # The CLK inverter (clk_n1, clk_p1) and the wiring on CLK in signoff's extraction.
-CLK_GATES = [("sky130_fd_pr__nfet_01v8", 0.42, 0.15), ("sky130_fd_pr__pfet_01v8", 0.64, 0.15)]
-WIRING = 0.588e-15
+CLK_GATES = [("sky130_fd_pr__nfet_01v8", 0.55, 0.15), ("sky130_fd_pr__pfet_01v8", 0.84, 0.15)]
+WIRING = 0.538e-15
 
-# Gate area with Cox, overlap per width on both sides, and wiring: 0.524 + 0.784 fF of channel,
-# 0.206 + 0.067 fF of overlap and 0.588 fF of wiring.
+# Gate area with Cox, overlap per width on both sides, and wiring: 0.687 + 1.029 fF of channel,
+# 0.269 + 0.088 fF of overlap and 0.538 fF of wiring.
 ESTIMATE = sum(EPSILON_OX / OXIDE[model] * width * length * 1e-12 + OVERLAP[model] * width * 1e-6
                for model, width, length in CLK_GATES) + WIRING
 TOLERANCE = 0.25
@@ -38,7 +39,7 @@ def test_estimate_rests_on_the_extracted_cell():
     gates = sorted((item.model, item.width, item.length) for item in netlist.devices if item.gate == "CLK")
     assert gates == CLK_GATES
     assert netlist.capacitance("CLK") == pytest.approx(WIRING, rel=0.01)
-    assert ESTIMATE == pytest.approx(2.169e-15, rel=1e-3)
+    assert ESTIMATE == pytest.approx(2.611e-15, rel=1e-3)
 
 
 @pytest.mark.built

@@ -157,7 +157,7 @@ def test_kit_flop_from_the_platform_liberty_between_its_grid_points():
 def test_our_typical_liberty_holds_the_stated_point_on_its_grid():
     figures = liberty_figures(ROOT / "build" / "lib" / "imprintflops__tt_025C_1v80.lib", "ifl_sdfq_1")
     assert set(figures.places.values()) == {"grid"}
-    assert figures.area == pytest.approx(38.3616)
+    assert figures.area == pytest.approx(41.5584)
 
 
 # CHARACTERISED ALIKE

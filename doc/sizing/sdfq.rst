@@ -186,7 +186,9 @@ o down      1.149 / 1.171          1.059 / 1.056        61.9 / 89.0     2.13 / 1
 s up        1.115 / 1.112          1.108 / 1.105        63.1 / 90.6     0.48 / 1.32         2.50 / 2.46
 =========== ====================== ==================== =============== =================== ==============
 
-The run of commit f6c994f gave these figures. The scaled s up wins, at a worse
+``make neighbours`` on commit 89889dc gave these figures in 46 s on two cores
+(``taskset -c 0,1``), against the 2 minutes of the shared architecture, CI
+budget. The scaled s up wins, at a worse
 ratio of 1.115, more than 0.02 under the committed point's 1.153. Drawn, that
 point routed for no seed of 1 to 6 in the size run and of 7 to 12 in a search
 afterwards, so the drawn search never weighed it. The test stays in as a listed

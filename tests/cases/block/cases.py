@@ -11,14 +11,14 @@ DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN ifl_case ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 15840 13320 ) ;
-ROW ROW_0 ifl_hs 1440 3330 N DO 27 BY 1 STEP 480 0 ;
-ROW ROW_1 ifl_hs 1440 6660 FS DO 27 BY 1 STEP 480 0 ;
-TRACKS X 240 DO 33 STEP 480 LAYER li1 ;
+DIEAREA ( 0 0 ) ( 16800 13320 ) ;
+ROW ROW_0 ifl_hs 1440 3330 N DO 29 BY 1 STEP 480 0 ;
+ROW ROW_1 ifl_hs 1440 6660 FS DO 29 BY 1 STEP 480 0 ;
+TRACKS X 240 DO 35 STEP 480 LAYER li1 ;
 TRACKS Y 185 DO 36 STEP 370 LAYER li1 ;
-TRACKS X 185 DO 43 STEP 370 LAYER met1 ;
+TRACKS X 185 DO 45 STEP 370 LAYER met1 ;
 TRACKS Y 185 DO 36 STEP 370 LAYER met1 ;
-TRACKS X 240 DO 33 STEP 480 LAYER met2 ;
+TRACKS X 240 DO 35 STEP 480 LAYER met2 ;
 TRACKS Y 240 DO 28 STEP 480 LAYER met2 ;
 GCELLGRID X 0 DO 3 STEP 7200 ;
 GCELLGRID Y 0 DO 2 STEP 7200 ;
@@ -54,14 +54,14 @@ NETS = CLEAN[CLEAN.index("NETS 2 ;"):CLEAN.index("END NETS")]
 CHANGES = {
     "clean": [],
     "flop_at_left_edge": [(ROW_0, "    - flop_0 ifl_sdfq_1 + FIXED ( 1440 3330 ) N ;\n"
-                                  "    - tap_0 ifl_tap_1 + PLACED ( 12960 3330 ) N ;\n"
-                                  "    - fill_0 ifl_fill_2 + PLACED ( 13440 3330 ) N ;\n")],
+                                  "    - tap_0 ifl_tap_1 + PLACED ( 13920 3330 ) N ;\n"
+                                  "    - fill_0 ifl_fill_2 + PLACED ( 14400 3330 ) N ;\n")],
     "flop_placed": [("flop_0 ifl_sdfq_1 + FIXED", "flop_0 ifl_sdfq_1 + PLACED")],
     "flop_inside": [(ROW_0, "    - tap_0 ifl_tap_1 + PLACED ( 1440 3330 ) N ;\n"
                             "    - flop_0 ifl_sdfq_1 + FIXED ( 1920 3330 ) N ;\n"
-                            "    - fill_0 ifl_fill_2 + PLACED ( 13440 3330 ) N ;\n")],
+                            "    - fill_0 ifl_fill_2 + PLACED ( 14400 3330 ) N ;\n")],
     "tap_beside_flop": [("COMPONENTS 7 ;", "COMPONENTS 8 ;"),
-                        (FLOP, FLOP + "    - tap_2 ifl_tap_1 + PLACED ( 13920 3330 ) N ;\n")],
+                        (FLOP, FLOP + "    - tap_2 ifl_tap_1 + PLACED ( 14880 3330 ) N ;\n")],
     "unwired_net": [(NETS, NETS.replace("NETS 2 ;", "NETS 3 ;") + "    - c ( flop_0 CLK ) ;\n")],
     "kit_master": [("fill_0 ifl_fill_2 ", "fill_0 sky130_fd_sc_hs__fill_2 ")],
     "unit_row": [("ROW ROW_1 ifl_hs", "ROW ROW_1 unit")],
