@@ -64,10 +64,10 @@ all                 70 of 648 k1=1.3 k2=1 m=2 s=1.3 o=1.3 (slave q)  1.113 / 1.1
 =================== ========= ====================================== ====================== ==================== =============== =================== ==============
 
 No point of the study reaches the kit on both ratios, so the fallback decides
-in every row. CLK on the slave's nfet gate makes the slave open early on one
-edge only. Its imbalance is 14.6 % at best alone and 18.8 % combined with slave
-q, against the 5 % limit, though slave q clk direct at base widths has a CLK to
-Q ratio of 0.970 at tt. The rule picks slave q over all 648 points.
+in every row. CLK on the slave's nfet gate opens that nfet one inverter before
+the pfet, and the two Q edges part. The least worst-corner imbalance is 14.6 %
+alone and 18.8 % combined with slave q, against the 5 % limit, though slave q
+clk direct at base widths has a CLK to Q ratio of 0.970 at tt. The rule picks slave q over all 648 points.
 
 Drawn topology
 --------------
@@ -111,9 +111,10 @@ o             out_n, out_p (two fingers)     0.84 / 1.12, 1.10 / 1.46
 The first run, on commit 112b023, gave the slave gate's pfet nfet widths. All
 31 drawn candidates then missed the balance margin, at 5.1 to 18.0 % with
 tpHL the slower edge in each, because the slave node now drives the output
-stage and only that pfet lifts it. The run of commit 7ba8b36, with the grid above, drew 18 of the 32
-candidates. The other 14, among them 13 of the 16 with s at 1.3, routed for no
-seed of 1 to 6. It took 2,613 s on eight workers.
+stage and only that pfet lifts it. The run of commit 7ba8b36, with the grid
+above, drew 18 of the 32 candidates. The other 14, among them 13 of the 16
+with s at 1.3, routed for no seed of 1 to 6. It took 2,613 s on eight
+workers.
 
 ====================================== ==== ====================== ==================== =============== =================== ==============
 candidate                              seed CLK to Q ratio tt / ss energy ratio tt / ss skew ps tt / ss imbalance % tt / ss CLK fF tt / ss
