@@ -239,8 +239,9 @@ Third review of the plan
 
 The third review read the changed plan of the row template, the writers,
 sizing, the reader and the block against the requirements and brought four
-faults. We take its fixes. DR21 is built with the dense block; the others name
-the step of the order of work that builds their part.
+faults. We take its fixes. DR21 is built with the dense block, and DR20 and
+DR22 with sizing. DR19 names the step of the order of work that builds its
+part.
 
 .. list-table::
    :header-rows: 1
