@@ -142,7 +142,6 @@ def choose(candidates, limits):
                     tuple(candidate.name for candidate in eligible), rejected)
 
 
-
 def beaten_by(chosen_name, candidates, limits):
     """Name of the candidate the rule picks over chosen_name, or None when chosen_name wins."""
     candidates = tuple(candidates)

@@ -12,15 +12,7 @@ from imprintflops.output import write_text
 CELL = "ifl_sdfq_1"
 KIT_CELL = "sky130_fd_sc_hs__sdfxtp_1"
 
-# GROUPS
-# The devices on the CLK to Q path that scale together, as the shared architecture, Sizing, names them.
-GROUPS = {
-    "k1": ("clk_n1", "clk_p1"),
-    "k2": ("clk_n2", "clk_p2"),
-    "m": ("mst_n", "mst_p"),
-    "s": ("tgs_n", "tgs_p", "slv_n", "slv_p"),
-    "o": ("out_n", "out_p"),
-}
+GROUPS = size.FAMILIES["sdfq"].groups
 
 # Factors that a drawn nfet of 0.42 um can take: one finger up to the 0.55 um strip, or two fingers of
 # 0.36 um or more.
