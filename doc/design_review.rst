@@ -59,8 +59,11 @@ order of work.
      - ``--layout 1|2`` is required (exit 2 without it). Ports, device
        classes and counts come from both circuits, never from netgen's
        verdict.
-     - Not built yet, the netgen report reader. Every case runs in both
-       orders.
+     - ``imprintflops lvsread`` (``doc/lvsread.rst``). ``tests/test_lvsread.py``
+       runs each of the thirteen cases of ``tests/cases/lvs`` through netgen
+       in both orders, among them a deleted wire, a strap and missing body
+       pins, and reads the deleted wire's report with each side as the
+       layout. A run without ``--layout`` exits 2.
    * - DR6
      - Ranking by imbalance first keeps a candidate at 0.8 % and 31 ps skew
        over one at 0.9 % and 18 ps that meets both rows.
@@ -196,8 +199,9 @@ Second review of the plan
 
 A second review of the plan brought three cases found by reading the plan and
 the specification.
-Nothing was simulated for them. Each falls in a part that is not built yet,
-so we adopt a rule for that part and list the case as pending.
+Nothing was simulated for them. Each fell in a part that was not built yet,
+so we adopted a rule for that part. Cases 2 and 3 are built. Case 1 stays
+listed as pending.
 
 .. list-table::
    :header-rows: 1
@@ -232,16 +236,17 @@ so we adopt a rule for that part and list the case as pending.
      - The reader gets a class ``device`` for unequal device counts with
        equal nets and matching ports and device classes. A case with one
        transistor removed runs in both orders.
-     - not built yet, listed in ``signoff/pending``
+     - built in ``imprintflops/lvsread.py``. ``device_lost`` (33 devices
+       against 34, 26 nets on both sides) reads as device in both orders in
+       ``tests/test_lvsread.py``
 
 Third review of the plan
 ------------------------
 
 The third review read the changed plan of the row template, the writers,
 sizing, the reader and the block against the requirements and brought four
-faults. We take its fixes. DR21 is built with the dense block, and DR20 and
-DR22 with sizing. DR19 names the step of the order of work that builds its
-part.
+faults. We take its fixes. DR21 is built with the dense block, DR20 and DR22
+with sizing, and DR19 with the netgen report reader.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +264,10 @@ part.
      - wrong result
      - A match needs a final match and no property error. The cases hold one
        parallel finger removed and one device lost, each in both orders.
-     - not built yet, the netgen report reader (step 6), listed in
-       ``signoff/pending``
+     - ``imprintflops lvsread``. The cases ``finger_removed`` (property)
+       and ``device_lost`` and ``block_device_lost`` (device) run in both
+       orders in ``tests/test_lvsread.py``, which also reads a matching
+       report with "Property errors were found." added as property.
    * - DR20
      - No candidate reaches the kit, and ranking by the worse ratio and then
        skew keeps 1.135 at 60 ps over 1.140 at 20 ps.

@@ -66,6 +66,11 @@ def main(argv=None):
                       help="run the committed point's nearest neighbours, scaled from the build's extraction, "
                            "against it, and fail if one wins by the rule")
 
+    lvsread = commands.add_parser("lvsread", help="read a netgen LVS report and print its counts and one class")
+    lvsread.add_argument("report")
+    lvsread.add_argument("--layout", type=int, choices=(1, 2),
+                         help="which circuit of the report is the layout (required)")
+
     commands.add_parser("compare", help="compare ifl_sdfq_1 with sky130_fd_sc_hs__sdfxtp_1 and write doc/comparison.rst")
 
     arguments = parser.parse_args(argv)
@@ -82,6 +87,8 @@ def main(argv=None):
         from imprintflops import compare as module
     elif arguments.command == "size":
         from imprintflops import size as module
+    elif arguments.command == "lvsread":
+        from imprintflops import lvsread as module
     elif arguments.command == "kitnetlist":
         from imprintflops import kitnetlist as module
     else:

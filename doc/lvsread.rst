@@ -1,0 +1,222 @@
+Netgen report reader
+====================
+
+``imprintflops lvsread REPORT --layout 1|2`` reads the report that ``netgen
+-batch lvs`` writes and prints the device and net counts of both circuits,
+the causes it found, and one class. A netgen report names neither input
+file, so ``--layout`` says which circuit is the layout. Open and short swap
+meaning with it.
+
+.. code-block:: text
+
+   $ imprintflops lvsread deleted_wire.out --layout 1
+   layout     ifl_sdfq_1: 34 devices, 27 nets
+   schematic  ifl_sdfq_1: 34 devices, 26 nets
+   class: open
+
+It exits 0 on a match, 1 on any other class and 2 without ``--layout`` or on
+a report it cannot read. The ``signoff`` lvs check does not use it. The
+reader is for LVS runs of our own, such as the cases below and blocks of our
+cells.
+
+What it reads
+-------------
+
+netgen compares each subcell first and the top last, so the last subcircuit
+summary in the report is the top. The reader takes from it:
+
+- the device classes of each circuit with their counts before and after
+  parallel devices merge, and the numbers of devices and nets
+- the result line (match, match with property or port errors, no match)
+- the nets with no matching net, with their fanout
+- the pin table that follows, and whether netgen closed it or cut it short
+- the final result, and whether property errors were found
+
+A cell of the top is a class that was compared as a subcircuit earlier in
+the report. The cell count is the number of such instances in the layout's
+top.
+
+The reader fails (exit 2), naming what it could not read, on an empty file,
+a file that is not UTF-8, a missing subcircuit summary, pin table or result
+line, a summary cut before its counts, a count that is not a number, a row it
+cannot read, a final result that is missing or given twice, and two
+comparisons of the top pair of circuits.
+
+Classes
+-------
+
+The rules apply in this order. The first that holds gives the class.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - class
+     - when
+     - example (case, layout first)
+   * - setup
+     - A device class is in one circuit only. Or a closed pin table has a
+       port of the layout that the schematic lacks, or more schematic ports
+       missing from the layout than the layout has nets fewer. Or a net with
+       no match is named by a label and reaches only transistor bodies. Or
+       the top has two cells or more and the net difference is a multiple of
+       the cell count, at least one per cell.
+     - ``cdl_device_names``: nfet_01v8 and pfet_01v8 in the schematic only
+   * - match
+     - The final result is a match, the top's result is a unique match, and
+       no property error was found.
+     - ``clean_match``: 34 devices and 26 nets on both sides
+   * - property
+     - Property errors were found, or the top matched with property errors.
+     - ``finger_removed``: out_n is 0.55 um in the layout and 1.10 um in the
+       schematic
+   * - device
+     - The device counts differ after parallel devices merge.
+     - ``device_lost``: 33 devices against 34, 26 nets on both sides
+   * - open
+     - The layout has more nets than the schematic.
+     - ``deleted_wire``: 27 nets against 26
+   * - short
+     - The layout has fewer nets than the schematic.
+     - ``rail_strap``: 25 nets against 26
+   * - swap
+     - The counts are equal and there is no match.
+     - ``sce_scd_swap``: 34 devices and 26 nets on both sides
+
+A net difference of exactly the cell count fits a setup fault in every cell
+and as many opens or shorts, so the reader prints both, ``class: setup or
+short``. A difference that is not a multiple of the cell count is never
+setup by this rule, nor is any difference with one cell.
+
+How netgen's behaviours are allowed for
+---------------------------------------
+
+Each behaviour was seen in the runs of the cases below.
+
+- After a topology mismatch netgen pairs pins that are fine with the wrong
+  ones (``VNB | VGND **Mismatch**`` in ``device_lost``). The reader never
+  reads that verdict. It compares the sets of port names of the two columns.
+- netgen cuts the pin table short in some runs (``missing_body_pins_cell``
+  with the layout first, ``rail_strap`` with the schematic first) and then
+  prints "Cell pin lists are equivalent." The reader compares ports only in a
+  table that netgen closed with its rule line, and says so in a note
+  otherwise.
+- The same fault ends in "Netlists do not match." in one order and in "Top
+  level cell failed pin matching." in the other (``rail_strap``,
+  ``block_deleted_wire``). The class comes from the counts and names, not
+  from the last line.
+- Magic drops a port that a short joins to another. Its extraction of
+  ifl_sdfq_1 with a met1 strap from VPWR to VGND has no VGND port. A port
+  missing from the layout is therefore no setup cause while the layout has
+  at least that many nets fewer.
+- Two inputs swapped under other port names (``inputs_swapped``) give a
+  unique match and a failed pin table. That reads as swap.
+- One parallel finger removed merges to a device of the wrong width, a
+  property error with a final match (the design review, DR19).
+- Plain model names on one side and ``sky130_fd_pr__`` names on the other
+  give 162 nets against 162 in one order and 26 against 136 in the other.
+  Only the class names in the summary show the cause.
+- Escaped brackets match uniquely and then fail the pin table, ``D[0]``
+  against ``D\[0\]``. The reader names the ports that differ only by their
+  escapes.
+- A hierarchical run compares each subcell first. A subcell that does not
+  match is flattened, and the top is compared again as transistors
+  (``block_device_lost``, 132 devices against 136). The last comparison
+  counts.
+
+Cases
+-----
+
+``tests/cases/lvs/`` holds one folder a case, with ``layout.spice``,
+``schematic.spice`` and ``case.toml`` (the top cells, the expected class and
+counts). ``tests/cases/lvs/write_cases.py`` writes all of them from the
+committed CDL view of ifl_sdfq_1. The layout side is written the way Magic
+extracts the cell: ``sky130_fd_pr__`` devices named X0 onwards, the output
+fingers apart, and internal nets named after a corner of their shape. Block
+cases are a scan chain of four flops, ``ifl_chain``.
+
+``tests/test_lvsread.py`` runs ``netgen -batch lvs`` with the kit's
+``sky130A_setup.tcl`` on every case in both orders, reads each report with
+the right ``--layout``, and holds the class and counts to ``case.toml``. A
+case that the reader gets wrong stays in as a strict xfail, listed in
+``signoff/pending``. No case is a miss now.
+
+Classes read in the run of ``tests/test_lvsread.py`` on netgen 1.5.321:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 44 16 16
+
+   * - case
+     - fault
+     - layout first
+     - schematic first
+   * - clean_match
+     - none
+     - match
+     - match
+   * - missing_body_pins
+     - block whose netlist leaves each flop's VPB and VNB on a net of its own
+       (13 nets against 21)
+     - setup
+     - setup
+   * - missing_body_pins_cell
+     - schematic without VPB and VNB, bodies on the rails (26 nets against 24)
+     - setup
+     - setup
+   * - escaped_brackets
+     - block with ``D\[0\]`` in the schematic
+     - setup
+     - setup
+   * - cdl_device_names
+     - schematic from the CDL view
+     - setup
+     - setup
+   * - deleted_wire
+     - drain of din_p cut from mux_o
+     - open
+     - open
+   * - rail_strap
+     - VGND strapped to VPWR, VGND port dropped
+     - short
+     - short
+   * - sce_scd_swap
+     - SCE and SCD gates swapped in the scan mux stack
+     - swap
+     - swap
+   * - device_lost
+     - fbm_n1 missing
+     - device
+     - device
+   * - finger_removed
+     - one finger of out_n missing
+     - property
+     - property
+   * - inputs_swapped
+     - block with D[0] and D[1] swapped
+     - swap
+     - swap
+   * - block_deleted_wire
+     - block with the scan wire into the third flop cut
+     - open
+     - open
+   * - block_device_lost
+     - block whose layout flop lacks fbm_n1
+     - device
+     - device
+
+The same test also reads edited copies of three reports: a two-cell top one,
+two, three and four nets apart (short, setup or short, short, setup), the
+deleted wire with each side as the layout (open, short), a match with
+property errors, and reports cut in the summary, with a count that is not a
+number, with bytes that are not UTF-8, without a final result, summary or
+pin table, and with the top compared twice, each of which fails.
+
+Faults
+------
+
+``tests/faults/lvsread_escapes_cdl_names.patch`` is a deliberate test bug
+that takes the escapes off port names and the kit's prefix off device
+classes before the reader compares them. The ``reader_escapes_cdl_names``
+fault of ``signoff/imprintflops.toml`` applies it and runs the
+``escaped_brackets`` and ``cdl_device_names`` cases, which must fail.

@@ -15,6 +15,7 @@ imprintflops draws mux-scan and load-enable D flip-flops for SKY130 (sky130A) on
 | `make compare` | runs ifl_sdfq_1 and sky130_fd_sc_hs__sdfxtp_1 in the kit_sdfq_1 bench at every corner, reads both tt Liberty files and both LEFs, and writes `doc/comparison.rst` for committing. Run by hand after characterisation; `make test` does not call it |
 | `imprintflops size sdfq` | draws, extracts and simulates every sizing candidate of ifl_sdfq_1 beside sky130_fd_sc_hs__sdfxtp_1 at both corners, keeps one by the rule of `doc/sizing/sdfq.rst`, and writes its widths and routing seed to `cells/sdfq/sizing.toml`. Run by hand; it takes minutes on all cores |
 | `make neighbours` | runs the committed sizing point of ifl_sdfq_1 and its nearest neighbours, scaled from its extraction, in one deck a corner, fails if a neighbour wins by the rule, and compares the point's CLK to Q with the kit_sdfq_1 bench. `make test` runs it |
+| `imprintflops lvsread REPORT --layout 1\|2` | reads a report of `netgen -batch lvs` and prints the device and net counts of the layout and the schematic and one class: match, open, short, swap, setup, property or device. It exits 0 on a match, 1 on any other class and 2 on a report it cannot read. `doc/lvsread.rst` gives the rules and the cases |
 | `make views` | copies the built .mag, LEF, CDL, Liberty and Verilog into `views/` for committing |
 
 Both commands set themselves up on a fresh machine: `.venv` holds the project and pytest, and `.venv-hdl21` holds Hdl21 7.0.0 and sky130-hdl21 7.0.0, pinned, because nothing else in the flow imports Hdl21. `.ci/run` installs what it needs from Debian and calls `make test`.
@@ -64,6 +65,10 @@ A .mag must begin with the word `magic`, so the committed layouts cannot say in 
 ## Benches
 
 `signoff` runs two benches of ifl_sdfq_1 at tt and ss, on the netlist that `signoff extract` writes. `benches/clkq_ifl_sdfq_1.sp`, which `python -m imprintflops.clkq` writes, measures CLK to Q, its imbalance, the internal clock skew and the CLK capacitance. `benches/kit_sdfq_1.py` extracts sky130_fd_sc_hs__sdfxtp_1 from the platform GDS with `imprintflops/magic/extract.tcl` and runs both cells in one deck for the delay and energy ratios. `doc/characterisation_checks.rst` gives the stated point, the extraction script, a hand check of the CLK capacitance and the figures.
+
+## LVS reports
+
+`imprintflops lvsread` reads a netgen report, for LVS runs of our own cells and blocks; `signoff`'s lvs check does not use it. `--layout` names the layout's circuit, because the report names neither input. `tests/cases/lvs/` holds thirteen pairs of netlists built from ifl_sdfq_1 by `tests/cases/lvs/write_cases.py`, and `tests/test_lvsread.py` runs each through netgen with the kit's setup file in both orders and holds the class and counts to the case.
 
 ## Block
 
