@@ -27,7 +27,8 @@ summary in the report is the top. The reader takes from it:
 
 - the device classes of each circuit with their counts before and after
   parallel devices merge, and the numbers of devices and nets
-- the result line (match, match with property or port errors, no match)
+- the result line, a match (unique or with symmetries) with or without port
+  and property errors, or no match
 - the nets with no matching net, with their fanout
 - the pin table that follows, and whether netgen closed it or cut it short
 - the final result, and whether property errors were found
@@ -70,18 +71,27 @@ The rules apply in this order. The first that holds gives the class.
      - Property errors were found, or the top matched with property errors.
      - ``finger_removed``: out_n is 0.55 um in the layout and 1.10 um in the
        schematic
-   * - device
-     - The device counts differ after parallel devices merge.
-     - ``device_lost``: 33 devices against 34, 26 nets on both sides
    * - open
      - The layout has more nets than the schematic.
      - ``deleted_wire``: 27 nets against 26
    * - short
      - The layout has fewer nets than the schematic.
      - ``rail_strap``: 25 nets against 26
+   * - device
+     - The net counts are equal and the device counts differ after parallel
+       devices merge.
+     - ``device_lost``: 33 devices against 34, 26 nets on both sides
    * - swap
      - The counts are equal and there is no match.
      - ``sce_scd_swap``: 34 devices and 26 nets on both sides
+
+Open and short come before device because a short can put two devices in
+parallel, and netgen then merges them. In ``signal_short`` Q is shorted to
+slave_n, out_n merges with slv_n and out_p with slv_p, and the layout has 32
+devices and 25 nets against 34 and 26. With device first, as the reader was
+written at first, it read as device in both orders. A device lost from a
+cell of ours leaves every net on some other device, so the net counts stay
+equal (``device_lost``).
 
 A net difference of exactly the cell count fits a setup fault in every cell
 and as many opens or shorts, so the reader prints both, ``class: setup or
@@ -196,6 +206,10 @@ Classes read in the run of ``tests/test_lvsread.py`` on netgen 1.5.321:
      - block with D[0] and D[1] swapped
      - swap
      - swap
+   * - signal_short
+     - Q shorted to slave_n, two pairs of devices merged
+     - short
+     - short
    * - block_deleted_wire
      - block with the scan wire into the third flop cut
      - open
@@ -208,7 +222,7 @@ Classes read in the run of ``tests/test_lvsread.py`` on netgen 1.5.321:
 The same test also reads edited copies of three reports: a two-cell top one,
 two, three and four nets apart (short, setup or short, short, setup), the
 deleted wire with each side as the layout (open, short), a match with
-property errors, and reports cut in the summary, with a count that is not a
+property errors, a match with symmetries, a failed subcell, and reports cut in the summary, with a count that is not a
 number, with bytes that are not UTF-8, without a final result, summary or
 pin table, and with the top compared twice, each of which fails.
 

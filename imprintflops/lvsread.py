@@ -3,13 +3,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-RESULTS = {
-    "Netlists match uniquely.": "match",
-    "Netlists match uniquely with property errors.": "property",
-    "Netlists match uniquely with port errors.": "ports",
-    "Netlists do not match.": "no match",
-}
-MATCHED = ("Circuits match uniquely.", "Circuits match correctly.")
+# netgen writes "uniquely" or "with N symmetries", then port and property errors, if any
+RESULT = re.compile(r"Netlists (?:match (?:uniquely|with \d+ symmetr(?:y|ies))( with port errors)?"
+                    r"(?: (?:with|and) (property) errors)?|(do not) match)\.")
+MATCHED = re.compile(r"Circuits match (?:uniquely|with \d+ symmetr(?:y|ies))\.")
+PROPERTY_ERRORS = ("Property errors were found.", "The following cells had property errors:")
 NO_PIN = re.compile(r"\(no pin, node is |\(no matching pin\)")
 CLASS_ROW = re.compile(r"(\S+) \((\d+)(?:->(\d+))?\)")
 MISMATCH = re.compile(r"\s*\*\*M[a-z]*\**$|\s*\*+$")
@@ -187,8 +185,11 @@ def read(text):
         if stripped.startswith("NET mismatches:") and comparisons:
             index = read_net_mismatches(lines, index, *sides[-1])
             continue
-        if stripped in RESULTS and comparisons and comparisons[-1].result is None:
-            comparisons[-1].result = RESULTS[stripped]
+        result = RESULT.fullmatch(stripped)
+        if result and comparisons and comparisons[-1].result is None:
+            ports, properties, differ = result.groups()
+            comparisons[-1].result = ("no match" if differ else "property" if properties
+                                      else "ports" if ports else "match")
         elif stripped == "Subcircuit pins:":
             circuits, _ = header(lines, index + 1, "pin table")
             owner = [number for number, comparison in enumerate(comparisons) if comparison.circuits == circuits]
@@ -197,7 +198,7 @@ def read(text):
                 continue
         elif stripped.startswith("Final result:"):
             finals.append(final_result(lines, index))
-        elif stripped == "Property errors were found.":
+        elif stripped in PROPERTY_ERRORS:
             property_errors = True
         index += 1
 
@@ -278,14 +279,14 @@ def classify(layout, schematic, top, cells, final, property_errors):
 
     if causes:
         return ["setup"], causes, notes
-    if final in MATCHED and not property_errors and top.result == "match":
+    if MATCHED.fullmatch(final) and not property_errors and top.result == "match":
         return ["match"], causes, notes
     if property_errors or top.result == "property":
         return ["property"], causes, notes
-    if layout.devices != schematic.devices:
-        return ["device"], causes, notes
     if difference:
         return [count_reading], causes, notes
+    if layout.devices != schematic.devices:
+        return ["device"], causes, notes
     return ["swap"], causes, notes
 
 

@@ -128,6 +128,24 @@ def test_match_needs_no_property_error(reports, tmp_path):
     assert read_text(text, 1, tmp_path).classes == ["property"]
 
 
+def test_match_with_symmetries_is_a_match(reports, tmp_path):
+    text = (reports["clean_match"].replace("Netlists match uniquely.", "Netlists match with 2 symmetries.")
+            .replace("Final result: Circuits match uniquely.", "Final result: Circuits match with 2 symmetries."))
+    assert read_text(text, 1, tmp_path).classes == ["match"]
+
+
+def test_failed_subcell_is_no_match(reports, tmp_path):
+    text = reports["clean_match"].replace("Final result: Circuits match uniquely.",
+                                          "Final result: Subcell(s) failed matching.")
+    assert read_text(text, 1, tmp_path).classes == ["swap"]
+
+
+def test_port_and_property_errors_are_property(reports, tmp_path):
+    text = reports["clean_match"].replace("Netlists match uniquely.",
+                                          "Netlists match uniquely with port errors and property errors.")
+    assert read_text(text, 1, tmp_path).classes == ["property"]
+
+
 def failing(text, tmp_path, message):
     with pytest.raises(lvsread.ReportError, match=message):
         read_text(text, 1, tmp_path)

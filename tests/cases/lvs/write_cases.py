@@ -165,6 +165,12 @@ def cases():
         "about": "a block of four flops with the scan wire from Q[1] to the third flop cut",
         "class": ["open"], "layout": [BLOCK_CELLS, 14], "schematic": [BLOCK_CELLS, 13]}
 
+    shorted = [dict(device, nodes=[{"slave_n": "Q"}.get(node, node) for node in device["nodes"]])
+               for device in devices]
+    yield "signal_short", flat, layout_cell(ports, shorted), schematic, {
+        "about": "Q shorted to slave_n, which puts out_n beside slv_n and out_p beside slv_p, so each pair merges",
+        "class": ["short"], "layout": [32, 25], "schematic": [34, 26]}
+
     lost = layout_cell(ports, [device for device in devices if device["name"] != "fbm_n1"])
     yield "block_device_lost", hierarchical, block(lost), block(schematic), {
         "about": "a block of four flops whose layout flop lacks fbm_n1; netgen flattens the unmatched flop",
