@@ -229,8 +229,34 @@ pin table, and with the top compared twice, each of which fails.
 Faults
 ------
 
-``tests/faults/lvsread_escapes_cdl_names.patch`` is a deliberate test bug
-that takes the escapes off port names and the kit's prefix off device
-classes before the reader compares them. The ``reader_escapes_cdl_names``
-fault of ``signoff/imprintflops.toml`` applies it and runs the
-``escaped_brackets`` and ``cdl_device_names`` cases, which must fail.
+Four faults of ``signoff/imprintflops.toml`` go with the reader. Each is a
+patch in ``tests/faults`` whose first lines say it is a deliberate test bug,
+and each build routes at most once, on the committed seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - fault
+     - patch
+     - must fail
+   * - rail_strap
+     - ``imprintflops draw`` adds a met1 strap 0.14 um wide up the left edge
+       of ifl_sdfq_1 from VGND to VPWR
+     - ``lvs`` of ifl_sdfq_1
+   * - deleted_wire
+     - ``imprintflops draw`` leaves out one li1 node of a straight signal
+       run, and the steps on either side of it (on seed 1, sce_n at 0.24,
+       0.74 um)
+     - ``lvs`` of ifl_sdfq_1
+   * - missing_body_pins
+     - the schematic writer turns VPB and VNB into inner nets
+     - ``lvs`` of ifl_sdfq_1
+   * - reader_escapes_cdl_names
+     - the reader takes the escapes off port names and the kit's prefix off
+       device classes before it compares them
+     - the ``escaped_brackets`` and ``cdl_device_names`` cases of
+       ``tests/test_lvsread.py``
+
+A single step left out of a wire is bridged again by the drawing's notch
+fill, which is why the deleted wire takes out a whole node.
