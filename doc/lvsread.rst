@@ -219,6 +219,15 @@ Classes read in the run of ``tests/test_lvsread.py`` on netgen 1.5.321:
      - device
      - device
 
+We also read the reports of three faults on real extractions, outside the
+test: Magic's ``ext2spice lvs`` of ifl_sdfq_1 drawn with the rail_strap and
+the deleted_wire patches of commit 85859f0, against the schematic of the
+build, and the extraction of the built cell by ``signoff extract``, its
+capacitors left out, against the schematic that the missing_body_pins patch
+writes. They read short (25 nets against 26),
+open (27 against 26) and setup (VPB and VNB only in the layout) in both
+orders.
+
 The same test also reads edited copies of three reports: a two-cell top one,
 two, three and four nets apart (short, setup or short, short, setup), the
 deleted wire with each side as the layout (open, short), a match with
