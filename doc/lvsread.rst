@@ -228,10 +228,13 @@ writes. They read short (25 nets against 26),
 open (27 against 26) and setup (VPB and VNB only in the layout) in both
 orders.
 
-The same test also reads edited copies of three reports: a two-cell top one,
-two, three and four nets apart (short, setup or short, short, setup), the
-deleted wire with each side as the layout (open, short), a match with
-property errors, a match with symmetries, a failed subcell, and reports cut in the summary, with a count that is not a
+The same test also reads edited copies of five reports: a two-cell top one,
+two, three and four nets apart (short, setup or short, short, setup), a
+one-cell top one net apart (short), the deleted wire with each side as the
+layout (open, short), the strap with its net counts made equal (setup, as
+VGND is then missing from the layout with no short to explain it), the
+unmatched body nets with unlabelled names (open), a match with property
+errors, a match with symmetries, a failed subcell, and reports cut in the summary, with a count that is not a
 number, with bytes that are not UTF-8, without a final result, summary or
 pin table, and with the top compared twice, each of which fails.
 

@@ -75,7 +75,7 @@ def test_cases_are_the_generators():
 def reports(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reports")
     return {name: netgen(name, 1, folder)[1].read_text()
-            for name in ("clean_match", "deleted_wire", "missing_body_pins")}
+            for name in ("clean_match", "deleted_wire", "missing_body_pins", "missing_body_pins_cell", "rail_strap")}
 
 
 def read_text(text, layout, tmp_path, name="report.out"):
@@ -108,6 +108,36 @@ def test_two_cells_four_nets_apart_is_setup(reports, tmp_path):
 def test_two_cells_three_nets_apart_is_not_setup(reports, tmp_path):
     reading = read_text(with_counts(reports["missing_body_pins"], 2, 13, 16), 1, tmp_path)
     assert reading.classes == ["short"]
+
+
+def test_one_cell_one_net_apart_is_not_setup(reports, tmp_path):
+    reading = read_text(with_counts(reports["missing_body_pins"], 1, 13, 14), 1, tmp_path)
+    assert reading.classes == ["short"]
+
+
+def test_port_lost_to_a_short_is_not_setup(reports, tmp_path):
+    reading = read_text(reports["rail_strap"], 1, tmp_path)
+    assert reading.classes == ["short"]
+    assert reading.causes == []
+
+
+def test_port_lost_without_a_short_is_setup(reports, tmp_path):
+    text = reports["rail_strap"].replace("Number of nets: 25 **Mismatch**", "Number of nets: 26 **Mismatch**", 1)
+    reading = read_text(text, 1, tmp_path)
+    assert reading.classes == ["setup"]
+    assert "VGND only in the schematic" in reading.causes[0]
+
+
+def test_labelled_body_nets_are_setup(reports, tmp_path):
+    reading = read_text(reports["missing_body_pins_cell"], 1, tmp_path)
+    assert reading.classes == ["setup"]
+    assert reading.causes == ["body nets VNB VPB of the layout have no counterpart"]
+
+
+def test_unlabelled_body_nets_are_not_setup(reports, tmp_path):
+    text = (reports["missing_body_pins_cell"].replace("Net: VNB ", "Net: w_1#", 1)
+            .replace("Net: VPB ", "Net: w_2#", 1))
+    assert read_text(text, 1, tmp_path).classes == ["open"]
 
 
 def test_layout_side_turns_open_into_short(reports, tmp_path):
