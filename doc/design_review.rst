@@ -60,7 +60,7 @@ order of work.
        classes and counts come from both circuits, never from netgen's
        verdict.
      - ``imprintflops lvsread`` (``doc/lvsread.rst``). ``tests/test_lvsread.py``
-       runs each of the fourteen cases of ``tests/cases/lvs`` through netgen
+       runs each of the sixteen cases of ``tests/cases/lvs`` through netgen
        in both orders, among them a deleted wire, a strap and missing body
        pins, and reads the deleted wire's report with each side as the
        layout. A run without ``--layout`` exits 2.

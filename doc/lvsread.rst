@@ -149,7 +149,7 @@ cases are a scan chain of four flops, ``ifl_chain``.
 ``sky130A_setup.tcl`` on every case in both orders, reads each report with
 the right ``--layout``, and holds the class and counts to ``case.toml``. A
 case that the reader gets wrong stays in as a strict xfail, listed in
-``signoff/pending``. No case is a miss now.
+``signoff/pending``. One case is such a listed miss (below).
 
 Classes read in the run of ``tests/test_lvsread.py`` on netgen 1.5.321:
 
@@ -210,6 +210,14 @@ Classes read in the run of ``tests/test_lvsread.py`` on netgen 1.5.321:
      - Q shorted to slave_n, two pairs of devices merged
      - short
      - short
+   * - layout_without_ports
+     - block whose layout top has no ports
+     - setup
+     - setup
+   * - layout_without_ports_strap
+     - block without layout ports and with VGND strapped to VPWR
+     - setup
+     - short (listed miss)
    * - block_deleted_wire
      - block with the scan wire into the third flop cut
      - open
@@ -219,24 +227,88 @@ Classes read in the run of ``tests/test_lvsread.py`` on netgen 1.5.321:
      - device
      - device
 
-We also read the reports of three faults on real extractions, outside the
-test: Magic's ``ext2spice lvs`` of ifl_sdfq_1 drawn with the rail_strap and
-the deleted_wire patches of commit 85859f0, against the schematic of the
-build, and the extraction of the built cell by ``signoff extract``, its
-capacitors left out, against the schematic that the missing_body_pins patch
-writes. They read short (25 nets against 26),
-open (27 against 26) and setup (VPB and VNB only in the layout) in both
-orders.
-
-The same test also reads edited copies of five reports: a two-cell top one,
+The same test also reads edited copies of six reports: a two-cell top one,
 two, three and four nets apart (short, setup or short, short, setup), a
 one-cell top one net apart (short), the deleted wire with each side as the
 layout (open, short), the strap with its net counts made equal (setup, as
 VGND is then missing from the layout with no short to explain it), the
-unmatched body nets with unlabelled names (open), a match with property
-errors, a match with symmetries, a failed subcell, and reports cut in the summary, with a count that is not a
-number, with bytes that are not UTF-8, without a final result, summary or
-pin table, and with the top compared twice, each of which fails.
+unmatched body nets with unlabelled names (open), the block without layout
+ports (no port named for the layout), a match with property errors, a match
+with symmetries and a failed subcell. Reports cut in the summary, with a
+count that is not a number, with bytes that are not UTF-8, without a final
+result, summary or pin table, and with the top compared twice each fail.
+
+The listed miss has two faults at once. With the schematic first netgen
+cuts the pin table short after one row, so the reader cannot see that the
+layout has no ports, and the strap alone reads as short. With the layout
+first it reads setup. Both faults are there, and the reader prints one class.
+
+A routed block
+--------------
+
+We ran netgen on the 32-flop scan chain of ``make block`` in the
+development build, outside the test, and read the reports with the reader of
+commit c1e8536. The layout side is Magic's
+hierarchical extraction of the block's final GDS, the schematic side the
+netlist that OpenROAD writes from the final database with power pins
+(``write_verilog -include_pwr_gnd``), read after the Hdl21 SPICE cells. Every
+ifl_sdfq_1 subcell matched uniquely. The top has 32 devices, as Magic writes
+no subcircuit for the fills and taps, and netgen flattens their empty cells
+on the schematic side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - run
+     - nets, layout : schematic
+     - layout first
+     - schematic first
+   * - extracted with ``port makeall``
+     - 69 : 69
+     - match
+     - match
+   * - extracted without it, so the top has no ports
+     - 69 : 69
+     - setup
+     - setup
+   * - with ``port makeall``, CDL views as the schematic cells
+     - 4965 : 4965 (layout first), 613 : 4352 (schematic first)
+     - setup
+     - setup
+   * - with ``port makeall``, one met2 run of q[5] deleted
+     - 70 : 69
+     - open
+     - open
+   * - with ``port makeall``, a met1 strap between the rails
+     - 68 : 69
+     - short
+     - short
+   * - without ports, the met2 run deleted
+     - 70 : 69
+     - setup
+     - setup
+   * - without ports, the strap
+     - 68 : 69
+     - setup
+     - short
+
+The flow's GDS carries the top's pin names as text only, so Magic writes no
+ports without ``port makeall``. The last row led to the listed miss above.
+Those runs also showed the reader naming netgen's "(no pins)" row as a port
+of the layout. It now reads it as no pin, and
+``test_layout_without_pins_names_no_port`` holds it there.
+
+Real extractions of our faults
+------------------------------
+
+We also read the reports of three faults on real extractions, outside the
+test. Magic's ``ext2spice lvs`` of ifl_sdfq_1 drawn with the rail_strap and
+the deleted_wire patches of commit 85859f0, against the schematic of the
+build, and the extraction of the built cell by ``signoff extract``, its
+capacitors left out, against the schematic that the missing_body_pins patch
+writes. They read short (25 nets against 26), open (27 against 26) and
+setup (VPB and VNB only in the layout) in both orders.
 
 Faults
 ------

@@ -8,7 +8,7 @@ RESULT = re.compile(r"Netlists (?:match (?:uniquely|with \d+ symmetr(?:y|ies))( 
                     r"(?: (?:with|and) (property) errors)?|(do not) match)\.")
 MATCHED = re.compile(r"Circuits match (?:uniquely|with \d+ symmetr(?:y|ies))\.")
 PROPERTY_ERRORS = ("Property errors were found.", "The following cells had property errors:")
-NO_PIN = re.compile(r"\(no pin, node is |\(no matching pin\)")
+NO_PIN = re.compile(r"\(no pin, node is |\(no matching pin\)|\(no pins\)")
 CLASS_ROW = re.compile(r"(\S+) \((\d+)(?:->(\d+))?\)")
 MISMATCH = re.compile(r"\s*\*\*M[a-z]*\**$|\s*\*+$")
 COUNT_ROW = re.compile(r"Number of (devices|nets): (\S+)")

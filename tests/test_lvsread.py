@@ -12,7 +12,10 @@ CASES = Path(__file__).parent / "cases" / "lvs"
 SETUP = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
 
 # Cases that the reader gets wrong, by case and layout side, with the reason
-MISSES = {}
+MISSES = {
+    ("layout_without_ports_strap", 2): "netgen cuts the pin table short with the schematic first, so the "
+                                       "missing layout ports go unseen and the strap reads as short",
+}
 
 
 def case_names():
@@ -75,7 +78,8 @@ def test_cases_are_the_generators():
 def reports(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reports")
     return {name: netgen(name, 1, folder)[1].read_text()
-            for name in ("clean_match", "deleted_wire", "missing_body_pins", "missing_body_pins_cell", "rail_strap")}
+            for name in ("clean_match", "deleted_wire", "missing_body_pins", "missing_body_pins_cell", "rail_strap",
+                         "layout_without_ports_strap")}
 
 
 def read_text(text, layout, tmp_path, name="report.out"):
@@ -138,6 +142,12 @@ def test_unlabelled_body_nets_are_not_setup(reports, tmp_path):
     text = (reports["missing_body_pins_cell"].replace("Net: VNB ", "Net: w_1#", 1)
             .replace("Net: VPB ", "Net: w_2#", 1))
     assert read_text(text, 1, tmp_path).classes == ["open"]
+
+
+def test_layout_without_pins_names_no_port(reports, tmp_path):
+    reading = read_text(reports["layout_without_ports_strap"], 1, tmp_path)
+    assert reading.classes == ["setup"]
+    assert "none only in the layout" in reading.causes[0]
 
 
 def test_layout_side_turns_open_into_short(reports, tmp_path):

@@ -81,17 +81,23 @@ def bus(name, bit, escaped):
     return f"{name}\\[{bit}\\]" if escaped else f"{name}[{bit}]"
 
 
-def block(cell_lines, escaped=False, bodies=True, swapped_inputs=False, cut_chain=False):
+def block(cell_lines, escaped=False, bodies=True, swapped_inputs=False, cut_chain=False, ported=True,
+          strapped=False):
     ports = (["CLK", "SCE", "SCD"] + [bus("D", bit, escaped) for bit in range(BLOCK_CELLS)]
              + [bus("Q", bit, escaped) for bit in range(BLOCK_CELLS)] + ["VGND", "VPWR"])
-    lines = cell_lines + ["", f".subckt {BLOCK} {' '.join(ports)}"]
+    if strapped:
+        ports.remove("VGND")
+    lines = cell_lines + ["", f".subckt {BLOCK} {' '.join(ports) if ported else ''}".rstrip()]
     for bit in range(BLOCK_CELLS):
         scan = "SCD" if bit == 0 else bus("Q", bit - 1, escaped)
         if cut_chain and bit == 2:
             scan = "a_1903_52#"
         data = bus("D", 1 - bit if swapped_inputs and bit < 2 else bit, escaped)
         wells = ("VGND", "VPWR") if bodies else (f"_unconnected_{2 * bit}", f"_unconnected_{2 * bit + 1}")
-        lines.append(f"Xflop{bit} CLK {data} {scan} SCE VGND {wells[0]} {wells[1]} VPWR "
+        ground = "VPWR" if strapped else "VGND"
+        if strapped:
+            wells = ("VPWR", "VPWR")
+        lines.append(f"Xflop{bit} CLK {data} {scan} SCE {ground} {wells[0]} {wells[1]} VPWR "
                      f"{bus('Q', bit, escaped)} {CELL}")
     return lines + [".ends"]
 
@@ -170,6 +176,15 @@ def cases():
     yield "signal_short", flat, layout_cell(ports, shorted), schematic, {
         "about": "Q shorted to slave_n, which puts out_n beside slv_n and out_p beside slv_p, so each pair merges",
         "class": ["short"], "layout": [32, 25], "schematic": [34, 26]}
+
+    yield "layout_without_ports", hierarchical, block(layout, ported=False), block(schematic), {
+        "about": "a block of four flops whose layout top has no ports, as Magic extracts a GDS with text labels only",
+        "class": ["setup"], "layout": [BLOCK_CELLS, 13], "schematic": [BLOCK_CELLS, 13]}
+
+    yield "layout_without_ports_strap", hierarchical, block(layout, ported=False, strapped=True), \
+        block(schematic), {
+            "about": "the block without layout ports, with VGND strapped to VPWR as well",
+            "class": ["setup"], "layout": [BLOCK_CELLS, 12], "schematic": [BLOCK_CELLS, 13]}
 
     lost = layout_cell(ports, [device for device in devices if device["name"] != "fbm_n1"])
     yield "block_device_lost", hierarchical, block(lost), block(schematic), {

@@ -68,7 +68,7 @@ A .mag must begin with the word `magic`, so the committed layouts cannot say in 
 
 ## LVS reports
 
-`imprintflops lvsread` reads a netgen report, for LVS runs of our own cells and blocks; `signoff`'s lvs check does not use it. `--layout` names the layout's circuit, because the report names neither input. `tests/cases/lvs/` holds fourteen pairs of netlists built from ifl_sdfq_1 by `tests/cases/lvs/write_cases.py`, and `tests/test_lvsread.py` runs each through netgen with the kit's setup file in both orders and holds the class and counts to the case.
+`imprintflops lvsread` reads a netgen report, for LVS runs of our own cells and blocks; `signoff`'s lvs check does not use it. `--layout` names the layout's circuit, because the report names neither input. `tests/cases/lvs/` holds sixteen pairs of netlists built from ifl_sdfq_1 by `tests/cases/lvs/write_cases.py`, and `tests/test_lvsread.py` runs each through netgen with the kit's setup file in both orders and holds the class and counts to the case.
 
 ## Block
 
