@@ -56,7 +56,7 @@ def layout_cell(ports, devices, fingers=FINGERS, drop_finger=None):
         return names[name]
 
     lines = [f".subckt {CELL} {' '.join(ports)}"]
-    number_of = 0
+    instance = 0
     for device in devices:
         count = fingers.get(device["name"], 1)
         for finger in range(count):
@@ -64,10 +64,10 @@ def layout_cell(ports, devices, fingers=FINGERS, drop_finger=None):
                 continue
             width = device["w"] / count
             area = width * 0.29
-            lines.append(f"X{number_of} {' '.join(net(node) for node in device['nodes'])} "
+            lines.append(f"X{instance} {' '.join(net(node) for node in device['nodes'])} "
                          f"sky130_fd_pr__{device['model']} ad={number(area)} pd={number(2 * width + 0.58)} "
                          f"as={number(area)} ps={number(2 * width + 0.58)} w={number(width)} l={number(device['l'])}")
-            number_of += 1
+            instance += 1
     return lines + [".ends"]
 
 
@@ -194,7 +194,7 @@ def cases():
 
 def toml_value(value):
     if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value if item is not None) + "]"
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\") + '"'
     return str(value)
