@@ -25,8 +25,8 @@ What it reads
 netgen compares each subcell first and the top last, so the last subcircuit
 summary in the report is the top. The reader takes from it:
 
-- the device classes of each circuit with their counts before and after
-  parallel devices merge, and the numbers of devices and nets
+- the device classes of each circuit with their counts before parallel
+  devices merge, and the numbers of devices and nets after it
 - the result line, a match (unique or with symmetries) with or without port
   and property errors, or no match
 - the nets with no matching net, with their fanout

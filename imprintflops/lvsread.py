@@ -81,8 +81,8 @@ def class_cell(cell, side, line):
     match = CLASS_ROW.fullmatch(cell)
     if not match:
         raise ReportError(f"line {line}: cannot read summary cell {cell!r}")
-    name, before, after = match.groups()
-    side.classes[name] = (int(before), int(after if after is not None else before))
+    name, count = match.group(1, 2)
+    side.classes[name] = int(count)
 
 
 def read_summary(lines, index, comparisons, sides):
@@ -260,7 +260,7 @@ def setup_causes(layout, schematic, top):
 
 
 def cell_count(layout, cells):
-    return sum(before for name, (before, _) in layout.classes.items() if name in cells)
+    return sum(count for name, count in layout.classes.items() if name in cells)
 
 
 def classify(layout, schematic, top, cells, final, property_errors):

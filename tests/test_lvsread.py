@@ -69,7 +69,7 @@ def test_cases_are_the_generators():
     assert written, "the generator wrote no case"
     for relative, text in written.items():
         assert (CASES / relative).read_text() == text, f"{relative} differs from write_cases.py"
-    assert sorted(name for name in case_names()) == sorted({relative.split("/")[0] for relative in written})
+    assert case_names() == sorted({relative.split("/")[0] for relative in written})
 
 
 # READER ON ITS OWN
