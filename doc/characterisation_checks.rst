@@ -65,34 +65,18 @@ CLK capacitance from the gate areas
 -----------------------------------
 
 We estimate the CLK pin capacitance from the two gates on CLK, the
-0.42 x 0.15 um nfet and the 0.64 x 0.15 um pfet of the clock inverter, with
+0.55 x 0.15 um nfet and the 0.84 x 0.15 um pfet of the clock inverter, with
 Cox from the oxide thickness of their model bins at tt (4.148 and 4.23 nm,
-0.524 and 0.784 fF), the overlap per width on both sides (cgso plus cgdo,
-0.206 and 0.067 fF), and the 0.588 fF of wiring on CLK in signoff's
-extraction. That gives 2.169 fF against 2.093 fF from the bench at tt, 4 %
-apart. The estimate leaves out the Miller charge of clk_n swinging against CLK
-and the part of the swing in which each channel is off, which the bench
-includes. ``tests/test_clk_cap.py`` holds the two within 25 %, which a factor
-of two in either would break.
+0.687 and 1.029 fF), the overlap per width on both sides (cgso plus cgdo,
+0.269 and 0.088 fF), and the 0.538 fF of wiring on CLK in signoff's
+extraction. That gives 2.611 fF against 2.499 fF from the bench at tt, 4.5 %
+apart, in the run of ``tests/test_clk_cap.py`` on commit 4d7ef7f. The estimate
+leaves out the Miller charge of clk_n swinging against CLK and the part of the
+swing in which each channel is off, which the bench includes. The test holds
+the two within 25 %, which a factor of two in either would break.
 
 Results
 -------
 
-From both benches in ``signoff run signoff/imprintflops.toml --only spec`` at
-commit e2eb071.
-
-===================== ======= ======= ======= =======
-figure                tt ours tt kit  ss ours ss kit
-===================== ======= ======= ======= =======
-tpLH (ps)             296.6   198.2   465.4   291.1
-tpHL (ps)             307.5   205.8   481.8   305.0
-rising cycle (fJ)     95.7    99.3    76.6    79.9
-falling cycle (fJ)    88.4    93.5    70.5    75.0
-holding high (fJ)     42.2    46.4    33.7    37.3
-holding low (fJ)      42.2    46.1    33.7    37.1
-imbalance (%)         3.62            3.48
-clock skew (ps)       68.9            103.3
-CLK capacitance (fF)  2.093           2.061
-clkq_ratio            1.494           1.580
-energy_ratio          0.954           0.950
-===================== ======= ======= ======= =======
+The figures of the shipped cell are in the note Comparison with sky130hs,
+section Same bench.

@@ -60,11 +60,11 @@ A .mag must begin with the word `magic`, so the committed layouts cannot say in 
 
 ## Characterisation
 
-`imprintflops char CELL` characterises a cell on the netlist of `signoff extract` at every corner of the limits file, with one libngspice session per corner in each worker process and one worker a core. It writes CLK to Q delay, slew and energy tables over four side states, setup and hold of D, SCD and SCE by a search for 10 % push-out of CLK to Q, CLK pulse widths, pin capacitances, input energies and leakage in every input state. `python -m imprintflops.views.liberty` writes the Liberty of each corner from those results and the LEFs, with a `test_cell` for scan stitching, and `python -m imprintflops.views.verilog` writes each cell's Verilog model from the tt Liberty, with a `specify` block at the stated point. `doc/characterisation.rst` gives the definitions, the run count and the measured time.
+`imprintflops char CELL` characterises a cell on the netlist of `signoff extract` at every corner of the limits file, with one libngspice session per corner in each worker process and one worker a core. The Liberty files cover tt_025C_1v80 and ss_100C_1v60 only, and neither is a bound at another supply or temperature. It writes CLK to Q delay, slew and energy tables over four side states, setup and hold of D, SCD and SCE by a search for 10 % push-out of CLK to Q, CLK pulse widths at a CLK slew of 50 ps, pin capacitances, input energies and leakage in every input state. `python -m imprintflops.views.liberty` writes the Liberty of each corner from those results and the LEFs, with a `test_cell` for scan stitching, and `python -m imprintflops.views.verilog` writes each cell's Verilog model from the tt Liberty, with a `specify` block at the stated point. `doc/characterisation.rst` gives the definitions, the run count and the measured time.
 
 ## Benches
 
-`signoff` runs two benches of ifl_sdfq_1 at tt and ss, on the netlist that `signoff extract` writes. `benches/clkq_ifl_sdfq_1.sp`, which `python -m imprintflops.clkq` writes, measures CLK to Q, its imbalance, the internal clock skew and the CLK capacitance. `benches/kit_sdfq_1.py` extracts sky130_fd_sc_hs__sdfxtp_1 from the platform GDS with `imprintflops/magic/extract.tcl` and runs both cells in one deck for the delay and energy ratios. `doc/characterisation_checks.rst` gives the stated point, the extraction script, a hand check of the CLK capacitance and the figures.
+`signoff` runs two benches of ifl_sdfq_1 at tt and ss, on the netlist that `signoff extract` writes. `benches/clkq_ifl_sdfq_1.sp`, which `python -m imprintflops.clkq` writes, measures CLK to Q, its imbalance, the internal clock skew and the CLK capacitance. `benches/kit_sdfq_1.py` extracts sky130_fd_sc_hs__sdfxtp_1 from the platform GDS with `imprintflops/magic/extract.tcl` and runs both cells in one deck for the delay and energy ratios. `doc/characterisation_checks.rst` gives the stated point, the extraction script and a hand check of the CLK capacitance. `doc/comparison.rst` gives the figures of both cells in the kit_sdfq_1 bench.
 
 ## LVS reports
 
