@@ -80,10 +80,9 @@ Setup and hold
 Pulse width
    The least CLK high and CLK low pulse, at CLK slew 50 ps, for which CLK to
    Q has grown by no more than 10 %, found the same way for Q rising and for
-   Q falling. The Liberty takes the greater of the two. The Liberty gives each
-   width as one value, which holds at a CLK slew of 50 ps. Slower CLK edges
-   need wider pulses, and at a CLK slew of 0.8 ns a CLK pulse of the listed
-   width fails to capture.
+   Q falling. The Liberty gives the greater of the two as one value, which
+   holds at this slew only. Slower CLK edges need wider pulses, and at a CLK
+   slew of 0.8 ns a CLK pulse of the listed width fails to capture.
 
 Pin capacitance and input energy
    Each input rises and falls once at each slew of the table with the other

@@ -66,14 +66,14 @@ CLK capacitance from the gate areas
 
 We estimate the CLK pin capacitance from the two gates on CLK, the
 0.55 x 0.15 um nfet and the 0.84 x 0.15 um pfet of the clock inverter, with
-Cox from the oxide thickness of their model bins at tt (4.148 and 4.23 nm,
-0.687 and 1.029 fF), the overlap per width on both sides (cgso plus cgdo,
-0.269 and 0.088 fF), and the 0.538 fF of wiring on CLK in signoff's
-extraction. That gives 2.611 fF against 2.499 fF from the bench at tt, 4.5 %
-apart, in the run of ``tests/test_clk_cap.py`` on commit 4d7ef7f. The estimate
-leaves out the Miller charge of clk_n swinging against CLK and the part of the
-swing in which each channel is off, which the bench includes. The test holds
-the two within 25 %, which a factor of two in either would break.
+Cox from the oxide thickness of their model bins at tt, the overlap per width
+on both sides (cgso plus cgdo), and the wiring on CLK in signoff's extraction.
+``tests/test_clk_cap.py`` gives each part. Together they make 2.611 fF against
+2.499 fF from the bench at tt, 4.5 % apart, in the run of the test on commit
+4d7ef7f. The estimate leaves out the Miller charge of clk_n swinging against
+CLK and the part of the swing in which each channel is off, which the bench
+includes. The test holds the two within 25 %, which a factor of two in either
+would break.
 
 Results
 -------
